@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------------------
+# Makefile : build, simulate and test LUF-TWINHOLD
+# ------------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS    := bootstrap sample_gate clockgen ota cmfb bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG   := signoff/twinhold.toml
+CORNER   ?= typical
+
+.PHONY: all netlist cosim test fft sim clean
+
+# ==============================================================================
+# Main job
+# ==============================================================================
+
+all: fft
+
+fft: netlist cosim
+	signoff sim $(CONFIG) fft --corner typical
+	python3 scripts/plot_spectrum.py build/signoff/twinhold/spec/fft/typical/record.csv doc/spectrum_typical.png
+
+# ==============================================================================
+# Leaf cells
+# ==============================================================================
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(CURDIR)/build/netlist -N $*.spice $<
+	@test -s $@
+
+# ==============================================================================
+# Sequencer co-simulation
+# ==============================================================================
+
+cosim:
+	$(MAKE) -C rtl cosim
+
+# ==============================================================================
+# One bench at one corner
+# ==============================================================================
+
+sim: netlist cosim
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ==============================================================================
+# Tests
+# ==============================================================================
+
+test: netlist cosim
+	python3 -m pytest -q tests
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac ; \
+	    signoff run $$config || exit 1 ; \
+	done
+
+clean:
+	rm -rf build
