@@ -1,0 +1,58 @@
+LUF-TWINHOLD power-down current, whole circuit
+* ------------------------------------------------------------------------------
+* powerdown.sp : PD held high, master clock running
+* ------------------------------------------------------------------------------
+
+.include ../spice/twinhold.spice
+
+.param vdiff=0 vcm=0.55 tclk=12.5n tpd=20n
+
+* ==============================================================================
+* Supply, references and clock
+* ==============================================================================
+
+vsup  vdd_src 0 dc {vdd}
+rsup  vdd_src vdd 1
+vgnd  vss 0 dc 0
+
+vvcm  vcm_src 0 dc {vcm}
+rvcm  vcm_src vcm 100
+
+vclk  clk_src 0 pulse(0 {vdd} 5n 50p 50p {tclk/2-50p} {tclk})
+rclk  clk_src clk 50
+
+vpd   pd_src 0 dc {vdd}
+rpd   pd_src pd 50
+
+* ==============================================================================
+* Input at VCM
+* ==============================================================================
+
+vinp  inp_src 0 dc {vcm+vdiff/2}
+vinn  inn_src 0 dc {vcm-vdiff/2}
+rinp  inp_src inp 50
+rinn  inn_src inn 50
+
+* ==============================================================================
+* Macro and next-stage loads
+* ==============================================================================
+
+xdut vdd vss inp inn vcm clk pd outap outan outbp outbn holda holdb ready twinhold
+
+xlap outap vss cap_cmim w=18.2u l=18.2u
+xlan outan vss cap_cmim w=18.2u l=18.2u
+xlbp outbp vss cap_cmim w=18.2u l=18.2u
+xlbn outbn vss cap_cmim w=18.2u l=18.2u
+xlha holda vss cap_cmim w=7u l=7u
+xlhb holdb vss cap_cmim w=7u l=7u
+xlrd ready vss cap_cmim w=7u l=7u
+
+.control
+save vsup#branch
+tran 100p 600n
+meas tran isup avg i(vsup) from=200n to=600n
+let supply_ua = -isup*1e6
+print supply_ua
+.endc
+
+.end

@@ -1,0 +1,131 @@
+=====================================
+LUF-TWINHOLD design review
+=====================================
+
+1 Scope
+=======
+
+The plan of LUF-TWINHOLD was reviewed against the specification before any
+design work. The findings were worked as concrete failing cases by hand, and
+the plan was fixed before the first circuit was drawn. A second reading of the
+fixed plan found one more case (R12). No limit of the specification was eased
+by any fix.
+
+2 Findings
+==========
+
+Each finding is given with its failing case, its severity, the fix that was
+taken and the bench or recorded run that shows it. Status says whether that
+bench has been run on the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R1
+     - A constant-gm bias raises every overdrive about 2.7 times from
+       ss/-40 C to ff/125 C, so output devices sized at 0.10 V at slow need
+       0.50 V under a 0.30 V output at fast, and loop gain collapses at the
+       negative peaks.
+     - high
+     - Output-branch devices sized for at most 0.12 V at ff/125 C, cascodes
+       from a wide-swing bias, headroom budgeted at both temperature ends.
+     - loop bench, loop gain at 0.30, 0.55 and 0.80 V per side at every
+       corner; fft at fast.
+   * - R2
+     - At ss/1.08 V/-40 C an NMOS and a PMOS at 0.55 V are both below
+       threshold, so a transmission-gate flip-around switch is about
+       2 kohm, a pole near 320 MHz inside the hold loop.
+     - high
+     - Flip-around and output reset switches bootstrapped with the same
+       constant-VGS cell, CMFB switches at VCM with boosted gates.
+     - bootstrap_ron sweep from 0.25 V to 0.85 V at slow; loop and settle at
+       slow.
+   * - R3
+     - Two synchroniser flops clocked at 80 MHz during power-down draw more
+       than the 5 uA budget together, and a co-simulated sequencer draws no
+       supply current, so a bench would pass where silicon fails.
+     - high
+     - Nothing is clocked during power-down. The clock gate and reset
+       synchroniser are kit cells, simulated at transistor level in every
+       whole-circuit deck.
+     - powerdown at typical and fast.
+   * - R4
+     - The sampled noise is 2kT/(beta Cs), the flip switch adds about 40 uV
+       and the bcs capacitors are 0.9 times nominal, so with gamma times
+       nf near 2.8 the noise is 253 uV against 250 uV.
+     - high
+     - Cs of 1.2 pF a side, 0.3 pF output cap a side, OTA at 1.45 mA, noise
+       budget 220 uV.
+     - noise bench at every corner at 125 C, printing the sampled, hold and
+       switch terms.
+   * - R5
+     - A track gate built from a delayed CLK and the selects sees the select
+       change while its clock input is still low, and pulses the idle
+       channel's track phase at the other channel's sampling instant.
+     - medium
+     - Each channel's track, hold and reset phases are derived from its own
+       bottom-plate phase, never from CLK and the selects again.
+     - clockgen_phases at slow and fast, idle channel's peak below 0.1 VDD.
+   * - R6
+     - With CLK gated directly by PD, a 3 ns pulse inside CLK low toggles
+       the divider early and leaves channel A on the odd edges with READY
+       still high.
+     - medium
+     - PD resets the sequencer at once and drops READY. The clock generator
+       is enabled only by SAMPLE_EN through a latch-based clock gate.
+     - sequencer_cosim with a PD pulse; clockgen_phases with an enable pulse.
+   * - R7
+     - The stress budget as stated for every terminal pair cannot be met by
+       any constant-VGS switch, since gate to bulk reaches 1.9 V.
+     - medium
+     - The budget is \|VGS\|, \|VGD\| and \|VDS\| of every device at most
+       1.45 V at fast with a 1.2 Vppd input. Junctions are judged as
+       reverse bias.
+     - bootstrap_stress at fast.
+   * - R8
+     - The supply ripple is common mode and reaches the differential output
+       only as sidebands at fin +/- 1.25 MHz, one of which falls on the
+       image bin, so a single spectrum cannot separate PSRR from mismatch.
+     - medium
+     - The psrr bench runs with the tone on, with and without ripple, and
+       reads the largest bin of the complex difference of the two records.
+     - psrr at every corner.
+   * - R9
+     - At reltol 1e-3 the integration error is near the -60 dBc spurs that
+       are measured, and at 1e-4 a whole-circuit run is about 21 minutes.
+     - medium
+     - 20 CPU-minute budget per whole-circuit run at reltol 1e-4, and a
+       recorded comparison of the spurs at 1e-3 and 1e-4.
+     - recorded 250 ns slice at both tolerances.
+   * - R10
+     - Taken as channel differences at 3 sigma with 5 ps of deterministic
+       skew, the stated sigmas give an image of -52.5 dBc to -55 dBc.
+     - low
+     - Sigmas stated as channel differences at 3 sigma, image planned at
+       -55 dBc.
+     - mismatch bench, not built yet.
+   * - R11
+     - A 24-cycle bias window equals the 300 ns start-up limit.
+     - low
+     - Bias window of 32 cycles, 46 cycles to READY.
+     - startup and wake at every corner.
+   * - R12
+     - The hold phase of a channel must end before its own bottom-plate
+       phase rises again, yet that phase has no edge between the sampling
+       instant and 1.5 periods later. Ending the hold from its own next
+       rise lets track, bottom-plate and hold overlap while HOLDA is still
+       high, so a converter that latches on the fall of HOLDA captures the
+       live input. Every bench that reads at 11 ns still passes.
+     - high
+     - The hold phase of each channel ends on the other channel's sampling
+       edge (the fall of its bottom-plate phase) plus a short delay, which
+       still gives more than 11 ns of hold. The hold phase is forced low
+       while the clock generator is disabled.
+     - clockgen_phases at every corner: hold end to own bottom-plate rise,
+       and hold length.

@@ -1,0 +1,85 @@
+* ------------------------------------------------------------------------------
+* sampling_core.spice : bootstrapped switches, sample gates and Cs arrays
+* ------------------------------------------------------------------------------
+
+.subckt sampling_core INP INN VCMI CLK SELA SELB PBA PBB PTA PHA PRA PTB PHB PRB
++ XAP XAN XBP XBN OUTAP OUTAN OUTBP OUTBN VDD VSS
+
+* ==============================================================================
+* Sample gates, translated copies with equal loads
+* ==============================================================================
+
+xgatea CLK SELA PBA VDD VSS sample_gate
+xgateb CLK SELB PBB VDD VSS sample_gate
+
+* CLK tree from the top-centre entry, one branch per gate
+xwclk   CLK VSS cparasitic c=12f
+
+* ==============================================================================
+* Channel A
+* ==============================================================================
+
+* bottom-plate switches, 8u for about 200 ohm at slow into 1.2 pF + Cp
+xmbap XAP PBA VCMI VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+xmban XAN PBA VCMI VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+
+* Cs, 4 units of 0.3 pF a side, PLUS (top plate) on the OTA input node
+xcap1 XAP BAP cap_cmim w=14.08u l=14.08u
+xcap2 XAP BAP cap_cmim w=14.08u l=14.08u
+xcap3 XAP BAP cap_cmim w=14.08u l=14.08u
+xcap4 XAP BAP cap_cmim w=14.08u l=14.08u
+xcan1 XAN BAN cap_cmim w=14.08u l=14.08u
+xcan2 XAN BAN cap_cmim w=14.08u l=14.08u
+xcan3 XAN BAN cap_cmim w=14.08u l=14.08u
+xcan4 XAN BAN cap_cmim w=14.08u l=14.08u
+
+* input and flip-around switches
+xinap INP   BAP PTA VDD VSS bootstrap
+xinan INN   BAN PTA VDD VSS bootstrap
+xflap OUTAP BAP PHA VDD VSS bootstrap
+xflan OUTAN BAN PHA VDD VSS bootstrap
+
+* output reset, both sides near VCM
+xrsta OUTAP OUTAN PRA VDD VSS bootstrap
+
+* centroid routing of the Cs array
+xwxap XAP VSS cparasitic c=15f
+xwxan XAN VSS cparasitic c=15f
+xwbap BAP VSS cparasitic c=20f
+xwban BAN VSS cparasitic c=20f
+xwpba PBA VSS cparasitic c=15f
+
+* ==============================================================================
+* Channel B
+* ==============================================================================
+
+xmbbp XBP PBB VCMI VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+xmbbn XBN PBB VCMI VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+
+xcbp1 XBP BBP cap_cmim w=14.08u l=14.08u
+xcbp2 XBP BBP cap_cmim w=14.08u l=14.08u
+xcbp3 XBP BBP cap_cmim w=14.08u l=14.08u
+xcbp4 XBP BBP cap_cmim w=14.08u l=14.08u
+xcbn1 XBN BBN cap_cmim w=14.08u l=14.08u
+xcbn2 XBN BBN cap_cmim w=14.08u l=14.08u
+xcbn3 XBN BBN cap_cmim w=14.08u l=14.08u
+xcbn4 XBN BBN cap_cmim w=14.08u l=14.08u
+
+xinbp INP   BBP PTB VDD VSS bootstrap
+xinbn INN   BBN PTB VDD VSS bootstrap
+xflbp OUTBP BBP PHB VDD VSS bootstrap
+xflbn OUTBN BBN PHB VDD VSS bootstrap
+
+xrstb OUTBP OUTBN PRB VDD VSS bootstrap
+
+xwxbp XBP VSS cparasitic c=15f
+xwxbn XBN VSS cparasitic c=15f
+xwbbp BBP VSS cparasitic c=20f
+xwbbn BBN VSS cparasitic c=20f
+xwpbb PBB VSS cparasitic c=15f
+
+* input lines to both channels' switches
+xwinp INP VSS cparasitic c=25f
+xwinn INN VSS cparasitic c=25f
+
+.ends sampling_core

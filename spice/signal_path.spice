@@ -1,0 +1,49 @@
+* ------------------------------------------------------------------------------
+* signal_path.spice : both channels with their OTAs, CMFB, bias, clocks
+* ------------------------------------------------------------------------------
+
+.include sampling_core.spice
+
+.subckt signal_path INP INN VCM CLK BIAS_EN CMFB_RST SAMPLE_EN
++ OUTAP OUTAN OUTBP OUTBN HOLDA HOLDB VDD VSS
+
+* ==============================================================================
+* Bias and clocks
+* ==============================================================================
+
+xbias BIAS_EN VBP VBPC VBN VBNC VCMI VDD VSS bias
+
+xclk CLK SAMPLE_EN PBA PBB SELA SELB PTA PHA PRA HOLDA PTB PHB PRB HOLDB VDD VSS clockgen
+
+* ==============================================================================
+* Sampling core
+* ==============================================================================
+
+xcore INP INN VCMI CLK SELA SELB PBA PBB PTA PHA PRA PTB PHB PRB
++ XAP XAN XBP XBN OUTAP OUTAN OUTBP OUTBN VDD VSS sampling_core
+
+* ==============================================================================
+* Hold amplifiers
+* ==============================================================================
+
+* the P-side top plate goes to the inverting input, for negative feedback
+xotaa XAN XAP OUTAP OUTAN VCTRLA VBP VBPC VBN VBNC VDD VSS ota
+xotab XBN XBP OUTBP OUTBN VCTRLB VBP VBPC VBN VBNC VDD VSS ota
+
+xcmfba OUTAP OUTAN VCM VBN VCTRLA PRA PHA CMFB_RST VDD VSS cmfb
+xcmfbb OUTBP OUTBN VCM VBN VCTRLB PRB PHB CMFB_RST VDD VSS cmfb
+
+* output caps, 0.3 pF a side, bottom plate on VSS
+xcoap OUTAP VSS cap_cmim w=14.08u l=14.08u
+xcoan OUTAN VSS cap_cmim w=14.08u l=14.08u
+xcobp OUTBP VSS cap_cmim w=14.08u l=14.08u
+xcobn OUTBN VSS cap_cmim w=14.08u l=14.08u
+
+* bias lines across the macro
+xwvbp  VBP  VSS cparasitic c=30f
+xwvbpc VBPC VSS cparasitic c=30f
+xwvbn  VBN  VSS cparasitic c=30f
+xwvbnc VBNC VSS cparasitic c=30f
+xwvcmi VCMI VSS cparasitic c=40f
+
+.ends signal_path
