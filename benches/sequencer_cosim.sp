@@ -66,12 +66,16 @@ let cmfb_rise = missing
 let sample_fall = missing
 let ready_rise_again = missing
 let ready_low_in_pulse = missing
+let cmfb_low_at_start = missing
 let supply_current = missing
 
 * PD edges
 meas tran pd_fall       when v(pd)=$&half fall=1
 meas tran pd_rise       when v(pd)=$&half rise=1
 meas tran pd_fall_again when v(pd)=$&half fall=2
+
+* CMFB_RST must be high from the operating point on.
+meas tran cmfb_low_at_start min v(cmfb_rst) from=0 to=100n
 
 * Release
 meas tran bias_rise   when v(bias_en)=$&half   rise=1
@@ -105,6 +109,10 @@ if ready_fall < -1e29 | bias_fall < -1e29 | cmfb_rise < -1e29 | sample_fall < -1
   echo "Error: an output did not change on the PD pulse"
   let failed = 1
 end
+if cmfb_low_at_start < -1e29
+  echo "Error: CMFB_RST was not measured before the release"
+  let failed = 1
+end
 if ready_rise_again < -1e29 | ready_low_in_pulse < -1e29 | supply_current < -1e29
   echo "Error: the restart or the power-down current was not measured"
   let failed = 1
@@ -125,6 +133,10 @@ if failed = 0
   if ready_low_in_pulse < half
     let ready_dropped  = 1
   end
+  let cmfb_rst_held    = 0
+  if cmfb_low_at_start > half
+    let cmfb_rst_held  = 1
+  end
   let pd_supply_ua     = -supply_current * 1e6
   echo "ready_ns = $&ready_ns"
   echo "bias_en_ns = $&bias_en_ns"
@@ -136,6 +148,7 @@ if failed = 0
   echo "sample_en_drop_ns = $&sample_drop_ns"
   echo "ready_restart_ns = $&ready_restart_ns"
   echo "ready_dropped = $&ready_dropped"
+  echo "cmfb_rst_held = $&cmfb_rst_held"
   echo "pd_supply_ua = $&pd_supply_ua"
 end
 .endc

@@ -9,13 +9,20 @@ module wake_cosim (
     output logic [3:0] outputs
 );
 
+    logic cmfb_rst;
+
     wake_control core (
         .clk      (inputs[1]),
         .rst_n    (inputs[0]),
         .bias_en  (outputs[3]),
-        .cmfb_rst (outputs[2]),
+        .cmfb_rst (cmfb_rst),
         .sample_en(outputs[1]),
         .ready    (outputs[0])
     );
+
+    // d_cosim outputs are low at the operating point, before the core first
+    // runs. CMFB_RST leaves inverted and its bridge inverts it back, so it is
+    // high from the start as in reset.
+    assign outputs[2] = ~cmfb_rst;
 
 endmodule

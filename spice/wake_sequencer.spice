@@ -23,12 +23,17 @@ aclock_bridge [gated_clk release_n] [clk_digital release_digital] wake_to_digita
 + rise_delay=1p fall_delay=1p
 
 acore [clk_digital release_digital]
-+ [bias_digital cmfb_digital sample_digital ready_digital] wake_core
++ [bias_digital cmfb_inverted sample_digital ready_digital] wake_core
 .model wake_core d_cosim simulation="$ROOT/build/cosim/wake_cosim.so" delay=10p
 
-aoutput_bridge [bias_digital cmfb_digital sample_digital ready_digital]
-+ [bias_drive cmfb_drive sample_drive ready_drive] wake_to_analog
+aoutput_bridge [bias_digital sample_digital ready_digital]
++ [bias_drive sample_drive ready_drive] wake_to_analog
 .model wake_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++ t_rise=50p t_fall=50p
+
+* The core sends CMFB_RST inverted, so that it is high at the operating point.
+acmfb_bridge [cmfb_inverted] [cmfb_drive] wake_to_analog_inverted
+.model wake_to_analog_inverted dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2}
 + t_rise=50p t_fall=50p
 
 * ==============================================================================
