@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
-PDK      ?= ihp-sg13g2
+PDK      := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -22,7 +22,7 @@ all: fft
 
 fft: netlist cosim
 	signoff sim $(CONFIG) fft --corner typical
-	python3 scripts/plot_spectrum.py build/signoff/twinhold/spec/fft/typical/record.csv doc/spectrum_typical.png
+	python3 scripts/plot_spectrum.py build/signoff/twinhold.sim.fft/spec/fft/typical/record.csv doc/spectrum_typical.png
 
 # ==============================================================================
 # Leaf cells

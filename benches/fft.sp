@@ -53,6 +53,7 @@ tran 100p 2.26u
 let isupply = -i(vsup)
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 wrdata fft.dat v(clk) v(ready) v(holda) v(holdb) v(outap) v(outan) v(outbp) v(outbn) isupply
 .endc
 

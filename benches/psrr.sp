@@ -54,6 +54,7 @@ xlrd ready vss cap_cmim w=7u l=7u
 save clk ready holda holdb outap outan outbp outbn
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 
 * record with ripple
 tran 100p 2.26u

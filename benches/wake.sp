@@ -52,6 +52,7 @@ save clk pd ready holda outap outan
 tran 100p 1.15u
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 wrdata wake.dat v(clk) v(pd) v(ready) v(holda) v(outap) v(outan)
 .endc
 
