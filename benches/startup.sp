@@ -1,0 +1,64 @@
+* startup.sp : bias start-up from supply ramp and from enable
+
+* ------------------------------------------------------------------------------
+* Supply and enable
+* ------------------------------------------------------------------------------
+
+* The supply ramps from zero in 50 ns with EN tied high, then EN is pulled
+* low at 600 ns and released at 1000 ns with the supply up.
+vsup vsup 0 pwl(0 0 50n {vdd})
+rsup vsup vdd 1
+ven ensrc 0 pwl(0 0 50n {vdd} 600n {vdd} 600.05n 0 1000n 0 1000.05n {vdd})
+ren ensrc en 50
+
+* ------------------------------------------------------------------------------
+* Bias cell and its loads
+* ------------------------------------------------------------------------------
+
+xbias en vbp vbpc vbn vbnc vcmi vdd 0 bias
+
+* gates of two OTAs and two CMFBs
+xlvbp  vdd  vbp  cap_cmim w=68u l=68u m=1
+xlvbpc vdd  vbpc cap_cmim w=13u l=13u m=1
+xlvbn  vbn  0    cap_cmim w=32u l=32u m=1
+xlvbnc vbnc 0    cap_cmim w=6u  l=6u  m=1
+* input nodes seen through the bottom-plate switches
+xlvcmi vcmi 0    cap_cmim w=26u l=26u m=1
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+
+.save v(vbn) v(vdd) v(en)
+.control
+tran 0.2n 1600n
+
+let run_ns = 1600
+meas tran vbn_ramp find v(vbn) at=590n
+meas tran vbn_release find v(vbn) at=1590n
+let err_ramp = abs(v(vbn) - vbn_ramp)
+let err_release = abs(v(vbn) - vbn_release)
+let thr_ramp = 0.02 * vbn_ramp
+let thr_release = 0.02 * vbn_release
+
+* A bias that never started reads as the run length.
+let t_ramp = -1
+let t_release = -1
+meas tran t_ramp when err_ramp = thr_ramp cross=LAST from=0 to=590n
+meas tran t_release when err_release = thr_release cross=LAST from=1000n to=1590n
+
+let ramp_ns = run_ns
+let release_ns = run_ns
+if (vbn_ramp > 0.2) & (t_ramp > 0)
+  let ramp_ns = t_ramp * 1e9
+end
+if (vbn_release > 0.2) & (t_release > 1000e-9)
+  let release_ns = t_release * 1e9 - 1000
+end
+let time_ns = ramp_ns
+if release_ns > ramp_ns
+  let time_ns = release_ns
+end
+print ramp_ns release_ns time_ns
+.endc
+.end
