@@ -41,22 +41,26 @@ let err_release = abs(v(vbn) - vbn_release)
 let thr_ramp = 0.02 * vbn_ramp
 let thr_release = 0.02 * vbn_release
 
-* A bias that never started reads as the run length.
-let t_ramp = -1
-let t_release = -1
-meas tran t_ramp when err_ramp = thr_ramp cross=LAST from=0 to=590n
-meas tran t_release when err_release = thr_release cross=LAST from=1000n to=1590n
+* The settling time is the last sample outside the 2% band, taken with vector
+* arithmetic so that no measure can fail. A bias that never started reads as
+* the run length.
+let in_ramp = time lt 590e-9
+let in_release = (time gt 1000e-9) & (time lt 1590e-9)
+let out_ramp = err_ramp gt thr_ramp
+let out_release = err_release gt thr_release
+let t_ramp = vecmax(time * out_ramp * in_ramp)
+let t_release = vecmax(time * out_release * in_release)
 
 let ramp_ns = run_ns
 let release_ns = run_ns
-if (vbn_ramp > 0.2) & (t_ramp > 0)
+if vbn_ramp gt 0.2
   let ramp_ns = t_ramp * 1e9
 end
-if (vbn_release > 0.2) & (t_release > 1000e-9)
+if vbn_release gt 0.2
   let release_ns = t_release * 1e9 - 1000
 end
 let time_ns = ramp_ns
-if release_ns > ramp_ns
+if release_ns gt ramp_ns
   let time_ns = release_ns
 end
 print ramp_ns release_ns time_ns
