@@ -13,6 +13,7 @@ CONFIG   := signoff/twinhold.toml
 CORNER   ?= typical
 
 .PHONY: all netlist cosim test fft sim clean
+.DELETE_ON_ERROR:
 
 # ==============================================================================
 # Main job
@@ -35,6 +36,7 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o $(CURDIR)/build/netlist -N $*.spice $<
 	@test -s $@
+	@! grep -q 'IS MISSING' $@ || { echo "$@: symbols missing"; rm -f $@; exit 1; }
 
 # ==============================================================================
 # Sequencer co-simulation
