@@ -86,3 +86,61 @@ Cause: the four copies in the loop bench shared one supply and VCM source.
 Fix: each copy has its own sources. Run:
 ``signoff sim signoff/twinhold.toml loop --corner typical``.
 
+1.9 Bootstrap stuck after the first turn-off
+--------------------------------------------
+
+Symptom: every other level of the on-resistance sweep read 6.8 Mohm, with the
+boost cap's top plate at 0.5 V and the switch gate at 0.12 V after turn-off.
+Cause: the top switch stayed on after EN fell, because its gate node was
+dragged to -0.3 V with the bottom plate, and the gate pull-down then drained
+the boost cap faster than the charge PMOS refilled it. Fix: a PMOS gated by EN
+pulls that node to VDD when EN falls. Run:
+``signoff sim signoff/twinhold.toml bootstrap_ron --corner slow``.
+
+1.10 Bootstrap on-resistance at slow
+------------------------------------
+
+Symptom: 66.8 ohm at slow and 0.85 V with a 32 um switch and a 0.4 pF boost
+cap, against 60 ohm. Cause: body effect and charge sharing with the gate left
+about 0.86 V of gate drive. Fix: a 0.45 pF boost cap and a 48 um switch,
+56.2 ohm after the final sizing. Run:
+``signoff sim signoff/twinhold.toml bootstrap_ron --corner slow``.
+
+1.11 Bootstrap stress at fast
+-----------------------------
+
+Symptom: 1.68 V gate to source on the enable device of the top switch's gate
+node at fast. Cause: the bottom plate dipped to -0.36 V at turn-on while the
+gate and the top switch's gate drew charge with that plate floating. A clamp
+NMOS from VIN to the bottom plate, gated by EN, raised the plate before the
+gate pull-down released and gave 1.54 V, and gating the clamp with a delayed
+enable was worse. Fix: clamp 1.5 um, top switch 5 um, bottom-plate switch
+8 um, which gives 1.437 V. Run:
+``signoff sim signoff/twinhold.toml bootstrap_stress --corner fast``.
+
+1.12 Clock generator operating point at slow
+--------------------------------------------
+
+Symptom: ``Transient op failed, timestep too small`` in the clock generator
+bench at slow. Cause: floating stack nodes and latch nodes made gmin and
+source stepping fail. Fix: the bench ramps its supplies from zero with uic,
+and EN low resets every latch and the divider. Run:
+``signoff sim signoff/twinhold.toml clockgen_phases --corner slow``.
+
+1.13 Hold phase late at slow
+----------------------------
+
+Symptom: with a NOR hold latch the hold phase rose 0.95 ns after the sampling
+edge at slow, against 0.8 ns for the phases. Cause: two rising edges through
+series PMOS stacks. Fix: a NAND latch with active-low set and reset pulses,
+418 ps from track fall to hold rise. Run:
+``signoff sim signoff/twinhold.toml clockgen_phases --corner slow``.
+
+1.14 String test in a bench
+---------------------------
+
+Symptom: the clock generator bench measured the wrong channel's edges. Cause:
+``if $channel = a`` in the ngspice control language silently took the else
+branch. Fix: a numeric channel index. Run:
+``signoff sim signoff/twinhold.toml clockgen_phases --corner typical``.
+
