@@ -5,15 +5,20 @@
 * ------------------------------------------------------------------------------
 
 .param dm_target=0
+.param vi_dm=0 ii_dm=0 vi_cm=0 ii_cm=0
+
+* The hold state leaves CMFB booster wells and gates with no DC path, and the
+* Newton operating point fails without one. 1e12 ohm is four decades above any
+* node impedance at the lowest analysed frequency.
+.option rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * One channel in hold, with its loop breaks
 * ------------------------------------------------------------------------------
 
-* Four copies share the operating point and each takes one excitation, so that
-* one AC run gives both halves of the double injection for both loops. Each
-* copy has its own supply and VCM source, so no excitation leaks into another.
-.subckt hold params: vi_dm=0 ii_dm=0 vi_cm=0 ii_cm=0
+* One copy, run four times with one excitation each. Four copies in one
+* operating point do not converge.
+.subckt hold
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 vvcm vcmsrc 0 0.55
@@ -25,10 +30,7 @@ vrst rst 0 0
 
 xbias en vbp vbpc vbn vbnc vcmi vdd 0 bias
 
-* ------------------------------------------------------------------------------
 * OTA and CMFB in hold
-* ------------------------------------------------------------------------------
-
 xota gp gn outp outn ctrl_ota vbp vbpc vbn vbnc vdd 0 ota
 xcmfb outp outn vcm vbn ctrl_cmfb pr ph rst vdd 0 cmfb
 
@@ -69,16 +71,21 @@ xcln outn 0 cap_cmim w=18.2u l=18.2u m=1
 * Loop breaks (double injection)
 * ------------------------------------------------------------------------------
 
-* Differential loop, broken at both OTA gates
+* Every break has the positive side of its voltage source on the forward input
+* and injects its current into the return side.
+
+* differential loop, broken at both OTA gates
 vidp gp ap dc 0 ac {vi_dm}
 vidn gn an dc 0 ac {-vi_dm}
 iidp 0 ap dc 0 ac {ii_dm}
 iidn 0 an dc 0 ac {-ii_dm}
 
-* Common-mode loop, broken at VCTRL
+* common-mode loop, broken at VCTRL between the OTA sink gates and the CMFB
+* sense capacitors, both capacitive
 vic ctrl_ota ctrl_cmfb dc 0 ac {vi_cm}
 iic 0 ctrl_cmfb dc 0 ac {ii_cm}
 
+* ------------------------------------------------------------------------------
 * Operating point
 * ------------------------------------------------------------------------------
 
@@ -95,19 +102,38 @@ lcm scm ctrl_cmfb 1e9
 .ends
 
 * ------------------------------------------------------------------------------
-* Copies
+* Known-answer loop
 * ------------------------------------------------------------------------------
 
-xdmv hold vi_dm=0.5
-xdmi hold ii_dm=0.5
-xcmv hold vi_cm=1
-xcmi hold ii_cm=1
+* A transconductor into R and C, returned by a capacitive divider, broken like
+* the CM loop between two capacitive nodes. Its loop gain is
+* gm R (C1 / (C1 + C2 + Ca)) / (1 + j f / fp), with fp set by Cb and the
+* divider seen from node b.
+.subckt known params: vi=0 ii=0
+gfw b 0 a 0 1m
+rb b 0 1meg
+cb b 0 1p
+c1 b c 100f
+c2 c 0 50f
+ca a 0 150f
+vinj a c dc 0 ac {vi}
+iinj 0 c dc 0 ac {ii}
+.ends
+
+* ------------------------------------------------------------------------------
+* Instances
+* ------------------------------------------------------------------------------
+
+xh hold
+xkv known vi=1
+xki known ii=1
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 
 .control
+set failed = 0
 set dm_pm = 1000
 set cm_pm = 1000
 set dm_ugf = 1e12
@@ -117,31 +143,91 @@ foreach target -0.5 0 0.5
   let level_next = $level + 1
   set level = "$&level_next"
   alterparam dm_target = $target
+
+  * operating point
+  alterparam vi_dm = 0
+  alterparam ii_dm = 0
+  alterparam vi_cm = 0
+  alterparam ii_cm = 0
   reset
   op
-  let outp_x = v(xdmv.outp)
-  let outn_x = v(xdmv.outn)
-  print outp_x outn_x
-  ac dec 20 1e4 1e10
+  let outp_x = v(xh.outp)
+  let outn_x = v(xh.outn)
+  let cm_x = (v(xh.outp) + v(xh.outn))/2
+  if abs(outp_x - outn_x - $target) > 0.02 or abs(cm_x - 0.55) > 0.02
+    echo "loop: level $level: operating point off target"
+    set failed = 1
+  end
+  echo "loop: level $level: outp $&outp_x V, outn $&outn_x V"
 
-  * differential loop, double injection
-  let dm_tv = -(v(xdmv.ap)-v(xdmv.an))/(v(xdmv.gp)-v(xdmv.gn))
-  let if_dm = -(i(v.xdmi.vidp)-i(v.xdmi.vidn))
-  let dm_ti = (1 - if_dm)/if_dm
+  * differential voltage injection
+  alterparam vi_dm = 0.5
+  reset
+  ac dec 20 1e4 1e10
+  set plot_dmv = $curplot
+  let ratio = -(v(xh.ap)-v(xh.an))/(v(xh.gp)-v(xh.gn))
+
+  * differential current injection
+  alterparam vi_dm = 0
+  alterparam ii_dm = 0.5
+  reset
+  ac dec 20 1e4 1e10
+  set plot_dmi = $curplot
+  let ratio = -(i(v.xh.vidp)-i(v.xh.vidn))
+
+  * common-mode voltage injection
+  alterparam ii_dm = 0
+  alterparam vi_cm = 1
+  reset
+  ac dec 20 1e4 1e10
+  set plot_cmv = $curplot
+  let ratio = -v(xh.ctrl_cmfb)/v(xh.ctrl_ota)
+
+  * common-mode current injection
+  alterparam vi_cm = 0
+  alterparam ii_cm = 1
+  reset
+  ac dec 20 1e4 1e10
+  let ratio = -i(v.xh.vic)
+
+  * known-answer loop, against its formula
+  let k_tv = -v(xkv.c)/v(xkv.a)
+  let k_if = -i(v.xki.vinj)
+  let k_ti = (1 - k_if)/k_if
+  let k_t = (k_tv*k_ti - 1)/(k_tv + k_ti + 2)
+  let k_div = 100f/(100f + 50f + 150f)
+  let k_cb = 1p + 100f*(50f + 150f)/(100f + 50f + 150f)
+  let k_fp = 1/(2*pi*1meg*k_cb)
+  let k_ref = 1000*k_div/(1 + j(frequency/k_fp))
+  let k_err = vecmax(mag(k_t/k_ref - 1))
+  if k_err > 1e-3
+    echo "loop: known-answer loop off its formula by $&k_err"
+    set failed = 1
+  end
+
+  * differential loop
+  let dm_tv = {$plot_dmv}.ratio
+  let dm_if = {$plot_dmi}.ratio
+  let dm_ti = (1 - dm_if)/dm_if
   let dm_t = (dm_tv*dm_ti - 1)/(dm_tv + dm_ti + 2)
   let dm_db = db(dm_t)
   let dm_ph = 180/pi*cph(dm_t)
+  let dm_g0 = dm_db[0]
+  let dm_re0 = real(dm_t[0])
+  if dm_re0 le 0 or dm_g0 le 0
+    echo "loop: level $level: differential loop not negative feedback at 10 kHz"
+    set failed = 1
+  end
   let ugf_x = -1
-  let ph_x = 0
+  let ph_x = 1000
   meas ac ugf_x when dm_db=0 fall=1
   meas ac ph_x find dm_ph when dm_db=0 fall=1
-  meas ac g0_x find dm_db at=1e4
-  let pm_x = 180 + ph_x
-  if ugf_x < 0
-    let pm_x = -180
+  if ugf_x le 0 or ph_x ge 1000
+    echo "loop: level $level: no unity-gain crossing of the differential loop"
+    set failed = 1
   end
-  print g0_x ugf_x pm_x
-  set gain$level = "$&g0_x"
+  let pm_x = 180 + ph_x
+  set gain$level = "$&dm_g0"
   if pm_x < $dm_pm
     set dm_pm = "$&pm_x"
   end
@@ -149,34 +235,49 @@ foreach target -0.5 0 0.5
     set dm_ugf = "$&ugf_x"
   end
 
-  * common-mode loop, double injection
-  let cm_tv = -v(xcmv.ctrl_cmfb)/v(xcmv.ctrl_ota)
-  let if_cm = -i(v.xcmi.vic)
-  let cm_ti = (1 - if_cm)/if_cm
+  * common-mode loop
+  let cm_tv = {$plot_cmv}.ratio
+  let cm_if = ratio
+  let cm_ti = (1 - cm_if)/cm_if
   let cm_t = (cm_tv*cm_ti - 1)/(cm_tv + cm_ti + 2)
   let cm_db = db(cm_t)
   let cm_ph = 180/pi*cph(cm_t)
+  let cm_g0 = cm_db[0]
+  let cm_re0 = real(cm_t[0])
+  if cm_re0 le 0 or cm_g0 le 0
+    echo "loop: level $level: common-mode loop not negative feedback at 10 kHz"
+    set failed = 1
+  end
   let cugf_x = -1
-  let cph_x = 0
+  let cph_x = 1000
   meas ac cugf_x when cm_db=0 fall=1
   meas ac cph_x find cm_ph when cm_db=0 fall=1
-  meas ac cg0_x find cm_db at=1e4
-  let cpm_x = 180 + cph_x
-  if cugf_x < 0
-    let cpm_x = -180
+  if cugf_x le 0 or cph_x ge 1000
+    echo "loop: level $level: no unity-gain crossing of the common-mode loop"
+    set failed = 1
   end
-  print cg0_x cugf_x cpm_x
+  let cpm_x = 180 + cph_x
   if cpm_x < $cm_pm
     set cm_pm = "$&cpm_x"
   end
+
+  let dm_ugf_x = ugf_x/1e6
+  let cm_ugf_x = cugf_x/1e6
+  echo "loop: level $level: dm $&dm_g0 dB, $&dm_ugf_x MHz, $&pm_x deg"
+  echo "loop: level $level: cm $&cm_g0 dB, $&cm_ugf_x MHz, $&cpm_x deg"
 end
 
-let dm_phase_margin_deg = $dm_pm
-let cm_phase_margin_deg = $cm_pm
-let loop_gain_030_db = $gain1
-let loop_gain_055_db = $gain2
-let loop_gain_080_db = $gain3
-let dm_ugf_mhz = $dm_ugf / 1e6
-print dm_phase_margin_deg cm_phase_margin_deg loop_gain_030_db loop_gain_055_db loop_gain_080_db dm_ugf_mhz
+* A figure that could not be computed voids the run.
+if $failed = 1
+  echo "Error: loop: a figure could not be computed, none is printed"
+else
+  let dm_phase_margin_deg = $dm_pm
+  let cm_phase_margin_deg = $cm_pm
+  let loop_gain_030_db = $gain1
+  let loop_gain_055_db = $gain2
+  let loop_gain_080_db = $gain3
+  let dm_ugf_mhz = $dm_ugf / 1e6
+  print dm_phase_margin_deg cm_phase_margin_deg loop_gain_030_db loop_gain_055_db loop_gain_080_db dm_ugf_mhz
+end
 .endc
 .end
