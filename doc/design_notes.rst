@@ -144,3 +144,49 @@ Symptom: the clock generator bench measured the wrong channel's edges. Cause:
 branch. Fix: a numeric channel index. Run:
 ``signoff sim signoff/twinhold.toml clockgen_phases --corner typical``.
 
+1.15 Empty CMFB netlist in the loop bench
+-----------------------------------------
+
+Symptom: the common-mode part of the loop bench divided by zero, and every
+loop run was void. Cause: the CMFB had been netlisted with the xschem set-up
+of another kit, which the shell's PDK variable named, so every device was an
+``IS MISSING`` comment, and make kept the stale file. Fix: the Makefile always
+uses the IHP kit, deletes a netlist whose command fails and rejects one with
+missing symbols. The earlier loop figures, made without the CMFB load, were
+dropped. Run: ``signoff sim signoff/twinhold.toml loop --corner typical``.
+
+1.16 Operating point of the loop bench with the CMFB
+----------------------------------------------------
+
+Symptom: gmin and source stepping failed, and the transient operating point
+then put the outputs at 1.1 V, because the servo chokes of the bench act as
+opens. Cause: the CMFB booster wells and gates have no DC path in hold, and
+four copies of the loop shared one operating point. Fix: ``rshunt=1e12`` in
+the bench (checked to add no noise) and one copy of the loop for each
+injection. Run: ``signoff sim signoff/twinhold.toml loop`` at all three
+corners.
+
+1.17 Track operating point in the noise bench
+---------------------------------------------
+
+Symptom: the track operating point failed. Cause: the input servo chokes of the
+bench fought the output reset switch. Fix: the servos are cut off by a
+noiseless 1e12 ohm resistor in the track case. Run:
+``signoff sim signoff/twinhold.toml noise --corner typical``.
+
+1.18 Loop gain at the fast corner
+---------------------------------
+
+Symptom: loop gain 35.0 dB with the outputs at 0.30 V and 0.80 V at fast,
+46.6 dB at 0.55 V, against 60 dB. Cause: at ff/125 C with OUTP at 0.30 V the
+folding node sits at 0.246 V, so the NMOS cascode has 0.059 V across it
+against a saturation voltage of 0.21 V, and the sinks have 0.246 V against
+0.18 V. At these current densities the saturation voltage does not fall below
+about 0.17 V at 125 C, which is the failing case of finding R1 of the design
+review. One attempt lowered the cascode bias resistor from 52 um to 40 um and
+to 30 um; it cost 2.4 dB to 5.6 dB at slow and gained only 2.4 dB at fast, so
+it was not kept. The fix still to make is several times wider sinks and
+cascodes near weak inversion at fast, with the booster level shifts moved
+with them, and a bias current that rises less from slow to fast. Run:
+``signoff sim signoff/twinhold.toml loop --corner fast``.
+
