@@ -5,23 +5,24 @@ LUF-TWINHOLD power-down current, whole circuit
 
 .include ../spice/twinhold.spice
 
-.param vdiff=0 vcm=0.55 tclk=12.5n tpd=20n
+.param vdiff=0 vcm=0.55 tclk=12.5n tpd=25n
 
 * ==============================================================================
 * Supply, references and clock
 * ==============================================================================
 
-vsup  vdd_src 0 dc {vdd}
+* supply ramps up with PD high, as at power-up
+vsup  vdd_src 0 pwl(0 0 10n {vdd})
 rsup  vdd_src vdd 1
 vgnd  vss 0 dc 0
 
 vvcm  vcm_src 0 dc {vcm}
 rvcm  vcm_src vcm 100
 
-vclk  clk_src 0 pulse(0 {vdd} 5n 50p 50p {tclk/2-50p} {tclk})
+vclk  clk_src 0 pulse(0 {vdd} 15n 50p 50p {tclk/2-50p} {tclk})
 rclk  clk_src clk 50
 
-vpd   pd_src 0 dc {vdd}
+vpd   pd_src 0 pwl(0 0 10n {vdd})
 rpd   pd_src pd 50
 
 * ==============================================================================
@@ -49,7 +50,7 @@ xlrd ready vss cap_cmim w=7u l=7u
 
 .control
 save vsup#branch
-tran 100p 600n
+tran 100p 600n uic
 meas tran isup avg i(vsup) from=200n to=600n
 let supply_ua = -isup*1e6
 print supply_ua

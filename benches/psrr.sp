@@ -5,14 +5,15 @@ LUF-TWINHOLD supply rejection, whole circuit with and without ripple
 
 .include ../spice/twinhold.spice
 
-.param fin=19.375meg amp=0.25 vcm=0.55 tclk=12.5n tpd=20n
+.param fin=19.375meg amp=0.25 vcm=0.55 tclk=12.5n tpd=25n
 .param ripple=5m frip=1.25meg
 
 * ==============================================================================
 * Supply, references and clock
 * ==============================================================================
 
-vsup  vdd_dc 0 dc {vdd}
+* supply ramps up with PD high, as at power-up
+vsup  vdd_dc 0 pwl(0 0 10n {vdd})
 * ripple in series with the supply, removed for the second record
 vrip  vdd_src vdd_dc dc 0 sin(0 {ripple} {frip} 0 0 0)
 rsup  vdd_src vdd 1
@@ -21,10 +22,10 @@ vgnd  vss 0 dc 0
 vvcm  vcm_src 0 dc {vcm}
 rvcm  vcm_src vcm 100
 
-vclk  clk_src 0 pulse(0 {vdd} 5n 50p 50p {tclk/2-50p} {tclk})
+vclk  clk_src 0 pulse(0 {vdd} 15n 50p 50p {tclk/2-50p} {tclk})
 rclk  clk_src clk 50
 
-vpd   pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd+50p} 0)
+vpd   pd_src 0 pwl(0 0 10n {vdd} {tpd} {vdd} {tpd+50p} 0)
 rpd   pd_src pd 50
 
 * ==============================================================================
@@ -57,12 +58,12 @@ set wr_vecnames
 set numdgt=12
 
 * record with ripple
-tran 100p 2.26u
+tran 100p 2.26u uic
 wrdata psrr_ripple.dat v(clk) v(ready) v(holda) v(holdb) v(outap) v(outan) v(outbp) v(outbn)
 
 * same record without it
 alter @vrip[sin] = [ 0 0 1.25meg 0 0 0 ]
-tran 100p 2.26u
+tran 100p 2.26u uic
 wrdata psrr_clean.dat v(clk) v(ready) v(holda) v(holdb) v(outap) v(outan) v(outbp) v(outbn)
 .endc
 

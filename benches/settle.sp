@@ -7,22 +7,23 @@ LUF-TWINHOLD settling after a full-scale step, one channel
 
 .param vcm=0.55 fs=0.5 tclk=12.5n
 * sampling edge k = 42, ten cycles after SAMPLE_EN
-.param tedge={5n+42*tclk} tstep={tedge-tclk/2} ten={5n+32*tclk+0.5n}
+.param tedge={15n+42*tclk} tstep={tedge-tclk/2} ten={15n+32*tclk+0.5n}
 
 * ==============================================================================
 * Supply, references and enables
 * ==============================================================================
 
-vsup  vdd_src 0 dc {vdd}
+* supply ramps up with every enable low
+vsup  vdd_src 0 pwl(0 0 10n {vdd})
 rsup  vdd_src vdd 1
 vgnd  vss 0 dc 0
 
 vvcm  vcm_src 0 dc {vcm}
 rvcm  vcm_src vcm 100
 
-vbias bias_src 0 pwl(0 0 2n 0 2.05n {vdd})
+vbias bias_src 0 pwl(0 0 12n 0 12.05n {vdd})
 rbias bias_src bias_en 50
-vcmfb cmfb_src 0 pwl(0 {vdd} {ten} {vdd} {ten+50p} 0)
+vcmfb cmfb_src 0 pwl(0 0 10n {vdd} {ten} {vdd} {ten+50p} 0)
 rcmfb cmfb_src cmfb_rst 50
 vsamp samp_src 0 pwl(0 0 {ten} 0 {ten+50p} {vdd})
 rsamp samp_src sample_en 50
@@ -33,7 +34,7 @@ rsamp samp_src sample_en 50
 
 * The B source only selects between two bench waveforms, and switches while
 * both are at vdd, so the clock edge itself stays the pulse source's.
-vclkp clk_run 0 pulse(0 {vdd} 5n 50p 50p {tclk/2-50p} {tclk})
+vclkp clk_run 0 pulse(0 {vdd} 15n 50p 50p {tclk/2-50p} {tclk})
 bclk  clk_src 0 v = time < {tedge+100p} ? v(clk_run) : {vdd}
 rclk  clk_src clk 50
 
@@ -61,16 +62,16 @@ xlhb holdb vss cap_cmim w=7u l=7u
 
 .control
 save outap outan outbp outbn holda holdb
-tran 100p 760n
+tran 100p 770n uic
 
 * the channel that samples at the stopped edge is the one still holding
-* 541.025 ns is 11 ns after the 50% point of edge 42 (tedge + 25 ps)
-meas tran hold_a find v(holda) at=750n
-meas tran hold_b find v(holdb) at=750n
-meas tran held_a find v(outap,outan) at=541.025n
-meas tran final_a find v(outap,outan) at=750n
-meas tran held_b find v(outbp,outbn) at=541.025n
-meas tran final_b find v(outbp,outbn) at=750n
+* 551.025 ns is 11 ns after the 50% point of edge 42 (tedge + 25 ps)
+meas tran hold_a find v(holda) at=760n
+meas tran hold_b find v(holdb) at=760n
+meas tran held_a find v(outap,outan) at=551.025n
+meas tran final_a find v(outap,outan) at=760n
+meas tran held_b find v(outbp,outbn) at=551.025n
+meas tran final_b find v(outbp,outbn) at=760n
 if hold_a > hold_b
   let held = held_a
   let final = final_a
