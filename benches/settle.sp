@@ -63,15 +63,17 @@ xlhb holdb vss cap_cmim w=7u l=7u
 .control
 save outap outan outbp outbn holda holdb
 tran 100p 770n uic
+let diff_a = v(outap) - v(outan)
+let diff_b = v(outbp) - v(outbn)
 
 * the channel that samples at the stopped edge is the one still holding
 * 551.025 ns is 11 ns after the 50% point of edge 42 (tedge + 25 ps)
 meas tran hold_a find v(holda) at=760n
 meas tran hold_b find v(holdb) at=760n
-meas tran held_a find v(outap,outan) at=551.025n
-meas tran final_a find v(outap,outan) at=760n
-meas tran held_b find v(outbp,outbn) at=551.025n
-meas tran final_b find v(outbp,outbn) at=760n
+meas tran held_a find diff_a at=551.025n
+meas tran final_a find diff_a at=760n
+meas tran held_b find diff_b at=551.025n
+meas tran final_b find diff_b at=760n
 if hold_a > hold_b
   let held = held_a
   let final = final_a
