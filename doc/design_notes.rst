@@ -190,3 +190,32 @@ cascodes near weak inversion at fast, with the booster level shifts moved
 with them, and a bias current that rises less from slow to fast. Run:
 ``signoff sim signoff/twinhold.toml loop --corner fast``.
 
+1.19 Third harmonic at -52.8 dBc
+--------------------------------
+
+Symptom: SFDR of 52.8 dBc at typical in the whole-circuit spectrum, set by the
+aliased third harmonic, with the image and offset spurs near -80 dBc. Cause:
+the held output is still settling at 11 ns, and that remaining settling is
+nonlinear. The track path alone gives -87 dBc, and one channel's hold gives
+-52.2 dBc at 11 ns and -57.1 dBc at 12.5 ns. A single exponential through the
+two readings has a tail of about 2.7 ns, against about 0.5 ns for the main
+closed-loop pole, which points at the gain-boost amplifiers of the OTA (20 uA
+tails, long channels) being slower than the loop. That attribution is
+inferred and was not confirmed by a run with faster boosters. Fix, not made
+yet: booster unity-gain frequency above about 320 MHz and below the folding
+pole, for example three times the booster tail current at about 0.38 mW for
+both OTAs. Doubling the input switch made the sampled charge 24 dB worse and
+is not a fix. Runs: ``signoff sim signoff/twinhold.toml fft --corner
+typical``, ``hd3_track`` and ``hd3_hold`` at typical.
+
+1.20 Warm-up and resampling in the third-harmonic benches
+---------------------------------------------------------
+
+Symptom: the first track-path run showed -64.4 dBc of third harmonic with a
+broadband floor of -72 dBc to -64 dBc, and an ideal source read through the
+same measurement gave a floor of -80.9 dBc. Cause: sample 0 came from the
+first track phase after the operating point, and ``meas find at=`` read the
+adaptive time points. Fix: eight warm-up cycles and ``linearize`` onto a 5 ps
+grid, which gave -87.0 dBc for the track path and -190.9 dBc for the ideal
+source. Run: ``hd3_track`` at typical, before and after.
+
