@@ -36,7 +36,9 @@ bench has been run on the circuit as built.
      - Output-branch devices sized for at most 0.12 V at ff/125 C, cascodes
        from a wide-swing bias, headroom budgeted at both temperature ends.
      - loop bench, loop gain at 0.30, 0.55 and 0.80 V per side at every
-       corner; fft at fast.
+       corner; fft at fast. Open: 62.4 dB at slow, 57.6 dB at typical and
+       35.0 dB at fast with an output at 0.30 V, because the folding node
+       leaves the cascode no headroom at ff/125 C.
    * - R2
      - At ss/1.08 V/-40 C an NMOS and a PMOS at 0.55 V are both below
        threshold, so a transmission-gate flip-around switch is about
@@ -44,8 +46,9 @@ bench has been run on the circuit as built.
      - high
      - Flip-around and output reset switches bootstrapped with the same
        constant-VGS cell, CMFB switches at VCM with boosted gates.
-     - bootstrap_ron sweep from 0.25 V to 0.85 V at slow; loop and settle at
-       slow.
+     - bootstrap_ron sweep from 0.25 V to 0.85 V at slow, 56.2 ohm worst;
+       loop at slow, 72.1 degrees. Settle at slow is 0.48 % against 0.05 %,
+       traced to the OTA's settling tail rather than the switches.
    * - R3
      - Two synchroniser flops clocked at 80 MHz during power-down draw more
        than the 5 uA budget together, and a co-simulated sequencer draws no
@@ -54,7 +57,8 @@ bench has been run on the circuit as built.
      - Nothing is clocked during power-down. The clock gate and reset
        synchroniser are kit cells, simulated at transistor level in every
        whole-circuit deck.
-     - powerdown at typical and fast.
+     - powerdown at typical, 1.50 uA. At fast, 10.6 uA against the 20 uA
+       stretch row, from the deck before its supply-ramp start.
    * - R4
      - The sampled noise is 2kT/(beta Cs), the flip switch adds about 40 uV
        and the bcs capacitors are 0.9 times nominal, so with gamma times
@@ -63,7 +67,8 @@ bench has been run on the circuit as built.
      - Cs of 1.2 pF a side, 0.3 pF output cap a side, OTA at 1.45 mA, noise
        budget 220 uV.
      - noise bench at every corner at 125 C, printing the sampled, hold and
-       switch terms.
+       switch terms. Open: 319 uV to 338 uV, with the hold term 60 % to 70 %
+       over its budget.
    * - R5
      - A track gate built from a delayed CLK and the selects sees the select
        change while its clock input is still low, and pulses the idle
@@ -72,6 +77,7 @@ bench has been run on the circuit as built.
      - Each channel's track, hold and reset phases are derived from its own
        bottom-plate phase, never from CLK and the selects again.
      - clockgen_phases at slow and fast, idle channel's peak below 0.1 VDD.
+       Met: 0.4 mV at both.
    * - R6
      - With CLK gated directly by PD, a 3 ns pulse inside CLK low toggles
        the divider early and leaves channel A on the odd edges with READY
@@ -79,7 +85,10 @@ bench has been run on the circuit as built.
      - medium
      - PD resets the sequencer at once and drops READY. The clock generator
        is enabled only by SAMPLE_EN through a latch-based clock gate.
-     - sequencer_cosim with a PD pulse; clockgen_phases with an enable pulse.
+     - sequencer_cosim with a PD pulse, which drops READY, BIAS_EN and
+       SAMPLE_EN within 0.7 ns at every corner; clockgen_phases with an
+       enable pulse, after which channel A tracks first again. The
+       sequencer's own bench cases are not built yet.
    * - R7
      - The stress budget as stated for every terminal pair cannot be met by
        any constant-VGS switch, since gate to bulk reaches 1.9 V.
@@ -87,7 +96,8 @@ bench has been run on the circuit as built.
      - The budget is \|VGS\|, \|VGD\| and \|VDS\| of every device at most
        1.45 V at fast with a 1.2 Vppd input. Junctions are judged as
        reverse bias.
-     - bootstrap_stress at fast.
+     - bootstrap_stress at fast, 1.437 V worst. The flip-around and reset
+       connections were not run.
    * - R8
      - The supply ripple is common mode and reaches the differential output
        only as sidebands at fin +/- 1.25 MHz, one of which falls on the
@@ -95,26 +105,29 @@ bench has been run on the circuit as built.
      - medium
      - The psrr bench runs with the tone on, with and without ripple, and
        reads the largest bin of the complex difference of the two records.
-     - psrr at every corner.
+     - psrr at every corner. PSRR_REVIEW
    * - R9
      - At reltol 1e-3 the integration error is near the -60 dBc spurs that
        are measured, and at 1e-4 a whole-circuit run is about 21 minutes.
      - medium
      - 20 CPU-minute budget per whole-circuit run at reltol 1e-4, and a
        recorded comparison of the spurs at 1e-3 and 1e-4.
-     - recorded 250 ns slice at both tolerances.
+     - recorded 250 ns slice at both tolerances. Open: not run yet. The
+       fft run at typical took 25.5 CPU-minutes alone on the machine and
+       27.0 under load, over the 20-minute budget.
    * - R10
      - Taken as channel differences at 3 sigma with 5 ps of deterministic
        skew, the stated sigmas give an image of -52.5 dBc to -55 dBc.
      - low
      - Sigmas stated as channel differences at 3 sigma, image planned at
        -55 dBc.
-     - mismatch bench, not built yet.
+     - mismatch bench. Open: not built yet.
    * - R11
      - A 24-cycle bias window equals the 300 ns start-up limit.
      - low
      - Bias window of 32 cycles, 46 cycles to READY.
-     - startup and wake at every corner.
+     - startup and wake at every corner. Met: start-up at most 176.1 ns,
+       READY 565 ns after PD release.
    * - R12
      - The hold phase of a channel must end before its own bottom-plate
        phase rises again, yet that phase has no edge between the sampling
@@ -128,4 +141,5 @@ bench has been run on the circuit as built.
        still gives more than 11 ns of hold. The hold phase is forced low
        while the clock generator is disabled.
      - clockgen_phases at every corner: hold end to own bottom-plate rise,
-       and hold length.
+       and hold length, both rows of the project's configuration. Met: at
+       least 5988 ps and 12.26 ns.

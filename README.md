@@ -15,9 +15,36 @@ PD  --> [clock gate + synchroniser, kit cells] --> [wake-up sequencer] --> BIAS_
 [bias: constant-gm, start-up, PD] --> OTA biases, VCMI       VCM from outside --> CMFB
 ```
 
-RESULTS_TABLE
+## 2 Results
 
-## 2 Use
+The table below gives every figure of the specification that has a bench, from the schematics with estimated wire loads. Figures of the fft, psrr, wake and powerdown benches come from `signoff sim signoff/twinhold.toml BENCH --corner CORNER` at commit 8e21b2a, settle at commit 8ce4203, and the loop, noise, startup and clockgen_phases benches from the same command on the same cell schematics. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis.
+
+| Figure | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| Tone against input (dB) | -1.0 to 0.5 | 0.027 | -0.036 | -0.100 | met |
+| SFDR (dBc) | at least 60 | 53.0 | 43.8 | 59.2 | not met |
+| SNDR (dB) | | 50.6 | 37.4 | 56.2 | |
+| Image at fs/2 - fin, no mismatch (dBc) | | -77.9 | -51.9 | -77.3 | |
+| Offset spur at fs/2, no mismatch (dBc) | | -77.1 | -75.0 | -83.4 | |
+| Power at 80 MS/s (mW) | at most 5.0 at typical | 3.55 | 1.93 | 6.45 | met |
+| Held error 11 ns after a full-scale step (%) | at most 0.05 at slow | | 0.48 | | not met |
+| Output noise, differential (uVrms) | at most 250 | 328 | 338 | 319 | not met |
+| PSRR, 10 mVpp at 1.25 MHz (dB) | at least 45 | PSRR_TYP | PSRR_SLOW | PSRR_FAST | PSRR_STATUS |
+| PD release to READY (ns) | at most 1000 | 565.4 | 565.6 | 565.3 | met |
+| Held error at READY (%) | at most 0.1 | 1.51 | 2.84 | 3.10 | not met |
+| Power-down current (uA) | at most 5 at typical | 1.50 | | | met |
+| Differential loop phase margin (deg) | at least 60 | 85.0 | 72.1 | 94.7 | met |
+| Common-mode loop phase margin (deg) | at least 45 | 86.2 | 91.7 | 87.8 | met |
+| Loop gain at 0.30 / 0.55 / 0.80 V per side (dB) | plan: at least 60 | 57.6 / 59.2 / 57.6 | 62.4 / 63.1 / 62.4 | 35.0 / 46.6 / 35.0 | |
+| Bias start-up (ns) | at most 300 | 122.5 | 176.1 | 80.1 | met |
+| Hold end to own bottom-plate rise (ps) | at least 150 | 6077 | 5988 | 6113 | met |
+| Hold length (ns) | at least 11 | 12.34 | 12.26 | 12.38 | met |
+
+The rows that are not met, and the rows whose benches are not built yet (mismatch image and offset spur, model agreement, the sequencer's logic checks), stand in signoff/pending with their reasons. The spectrum at typical below is from the fft run at commit 8e21b2a.
+
+![Interleaved spectrum at typical](doc/spectrum_typical.png)
+
+## 3 Use
 
 The main job runs the whole circuit at the typical corner and prints the interleaved tone, SFDR, SNDR and power, then writes the spectrum plot doc/spectrum_typical.png:
 
@@ -29,7 +56,7 @@ The tests run the measurement scripts' unit tests and then the sign-off on every
 
 Both need the project's sign-off tool, `signoff`, on the PATH, together with xschem, ngspice 45 with its vlnggen script, Verilator, Python 3.11 with numpy, scipy, pytest and matplotlib, and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-## 3 Layout of the repository
+## 4 Layout of the repository
 
 The files are arranged by view, as listed in the table below.
 
