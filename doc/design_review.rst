@@ -57,8 +57,8 @@ bench has been run on the circuit as built.
      - Nothing is clocked during power-down. The clock gate and reset
        synchroniser are kit cells, simulated at transistor level in every
        whole-circuit deck.
-     - powerdown at typical, 1.50 uA. At fast, 10.6 uA against the 20 uA
-       stretch row, from the deck before its supply-ramp start.
+     - powerdown at typical, 1.50 uA, and at fast 10.8 uA against the
+       20 uA stretch row.
    * - R4
      - The sampled noise is 2kT/(beta Cs), the flip switch adds about 40 uV
        and the bcs capacitors are 0.9 times nominal, so with gamma times
@@ -105,7 +105,8 @@ bench has been run on the circuit as built.
      - medium
      - The psrr bench runs with the tone on, with and without ripple, and
        reads the largest bin of the complex difference of the two records.
-     - psrr at every corner. PSRR_REVIEW
+     - psrr at every corner. Open: 33.4 dB at typical, 19.4 dB at slow and
+       42.0 dB at fast, each set by a ripple sideband of the tone.
    * - R9
      - At reltol 1e-3 the integration error is near the -60 dBc spurs that
        are measured, and at 1e-4 a whole-circuit run is about 21 minutes.

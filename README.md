@@ -29,10 +29,10 @@ The table below gives every figure of the specification that has a bench, from t
 | Power at 80 MS/s (mW) | at most 5.0 at typical | 3.55 | 1.93 | 6.45 | met |
 | Held error 11 ns after a full-scale step (%) | at most 0.05 at slow | | 0.48 | | not met |
 | Output noise, differential (uVrms) | at most 250 | 328 | 338 | 319 | not met |
-| PSRR, 10 mVpp at 1.25 MHz (dB) | at least 45 | PSRR_TYP | PSRR_SLOW | PSRR_FAST | PSRR_STATUS |
+| PSRR, 10 mVpp at 1.25 MHz (dB) | at least 45 | 33.4 | 19.4 | 42.0 | not met |
 | PD release to READY (ns) | at most 1000 | 565.4 | 565.6 | 565.3 | met |
 | Held error at READY (%) | at most 0.1 | 1.51 | 2.84 | 3.10 | not met |
-| Power-down current (uA) | at most 5 at typical | 1.50 | | | met |
+| Power-down current (uA) | at most 5 at typical | 1.50 | | 10.8 | met |
 | Differential loop phase margin (deg) | at least 60 | 85.0 | 72.1 | 94.7 | met |
 | Common-mode loop phase margin (deg) | at least 45 | 86.2 | 91.7 | 87.8 | met |
 | Loop gain at 0.30 / 0.55 / 0.80 V per side (dB) | plan: at least 60 | 57.6 / 59.2 / 57.6 | 62.4 / 63.1 / 62.4 | 35.0 / 46.6 / 35.0 | |
