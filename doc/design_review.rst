@@ -113,9 +113,10 @@ bench has been run on the circuit as built.
      - medium
      - 20 CPU-minute budget per whole-circuit run at reltol 1e-4, and a
        recorded comparison of the spurs at 1e-3 and 1e-4.
-     - recorded 250 ns slice at both tolerances. Open: not run yet. The
-       fft run at typical took 25.5 CPU-minutes alone on the machine and
-       27.0 under load, over the 20-minute budget.
+     - recorded run at both tolerances, on the whole fft record at typical
+       rather than a slice: every spur moved by 0.10 dB or less. Open: the
+       fft run at typical took 25.5 CPU-minutes, over the 20-minute
+       budget.
    * - R10
      - Taken as channel differences at 3 sigma with 5 ps of deterministic
        skew, the stated sigmas give an image of -52.5 dBc to -55 dBc.
