@@ -4,7 +4,6 @@
 
 import cmath
 import math
-import os
 import pathlib
 import subprocess
 import sys
@@ -12,6 +11,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 import pytest
+
+import post_runner
+from post_runner import write_table
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -116,33 +118,8 @@ class Run:
         return self.ready_edge + (self.ready_edge % 2)
 
 
-def write_table(path, columns, names=None, extra=True):
-    names = names or list(columns)
-    header = list(names) + (["v(unused)"] if extra else [])
-    data = np.column_stack([columns[name] for name in names] +
-                           ([np.full(len(columns["time"]), 0.25)] if extra else []))
-    with open(path, "w") as handle:
-        handle.write(" ".join(header) + "\n")
-        np.savetxt(handle, data, fmt="%.15e")
-
-
 def run_script(script, folder, vdd=VDD, arguments=(), environment=None):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    env.pop("SIGNOFF_VDD", None)
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    if vdd is not None:
-        env["SIGNOFF_VDD"] = str(vdd)
-    env.update(environment or {})
-    result = subprocess.run([sys.executable, f"scripts/{script}", *arguments], cwd=ROOT,
-                            env=env, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            figures[name.strip()] = float(value)
-    return result, figures
+    return post_runner.run_script(script, folder, vdd, arguments, environment)
 
 
 def fft_run(tmp_path, run, arguments=(), names=None):

@@ -3,16 +3,13 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
-import pathlib
-import subprocess
-import sys
 from dataclasses import dataclass
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+import post_runner
+
 VDD = 1.2
 PERIOD = 12.5e-9
 FIRST_EDGE = 3e-9
@@ -84,24 +81,11 @@ class Wake:
 
 
 def write_table(path, columns, names=COLUMNS):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + " v(extra)\n")
-        data = np.column_stack([columns[name] for name in names] + [columns["time"] * 0])
-        np.savetxt(handle, data, fmt="%.15e")
+    post_runner.write_table(path, columns, names)
 
 
 def run_wake(folder, vdd=VDD):
-    env = dict(os.environ)
-    env["SIGNOFF_DIR"] = str(folder)
-    env["SIGNOFF_VDD"] = str(vdd)
-    result = subprocess.run([sys.executable, "scripts/wake_post.py"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            figures[name.strip()] = float(value)
-    return result, figures
+    return post_runner.run_script("wake_post.py", folder, vdd)
 
 
 # ==============================================================================
