@@ -116,7 +116,8 @@ bench has been run on the circuit as built.
      - recorded run at both tolerances, on the whole fft record at typical
        rather than a slice: every spur moved by 0.10 dB or less. Open: the
        fft run at typical took 25.5 CPU-minutes, over the 20-minute
-       budget.
+       budget. A whole .ci/run took 55 minutes on 8 cores, led by the psrr
+       bench at about 52 CPU-minutes a corner.
    * - R10
      - Taken as channel differences at 3 sigma with 5 ps of deterministic
        skew, the stated sigmas give an image of -52.5 dBc to -55 dBc.
