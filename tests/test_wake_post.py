@@ -145,22 +145,14 @@ def test_outputs_exchanged_keep_the_error(tmp_path):
 # Missing and garbled input
 # ==============================================================================
 
-def test_no_pd_release_fails(tmp_path):
+@pytest.mark.parametrize("column, word", [("v(pd)", "PD"), ("v(ready)", "READY")])
+def test_signal_that_never_moves_fails(tmp_path, column, word):
     table = Wake().table()
-    table["v(pd)"] = np.zeros(len(table["time"]))
+    table[column] = np.zeros(len(table["time"]))
     write_table(tmp_path / "wake.dat", table)
     result, figures = run_wake(tmp_path)
     assert result.returncode != 0 and not figures
-    assert "PD" in result.stderr
-
-
-def test_no_ready_fails(tmp_path):
-    table = Wake().table()
-    table["v(ready)"] = np.zeros(len(table["time"]))
-    write_table(tmp_path / "wake.dat", table)
-    result, figures = run_wake(tmp_path)
-    assert result.returncode != 0 and not figures
-    assert "READY" in result.stderr
+    assert word in result.stderr
 
 
 def test_too_few_samples_after_ready_fails(tmp_path):
