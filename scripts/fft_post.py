@@ -12,6 +12,45 @@ import records
 import spectrum
 from records import RecordError
 
+START_SAMPLES = 8
+
+
+def spur_bins(tone_bin, count):
+    """The tone, its second and third harmonic, and the images of all three."""
+    half = count // 2
+    bins = []
+    for order in (1, 2, 3):
+        folded = spectrum.aliased_bin(order * tone_bin, count)
+        bins += [folded, half - folded]
+    return sorted({bin_ for bin_ in bins if 0 < bin_ < half})
+
+
+def start_error(values, tone_bin, input_amplitude, start_samples=START_SAMPLES):
+    """Largest deviation of the first samples from a fit over the second half.
+
+    The fit holds DC, fs/2, the tone and its known spurs (second and third
+    harmonic and the images), so a circuit at the SFDR limit is not judged
+    on its own distortion. Both figures are in percent of the input amplitude.
+    """
+    values = np.asarray(values, dtype=float)
+    count = len(values)
+    half = count // 2
+    if count < 4 * start_samples or count % 2:
+        raise RecordError(f"a record of {count} samples is too short for the start check")
+    index = np.arange(count)
+    columns = [np.ones(count), np.cos(np.pi * index)]
+    for bin_ in spur_bins(tone_bin, count):
+        phase = 2 * np.pi * bin_ * index / count
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns)
+    weights, _, rank, _ = np.linalg.lstsq(basis[half:], values[half:], rcond=None)
+    if rank < basis.shape[1]:
+        raise RecordError("the fit over the record's second half is singular")
+    residual = values - basis @ weights
+    scale = 100 / input_amplitude
+    return (scale * np.abs(residual[:start_samples]).max(),
+            scale * np.abs(residual[half:]).max())
+
 
 def mean_current(time, current, start, stop):
     if start < time[0] or stop > time[-1]:
@@ -37,6 +76,8 @@ def main():
                                records.FFT_COLUMNS + ["isupply"])
     record = records.interleaved_record(table, vdd, arguments.samples)
     result = spectrum.figures(record.values, arguments.tone_bin, arguments.input_amplitude)
+    start_pct, fit_pct = start_error(record.values, arguments.tone_bin,
+                                     arguments.input_amplitude)
 
     # Supply power over the record
     current = mean_current(table["time"], table["isupply"],
@@ -58,6 +99,8 @@ def main():
         ("hd3_dbc",          result.hd3_dbc),
         ("sample_rate_msps", record.sample_rate / 1e6),
         ("power_mw",         vdd * current * 1e3),
+        ("start_error_pct",  start_pct),
+        ("fit_residual_pct", fit_pct),
     ])
 
 

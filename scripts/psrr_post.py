@@ -17,13 +17,19 @@ from records import RecordError
 def main():
     parser = argparse.ArgumentParser(description="psrr bench figures")
     parser.add_argument("--ripple-amplitude", type=float, default=5e-3,
-                        help="ripple amplitude in V (default 5 mV, 10 mVpp)")
+                        help="ripple amplitude in V (default 5 mV, 10 mVpp); "
+                             "a ripple parameter set by signoff takes its place")
     parser.add_argument("--ripple-bin", type=int, default=2,
                         help="bin of the ripple frequency (default 2, 1.25 MHz)")
     parser.add_argument("--samples", type=int, default=128)
     parser.add_argument("--ripple-data", default="psrr_ripple.dat")
     parser.add_argument("--clean-data", default="psrr_clean.dat")
     arguments = parser.parse_args()
+
+    # signoff sim --at ripple=1.58m sets the deck's parameter and SIGNOFF_RIPPLE
+    if "SIGNOFF_RIPPLE" in os.environ:
+        arguments.ripple_amplitude = records.spice_number(os.environ["SIGNOFF_RIPPLE"],
+                                                          "SIGNOFF_RIPPLE")
     if not arguments.ripple_amplitude > 0:
         raise RecordError("the ripple amplitude must be positive")
     if not 0 < arguments.ripple_bin <= arguments.samples // 2:

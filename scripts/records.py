@@ -43,6 +43,28 @@ def supply_voltage():
     return vdd
 
 
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+                "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text, name):
+    """A number as signoff passes a corner parameter, with a SPICE scale suffix."""
+    lowered = text.strip().lower()
+    for suffix in sorted(SPICE_SCALES, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            mantissa, scale = lowered[:-len(suffix)], SPICE_SCALES[suffix]
+            break
+    else:
+        mantissa, scale = lowered, 1.0
+    try:
+        value = float(mantissa) * scale
+    except ValueError:
+        raise RecordError(f"{name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{name} is not finite: {text!r}")
+    return value
+
+
 def main_guard(name, main):
     try:
         main()

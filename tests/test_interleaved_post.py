@@ -52,6 +52,7 @@ class Run:
     current: float = 3.5e-3
     current_slope: float = 1e5
     skip_hold: tuple = ()
+    disturb: dict = field(default_factory=dict)
 
     def edge_time(self, index):
         return FIRST_EDGE + index * PERIOD
@@ -62,7 +63,8 @@ class Run:
         value = self.amplitude * math.sin(2 * math.pi * TONE_FREQUENCY * instant)
         for frequency, amplitude in self.tones:
             value += amplitude * math.sin(2 * math.pi * frequency * instant + 0.4)
-        return channel.gain * value + channel.offset
+        value = channel.gain * value + channel.offset
+        return value + self.disturb.get(index - self.first_sample(), 0.0)
 
     def common(self, index):
         instant = self.edge_time(index)
@@ -220,6 +222,41 @@ def test_power_uses_the_corner_supply(tmp_path):
     assert low.returncode == 0 and high.returncode == 0
     assert high_figures["power_mw"] / low_figures["power_mw"] == pytest.approx(1.32 / 1.08,
                                                                               rel=1e-3)
+
+
+# ==============================================================================
+# fft_post: first samples after READY against the settled record
+# ==============================================================================
+
+def test_spurs_in_the_fit_leave_no_start_error(tmp_path):
+    run = Run(a=Channel(gain=1.004, offset=2e-3, skew=-3e-12), b=Channel(offset=-1e-3),
+              tones=[(2 * TONE_FREQUENCY, 3e-4), (3 * TONE_FREQUENCY, 6e-4)])
+    figures = fft_run(tmp_path, run)
+    assert figures["start_error_pct"] < 1e-6
+    assert figures["fit_residual_pct"] < 1e-6
+
+
+@pytest.mark.parametrize("step", [1e-3, -1e-3, 2e-3])
+def test_offset_on_the_first_samples_is_read_in_percent_of_full_scale(tmp_path, step):
+    run = Run(disturb={index: step for index in range(8)})
+    figures = fft_run(tmp_path, run)
+    assert figures["start_error_pct"] == pytest.approx(100 * abs(step) / 0.5, rel=1e-6)
+    assert figures["fit_residual_pct"] < 1e-6
+
+
+@pytest.mark.parametrize("index, first", [(0, True), (7, True), (8, False), (63, False)])
+def test_only_the_first_eight_samples_are_judged(tmp_path, index, first):
+    figures = fft_run(tmp_path, Run(disturb={index: 1e-3}))
+    if first:
+        assert figures["start_error_pct"] == pytest.approx(0.2, rel=1e-6)
+    else:
+        assert figures["start_error_pct"] < 1e-6
+
+
+def test_disturbance_in_the_second_half_shows_in_the_fit_residual(tmp_path):
+    figures = fft_run(tmp_path, Run(disturb={100: 1e-3}))
+    assert 0.1 < figures["fit_residual_pct"] < 0.2
+    assert figures["start_error_pct"] < 0.02
 
 
 # ==============================================================================
@@ -462,6 +499,25 @@ def test_psrr_ripple_amplitude_option(tmp_path):
                                                                      "0.01"])
     assert result.returncode == 0, result.stderr
     assert figures["psrr_db"] == pytest.approx(20.0, abs=0.02)
+
+
+@pytest.mark.parametrize("text, amplitude", [("1.58m", 1.58e-3), ("5m", 5e-3),
+                                             ("0.01", 1e-2), ("1580u", 1.58e-3)])
+def test_psrr_ripple_from_the_corner_parameter(tmp_path, text, amplitude):
+    clean = Run()
+    ripple = Run(tones=[(UPPER, 1e-4)], common_tones=[(RIPPLE, 1e-4)])
+    psrr_files(tmp_path, clean, ripple)
+    result, figures = run_script("psrr_post.py", tmp_path,
+                                 environment={"SIGNOFF_RIPPLE": text})
+    assert result.returncode == 0, result.stderr
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10(amplitude / 1e-4), abs=0.02)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "1.5.8m", "nan", "-"])
+def test_psrr_garbled_ripple_parameter_fails(tmp_path, text):
+    psrr_files(tmp_path, Run(), Run(tones=[(UPPER, 1e-4)], common_tones=[(RIPPLE, 1e-4)]))
+    result, figures = run_script("psrr_post.py", tmp_path, environment={"SIGNOFF_RIPPLE": text})
+    assert result.returncode != 0 and not figures
 
 
 def test_psrr_identical_records_fail(tmp_path):
