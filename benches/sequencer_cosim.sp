@@ -16,10 +16,10 @@ rsupply vdd_source vdd   1
 vclock  clk_source 0     pulse(0 {vdd} 3n 50p 50p 6.2n 12.5n)
 rclock  clk_source clk   50
 
-* PD released at 100 ns, pulsed for 3 ns in a clock-low phase at 810 ns,
-* and held from 1450 ns for the power-down current.
-vpd     pd_source  0     pwl(0 {vdd} 100n {vdd} 100.05n 0 810n 0 810.05n {vdd}
-+                            813n {vdd} 813.05n 0 1450n 0 1450.05n {vdd})
+* PD released at 100 ns, pulsed for 3 ns in a clock-low phase at 1010 ns,
+* and held from 1850 ns for the power-down current.
+vpd     pd_source  0     pwl(0 {vdd} 100n {vdd} 100.05n 0 1010n 0 1010.05n {vdd}
++                            1013n {vdd} 1013.05n 0 1850n 0 1850.05n {vdd})
 rpd     pd_source  pd    50
 
 * ==============================================================================
@@ -39,7 +39,7 @@ xload_ready  ready     0 cparasitic C=20f
 
 .control
 save v(vdd) v(pd) v(bias_en) v(cmfb_rst) v(sample_en) v(ready) i(vsupply)
-tran 25p 1700n
+tran 25p 2100n
 
 * Every measure starts from a sentinel, so one that failed is never read
 * as a value it kept from before.
@@ -90,10 +90,10 @@ meas tran bias_fall        when v(bias_en)=$&half   fall=1 td=$&pulse_start
 meas tran cmfb_rise        when v(cmfb_rst)=$&half  rise=1 td=$&pulse_start
 meas tran sample_fall      when v(sample_en)=$&half fall=1 td=$&pulse_start
 meas tran ready_rise_again when v(ready)=$&half     rise=2
-meas tran ready_low_in_pulse min v(ready) from=810n to=830n
+meas tran ready_low_in_pulse min v(ready) from=1010n to=1030n
 
 * Power-down current, 16 clock cycles with PD high
-meas tran supply_current avg i(vsupply) from=1500n to=1700n
+meas tran supply_current avg i(vsupply) from=1900n to=2100n
 
 * Checks
 let failed = 0

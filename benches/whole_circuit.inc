@@ -6,6 +6,10 @@
 
 .include ../spice/twinhold.spice
 
+* Whole-circuit records run at reltol 1e-3 with the KLU solver. The recorded
+* tolerance comparison against 1e-4 sets this line, and no other deck uses it.
+.options reltol=1e-3 klu
+
 * ==============================================================================
 * Supply, references and clock
 * ==============================================================================

@@ -219,3 +219,30 @@ adaptive time points. Fix: eight warm-up cycles and ``linearize`` onto a 5 ps
 grid, which gave -87.0 dBc for the track path and -190.9 dBc for the ideal
 source. Run: ``hd3_track`` at typical, before and after.
 
+
+1.21 Held error at READY
+------------------------
+
+Symptom: the first channel A sample after READY was 2.84 % off its final
+value at slow (1.51 % at typical, 3.10 % at fast), and the fft record at slow
+started 7.25 % of full scale away from the fit over its second half. Cause:
+the CMFB reset leaves VCTRL at VBN, which puts the output common mode at
+0.12 V at slow. The switched-capacitor loop then removed only a third of the
+error each channel cycle (C1 60 fF against a C2 of 30 fF), so the common mode
+was still 0.28 V when READY rose 4 cycles after sampling started, and the
+negative output clipped. Fix: C2 is twice C1 (120 fF), so two thirds of the
+error goes each refresh, and sampling runs 16 cycles before READY instead of
+4. READY now comes 58 cycles after the release, 715.6 ns at slow. Runs:
+``signoff sim signoff/twinhold.toml wake --corner slow`` (2.84 % before,
+0.173 % with 12 sampling cycles, 0.0104 % with 16), typical and fast with 12
+sampling cycles (0.0147 % and 0.0028 %).
+
+1.22 Sequencer bench timeline
+-----------------------------
+
+Symptom: the sequencer_cosim bench found no READY rise before its PD pulse.
+Cause: READY now comes 715 ns after the release, after the pulse at 810 ns.
+Fix: the pulse moved to 1010 ns, in the same clock-low phase, and the
+power-down window to 1900 ns to 2100 ns. Run: ``signoff sim
+signoff/twinhold.toml sequencer_cosim --corner typical``, READY at 715.7 ns and
+again 715.2 ns after the pulse.

@@ -144,14 +144,14 @@ C {lab_pin.sym} 500 1370 0 1 {name=l79 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 500 1430 0 1 {name=l80 sig_type=std_logic lab=VCTRL}
 T {60 fF, matched to C1P} 550 1445 0 0 0.2 0.2 {}
 T {Refresh capacitors} 0 1540 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1700 0 0 {name=C2P model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 1700 0 0 {name=C2P model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 1670 0 1 {name=l81 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 100 1730 0 1 {name=l82 sig_type=std_logic lab=BOT}
-T {30 fF, half of C1} 150 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1700 0 0 {name=C2N model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+T {120 fF, twice C1, so the CM error falls to a third each refresh} 150 1745 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 1700 0 0 {name=C2N model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1670 0 1 {name=l83 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 500 1730 0 1 {name=l84 sig_type=std_logic lab=BOT}
-T {30 fF, matched to C2P} 550 1745 0 0 0.2 0.2 {}
+T {120 fF, matched to C2P} 550 1745 0 0 0.2 0.2 {}
 T {Hold phase, C2 charged to VCM - VBN} 0 1840 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2000 0 0 {name=MS1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1970 0 1 {name=l85 sig_type=std_logic lab=TOPP}
