@@ -74,8 +74,8 @@ test: netlist cosim
 # Each crossing is a configuration, a corner and the settings on top of it.
 CROSSING_fast_low_supply       := $(CONFIG) --corner fast --at vdd=1.08
 CROSSING_slow_hot              := $(CONFIG) --corner slow --at temp=125
-CROSSING_slow_mos_fast_passive := signoff/crossings/passives.toml --corner slow_mos_fast_passives
-CROSSING_fast_mos_slow_passive := signoff/crossings/passives.toml --corner fast_mos_slow_passives
+CROSSING_slow_mos_fast_passive := signoff/recorded/passives.toml --corner slow_mos_fast_passives
+CROSSING_fast_mos_slow_passive := signoff/recorded/passives.toml --corner fast_mos_slow_passives
 CROSSINGS       := fast_low_supply slow_hot slow_mos_fast_passive fast_mos_slow_passive
 CROSSING_BENCHES := startup bootstrap_ron bootstrap_stress sample_gate_edge clockgen_phases \
                     ota_ac loop settle noise
@@ -105,22 +105,49 @@ build/psrr_scaling/%.log: netlist cosim
 	signoff sim $(CONFIG) psrr --corner slow $(RIPPLE_$*) --out build/psrr_scaling/$*.run \
 	    > $@ 2>&1 ; echo "signoff sim exit status $$?" >> $@
 
+# Supply rejection with the ripple on one block group at a time, slow corner
+# (make -j5 psrr-trace). The traced netlist is the product's signal path with
+# one supply port for each group.
+TRACE_GROUPS := bias clock core ota sequencer
+psrr-trace: $(TRACE_GROUPS:%=build/trace/%.log)
+	@grep -H "^psrr_trace\|exit status" $^
+
+build/trace/signal_path_trace.spice: spice/signal_path.spice
+	@mkdir -p build/trace
+	sed -E -e 's/^(\.subckt|\.ends) signal_path/\1 signal_path_trace/' \
+	    -e 's/^(\+ .* HOLDA HOLDB) VDD VSS$$/\1 VDD_BIAS VDD_CLOCK VDD_CORE VDD_OTA VSS/' \
+	    -e 's/ VDD VSS bias$$/ VDD_BIAS VSS bias/' \
+	    -e 's/ VDD VSS clockgen$$/ VDD_CLOCK VSS clockgen/' \
+	    -e 's/ VDD VSS sampling_core$$/ VDD_CORE VSS sampling_core/' \
+	    -e 's/ VDD VSS (ota|cmfb)$$/ VDD_OTA VSS \1/' \
+	    -e 's#^\.include sampling_core\.spice#.include ../../spice/sampling_core.spice#' $< > $@
+	@! grep -qw VDD $@ || { echo "$@: a block still takes VDD"; rm -f $@; exit 1; }
+
+build/trace/%.log: build/trace/signal_path_trace.spice netlist cosim
+	signoff sim signoff/recorded/psrr_trace.toml psrr_trace --corner slow --at trace_$*=1 \
+	    --out build/trace/$*.run > $@ 2>&1 ; echo "signoff sim exit status $$?" >> $@
+
 # The fixture's tolerance line against the configuration's own (reltol 1e-4),
-# on a copy of the benches in build/compare (make -j2 reltol-compare CORNER=slow)
+# on a copy of the benches in build/compare. For example
+# make -j2 reltol-compare COMPARE_BENCH=psrr CORNER=slow
+COMPARE_BENCH     ?= fft
 COMPARE_reference := build/compare/twinhold.toml
 COMPARE_fixture   := $(CONFIG)
-reltol-compare: build/compare/reference.log build/compare/fixture.log
-	@grep -H "^fft\|exit status" $^
+COMPARE_LOGS      := $(COMPARE_BENCH:%=build/compare/%_reference.log) \
+                     $(COMPARE_BENCH:%=build/compare/%_fixture.log)
+reltol-compare: $(COMPARE_LOGS)
+	@grep -H "^$(COMPARE_BENCH)\|exit status" $^
 
 build/compare/twinhold.toml: netlist cosim
-	rm -rf build/compare && mkdir -p build/compare
+	rm -rf build/compare/benches build/compare/spice && mkdir -p build/compare
 	cp -r benches spice build/compare/
 	sed -i '/^\.options reltol=1e-3/d' build/compare/benches/whole_circuit.inc
 	sed 's#^deck = "benches/#deck = "build/compare/benches/#' $(CONFIG) > $@
 
-build/compare/%.log: build/compare/twinhold.toml
-	signoff sim $(COMPARE_$*) fft --corner $(CORNER) --out build/compare/$*.run \
-	    > $@ 2>&1 ; echo "signoff sim exit status $$?" >> $@
+build/compare/$(COMPARE_BENCH)_%.log: build/compare/twinhold.toml
+	signoff sim $(COMPARE_$*) $(COMPARE_BENCH) --corner $(CORNER) \
+	    --out build/compare/$(COMPARE_BENCH)_$*.run > $@ 2>&1 ; \
+	    echo "signoff sim exit status $$?" >> $@
 
 clean:
 	rm -rf build

@@ -1,52 +1,20 @@
 * ------------------------------------------------------------------------------
-* whole_circuit.inc : supply, references, clock, PD and loads of the macro
+* whole_circuit.inc : the macro with its supply and bench conditions
 * ------------------------------------------------------------------------------
 * The including deck sets vcm, tclk, tpd, ripple and frip, and drives inp_src
-* and inn_src. PD falls at tpd, so a tpd past the run keeps the macro down.
+* and inn_src.
 
 .include ../spice/twinhold.spice
+.include bench_conditions.inc
 
 * Whole-circuit records run at reltol 1e-3 with the KLU solver. The recorded
-* tolerance comparison against 1e-4 sets this line, and no other deck uses it.
+* tolerance comparison against 1e-4 sets this line.
 .options reltol=1e-3 klu
-
-* ==============================================================================
-* Supply, references and clock
-* ==============================================================================
 
 * supply ramps up with PD high, as at power-up
 vsup  vdd_dc 0 pwl(0 0 10n {vdd})
 * ripple in series with the supply, zero unless the deck sets it
 vrip  vdd_src vdd_dc dc 0 sin(0 {ripple} {frip} 0 0 0)
 rsup  vdd_src vdd 1
-vgnd  vss 0 dc 0
-
-vvcm  vcm_src 0 dc {vcm}
-rvcm  vcm_src vcm 100
-
-vclk  clk_src 0 pulse(0 {vdd} 15n 50p 50p {tclk/2-50p} {tclk})
-rclk  clk_src clk 50
-
-vpd   pd_src 0 pwl(0 0 10n {vdd} {tpd} {vdd} {tpd+50p} 0)
-rpd   pd_src pd 50
-
-* ==============================================================================
-* Input source impedance
-* ==============================================================================
-
-rinp  inp_src inp 50
-rinn  inn_src inn 50
-
-* ==============================================================================
-* Macro and next-stage loads
-* ==============================================================================
 
 xdut vdd vss inp inn vcm clk pd outap outan outbp outbn holda holdb ready twinhold
-
-xlap outap vss cap_cmim w=18.2u l=18.2u
-xlan outan vss cap_cmim w=18.2u l=18.2u
-xlbp outbp vss cap_cmim w=18.2u l=18.2u
-xlbn outbn vss cap_cmim w=18.2u l=18.2u
-xlha holda vss cap_cmim w=7u l=7u
-xlhb holdb vss cap_cmim w=7u l=7u
-xlrd ready vss cap_cmim w=7u l=7u
