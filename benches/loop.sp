@@ -120,6 +120,21 @@ vinj a c dc 0 ac {vi}
 iinj 0 c dc 0 ac {ii}
 .ends
 
+* The same loop two subcircuit levels down, broken by a 0 V source of its own
+* and driven from the top level as the booster loops are.
+.subckt knowninner
+gfw b 0 a 0 1m
+rb b 0 1meg
+cb b 0 1p
+c1 b c 100f
+c2 c 0 50f
+ca a 0 150f
+vbrk a c 0
+.ends
+.subckt knownouter
+xin knowninner
+.ends
+
 * ------------------------------------------------------------------------------
 * Instances
 * ------------------------------------------------------------------------------
@@ -127,6 +142,16 @@ iinj 0 c dc 0 ac {ii}
 xh hold
 xkv known vi=1
 xki known ii=1
+
+* Each booster loop is broken at the 0 V source between the booster output and
+* its cascode gate, inside the OTA. The bench sets that source's AC value and
+* injects current into the booster output by the flattened node name.
+iigp 0 xh.xota.gpb dc 0 ac 0
+iign 0 xh.xota.gnb dc 0 ac 0
+iihp 0 xh.xota.hpb dc 0 ac 0
+iihn 0 xh.xota.hnb dc 0 ac 0
+xkb knownouter
+iikb 0 xkb.xin.c dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -137,7 +162,35 @@ set failed = 0
 set dm_pm = 1000
 set cm_pm = 1000
 set dm_ugf = 1e12
+set bn_pm = 1000
+set bp_pm = 1000
+set bn_ugf = 1e12
+set bp_ugf = 1e12
 set level = 0
+
+* known-answer loop behind a 0 V source two levels down, against its formula
+op
+alter @v.xkb.xin.vbrk[acmag] = 1
+ac dec 20 1e4 1e10
+set plot_kbv = $curplot
+let ratio = -v(xkb.xin.c)/v(xkb.xin.a)
+alter @v.xkb.xin.vbrk[acmag] = 0
+alter @iikb[acmag] = 1
+ac dec 20 1e4 1e10
+let kb_if = -i(v.xkb.xin.vbrk)
+alter @iikb[acmag] = 0
+let kb_tv = {$plot_kbv}.ratio
+let kb_ti = (1 - kb_if)/kb_if
+let kb_t = (kb_tv*kb_ti - 1)/(kb_tv + kb_ti + 2)
+let kb_div = 100f/(100f + 50f + 150f)
+let kb_cb = 1p + 100f*(50f + 150f)/(100f + 50f + 150f)
+let kb_fp = 1/(2*pi*1meg*kb_cb)
+let kb_ref = 1000*kb_div/(1 + j(frequency/kb_fp))
+let kb_err = vecmax(mag(kb_t/kb_ref - 1))
+if kb_err > 1e-3
+  echo "loop: known-answer loop behind the inner break off its formula by $&kb_err"
+  set failed = 1
+end
 
 foreach target -0.5 0 0.5
   let level_next = $level + 1
@@ -265,6 +318,100 @@ foreach target -0.5 0 0.5
   let cm_ugf_x = cugf_x/1e6
   echo "loop: level $level: dm $&dm_g0 dB, $&dm_ugf_x MHz, $&pm_x deg"
   echo "loop: level $level: cm $&cm_g0 dB, $&cm_ugf_x MHz, $&cpm_x deg"
+
+  * booster loops, each broken between its output and its cascode gate
+  alterparam ii_cm = 0
+  reset
+  foreach brk gp gn
+    alter @v.xh.xota.v{$brk}[acmag] = 1
+    ac dec 20 1e4 1e10
+    set plot_bv = $curplot
+    let ratio = -v(xh.xota.{$brk}b)/v(xh.xota.{$brk})
+    let applied = vecmax(mag(v(xh.xota.{$brk}) - v(xh.xota.{$brk}b) - 1))
+    if applied > 1e-6
+      echo "loop: level $level: break $brk not driven"
+      set failed = 1
+    end
+    alter @v.xh.xota.v{$brk}[acmag] = 0
+    alter @ii{$brk}[acmag] = 1
+    ac dec 20 1e4 1e10
+    let ratio = -i(v.xh.xota.v{$brk})
+    alter @ii{$brk}[acmag] = 0
+    let b_tv = {$plot_bv}.ratio
+    let b_if = ratio
+    let b_ti = (1 - b_if)/b_if
+    let b_t = (b_tv*b_ti - 1)/(b_tv + b_ti + 2)
+    let b_db = db(b_t)
+    let b_ph = 180/pi*cph(b_t)
+    let b_g0 = b_db[0]
+    let b_re0 = real(b_t[0])
+    if b_re0 le 0 or b_g0 le 0
+      echo "loop: level $level: booster loop $brk not negative feedback at 10 kHz"
+      set failed = 1
+    end
+    let bugf_x = -1
+    let bph_x = 1000
+    meas ac bugf_x when b_db=0 fall=1
+    meas ac bph_x find b_ph when b_db=0 fall=1
+    if bugf_x le 0 or bph_x ge 1000
+      echo "loop: level $level: no unity-gain crossing of booster loop $brk"
+      set failed = 1
+    end
+    let bpm_x = 180 + bph_x
+    let bugf_mhz_x = bugf_x/1e6
+    echo "loop: level $level: booster $brk $&b_g0 dB, $&bugf_mhz_x MHz, $&bpm_x deg"
+    if bpm_x < $bn_pm
+      set bn_pm = "$&bpm_x"
+    end
+    if bugf_x < $bn_ugf
+      set bn_ugf = "$&bugf_x"
+    end
+  end
+  foreach brk hp hn
+    alter @v.xh.xota.v{$brk}[acmag] = 1
+    ac dec 20 1e4 1e10
+    set plot_bv = $curplot
+    let ratio = -v(xh.xota.{$brk}b)/v(xh.xota.{$brk})
+    let applied = vecmax(mag(v(xh.xota.{$brk}) - v(xh.xota.{$brk}b) - 1))
+    if applied > 1e-6
+      echo "loop: level $level: break $brk not driven"
+      set failed = 1
+    end
+    alter @v.xh.xota.v{$brk}[acmag] = 0
+    alter @ii{$brk}[acmag] = 1
+    ac dec 20 1e4 1e10
+    let ratio = -i(v.xh.xota.v{$brk})
+    alter @ii{$brk}[acmag] = 0
+    let b_tv = {$plot_bv}.ratio
+    let b_if = ratio
+    let b_ti = (1 - b_if)/b_if
+    let b_t = (b_tv*b_ti - 1)/(b_tv + b_ti + 2)
+    let b_db = db(b_t)
+    let b_ph = 180/pi*cph(b_t)
+    let b_g0 = b_db[0]
+    let b_re0 = real(b_t[0])
+    if b_re0 le 0 or b_g0 le 0
+      echo "loop: level $level: booster loop $brk not negative feedback at 10 kHz"
+      set failed = 1
+    end
+    let bugf_x = -1
+    let bph_x = 1000
+    meas ac bugf_x when b_db=0 fall=1
+    meas ac bph_x find b_ph when b_db=0 fall=1
+    if bugf_x le 0 or bph_x ge 1000
+      echo "loop: level $level: no unity-gain crossing of booster loop $brk"
+      set failed = 1
+    end
+    let bpm_x = 180 + bph_x
+    let bugf_mhz_x = bugf_x/1e6
+    echo "loop: level $level: booster $brk $&b_g0 dB, $&bugf_mhz_x MHz, $&bpm_x deg"
+    if bpm_x < $bp_pm
+      set bp_pm = "$&bpm_x"
+    end
+    if bugf_x < $bp_ugf
+      set bp_ugf = "$&bugf_x"
+    end
+  end
 end
 
 * A figure that could not be computed voids the run.
@@ -277,7 +424,12 @@ else
   let loop_gain_055_db = $gain2
   let loop_gain_080_db = $gain3
   let dm_ugf_mhz = $dm_ugf / 1e6
+  let booster_n_phase_margin_deg = $bn_pm
+  let booster_p_phase_margin_deg = $bp_pm
+  let booster_n_ugf_mhz = $bn_ugf / 1e6
+  let booster_p_ugf_mhz = $bp_ugf / 1e6
   print dm_phase_margin_deg cm_phase_margin_deg loop_gain_030_db loop_gain_055_db loop_gain_080_db dm_ugf_mhz
+  print booster_n_phase_margin_deg booster_p_phase_margin_deg booster_n_ugf_mhz booster_p_ugf_mhz
 end
 .endc
 .end

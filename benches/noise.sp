@@ -170,11 +170,45 @@ let npt = length(frequency)
 let df = frequency[1,npt-1] - frequency[0,npt-2]
 let s2 = onoise_n.xswp.nsg13_lv_nmos^2 + onoise_n.xswn.nsg13_lv_nmos^2
 let switch = sqrt(mean(df*(s2[1,npt-1] + s2[0,npt-2])/2)*(npt-1))
+
+* OTA devices one by one, integrated the same way, largest first in the log
+let ota_sum2 = 0
+foreach dev xmt xmi1 xmi2 xmu1 xmu2 xmd1 xmd2 xmrn1 xmrp2 xmrp3 xmg1 xmg2 xmg3 xmg4 xmg5 xmg6 xman4 xman5 xmbn4 xmbn5 xmap4 xmap5 xmbp4 xmbp5
+  let d2 = 0
+  let dev_uv = -1
+  let d2 = onoise_n.xota.{$dev}.nsg13_lv_pmos^2
+  let dev_uv = 1e6*sqrt(mean(df*(d2[1,npt-1] + d2[0,npt-2])/2)*(npt-1))
+  if dev_uv le 0
+    echo "noise: no spectrum for $dev"
+    set failed = 1
+  end
+  let ota_sum2 = ota_sum2 + dev_uv^2
+  echo "noise: hold contributor $dev $&dev_uv uVrms"
+end
+foreach dev xms1 xms2 xms3 xms4 xmc1 xmc2 xmrn2 xmrn3 xmrp1 xman1 xman2 xman3 xmbn1 xmbn2 xmbn3 xmf1 xmf2 xmf3 xmf4 xmf5 xmf6 xmap1 xmap2 xmap3 xmbp1 xmbp2 xmbp3
+  let d2 = 0
+  let dev_uv = -1
+  let d2 = onoise_n.xota.{$dev}.nsg13_lv_nmos^2
+  let dev_uv = 1e6*sqrt(mean(df*(d2[1,npt-1] + d2[0,npt-2])/2)*(npt-1))
+  if dev_uv le 0
+    echo "noise: no spectrum for $dev"
+    set failed = 1
+  end
+  let ota_sum2 = ota_sum2 + dev_uv^2
+  echo "noise: hold contributor $dev $&dev_uv uVrms"
+end
+let ota_uv = sqrt(ota_sum2)
+echo "noise: hold, OTA devices together $&ota_uv uVrms"
+
 let sampled = {$plot_samp}.onoise_total
 let total_h = {$plot_hold}.onoise_total
 let rest = total_h^2 - switch^2
 if switch le 0 or rest le 0
   echo "noise: hold noise does not split into switch and rest"
+  set failed = 1
+end
+if ota_uv le 0 or ota_uv > 1.001e6*sqrt(rest)
+  echo "noise: the OTA devices do not fit inside the hold noise"
   set failed = 1
 end
 
