@@ -12,6 +12,11 @@
 * node impedance at the lowest analysed frequency.
 .option rshunt=1e12
 
+* The sparse solver loses the operating point of the hold loop at fast, while a
+* transient from rest settles at the same state and KLU finds it. KLU gives
+* the same figures as the sparse solver at typical, to five digits.
+.option klu
+
 * ------------------------------------------------------------------------------
 * One channel in hold, with its loop breaks
 * ------------------------------------------------------------------------------
