@@ -219,3 +219,65 @@ adaptive time points. Fix: eight warm-up cycles and ``linearize`` onto a 5 ps
 grid, which gave -87.0 dBc for the track path and -190.9 dBc for the ideal
 source. Run: ``hd3_track`` at typical, before and after.
 
+
+1.21 Ringing of the gain-boost loops
+------------------------------------
+
+Symptom: in the settle bench at slow the held output rang with a period near
+7 ns, and the error was 0.48 % at 11 ns and 1.5 % at 13 ns. Cause: the booster
+loops, measured for the first time by breaking each one between the booster
+output and its cascode gate, had 41 degrees (NMOS side) and 51 degrees (PMOS
+side) of phase margin at typical and 40 and 57 degrees at slow, with unity-gain
+frequencies of 58 MHz to 98 MHz, well below the 160 MHz to 290 MHz crossover
+of the hold loop. The 10 um by 1 um PMOS mirrors at 11 uA put a pole near
+300 MHz, and the 16 um by 2 um booster inputs loaded the 10 uA level-shift
+followers with a pole near 400 MHz. Fix: booster inputs of 8 um by 1 um (16 um
+on the PMOS side for headroom), three-unit tails on the NMOS side and six on
+the PMOS side, followers at three units with 12 um devices, and mirrors of
+5 um by 1 um and 4 um by 0.5 um. The booster loops then have at least 60.8
+degrees at every corner. Runs: ``signoff sim signoff/twinhold.toml loop`` and
+``settle --corner slow`` on the schematics before and after.
+
+1.22 Reference followers at another density
+-------------------------------------------
+
+Symptom: loop gain fell from 58 dB to 48 dB at typical when only the signal
+followers of the boosters got three times their current. Cause: each booster
+holds its follower output equal to the reference follower output, so a
+follower VGS that differs from the reference's moves the folding-node and
+top-node targets by the difference, and the sinks and sources left
+saturation. Fix: the reference followers MG5, MG6, MF5 and MF6 carry the same
+density as the signal followers. Run: the loop bench at typical and slow on a
+netlist copy, before and after.
+
+1.23 Slow NMOS-side boosters ring with the hold loop
+----------------------------------------------------
+
+Symptom: with two-unit tails and 5 um by 2 um mirrors on the NMOS-side
+boosters, chosen to cut their noise, the held error at slow was 0.28 % at
+11 ns, and 0.06 % to 0.09 % with other slow variants, all with a visible
+ringing. Cause: the booster unity-gain frequency (100 MHz to 140 MHz) sat well
+below the hold loop's crossover (235 MHz at slow), so the pole-zero doublet
+lay inside the loop bandwidth. Fix: three-unit tails and 5 um by 1 um mirrors
+(158 MHz at slow), which give 0.025 % at 11 ns and 0.046 % up to 13 ns. A
+five-unit tail (228 MHz) gave 0.016 % without the ringing but left no
+operating point at fast, see 1.24, and more noise. Run:
+``signoff sim signoff/twinhold.toml settle --corner slow`` on netlist copies
+of each variant.
+
+1.24 Operating point lost at fast by the sparse solver
+------------------------------------------------------
+
+Symptom: with the faster boosters the loop bench and the noise bench at fast
+ended in "Transient op failed, timestep too small" at some output levels,
+after gmin and source stepping, and larger iteration limits, gmin steps or
+pivot settings did not help. Whether a level failed changed with small
+changes of the mirror length. Cause: a failure of the default sparse solver,
+not of the circuit: a transient of the same loop from rest settles at a
+regular operating point (folding node 0.243 V, cascode gates 0.55 V), and KLU
+finds that operating point at once. Fix: the loop bench runs on KLU, which
+gives the same figures as the sparse solver at typical to five digits. ngspice
+45 refuses .noise with KLU, and the noise analysis finds its own operating
+point on the sparse solver, so the noise bench still gives no figure at fast.
+Runs: ``signoff sim signoff/twinhold.toml loop --corner fast`` before and
+after, and the noise bench at fast.
