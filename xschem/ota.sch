@@ -143,19 +143,19 @@ C {lab_pin.sym} 120 2030 0 1 {name=l78 sig_type=std_logic lab=XSP}
 C {lab_pin.sym} 80 2000 0 0 {name=l79 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 120 2000 0 1 {name=l80 sig_type=std_logic lab=VDD}
 T {three units, 30 uA, follower pole above 1 GHz} 150 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2000 0 0 {name=MG2 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2000 0 0 {name=MG2 l=0.13u w=36u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1970 0 1 {name=l81 sig_type=std_logic lab=XSP}
 C {lab_pin.sym} 520 2030 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 2000 0 0 {name=l83 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 520 2000 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {follower, wide for a small shift at slow} 550 2045 0 0 0.2 0.2 {}
+T {36 um, a small shift leaves the booster input room at ss and 125 C} 550 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2000 0 0 {name=MG3 l=0.5u w=25.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1970 0 1 {name=l85 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 2030 0 1 {name=l86 sig_type=std_logic lab=XSN}
 C {lab_pin.sym} 880 2000 0 0 {name=l87 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 920 2000 0 1 {name=l88 sig_type=std_logic lab=VDD}
 T {matched to MG1} 950 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2000 0 0 {name=MG4 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2000 0 0 {name=MG4 l=0.13u w=36u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1970 0 1 {name=l89 sig_type=std_logic lab=XSN}
 C {lab_pin.sym} 1320 2030 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 2000 0 0 {name=l91 sig_type=std_logic lab=XN}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1720 2030 0 1 {name=l94 sig_type=std_logic lab=REFNS}
 C {lab_pin.sym} 1680 2000 0 0 {name=l95 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1720 2000 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {matched to MG1, same density as the signal followers} 1750 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2000 0 0 {name=MG6 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2000 0 0 {name=MG6 l=0.13u w=36u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1970 0 1 {name=l97 sig_type=std_logic lab=REFNS}
 C {lab_pin.sym} 2120 2030 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 2000 0 0 {name=l99 sig_type=std_logic lab=REFN}
