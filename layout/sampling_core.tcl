@@ -1,0 +1,289 @@
+# ------------------------------------------------------------------------------
+# sampling_core.tcl : Magic layout of the sampling core
+# ------------------------------------------------------------------------------
+
+# Run from the project root by make layout, with the kit's magicrc. Every device
+# comes from the kit's generators; wires are painted on fixed tracks: M2 bars
+# inside each device, M3 verticals, M4 horizontals, M5 and TopMetal1 at the MIMs.
+
+set out [lindex $argv end]
+file mkdir $out
+cd $out
+snap internal
+
+# ==============================================================================
+# Drawing primitives (um)
+# ==============================================================================
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# one via a level from metal $from up to metal $to, centred on (x, y); the
+# metal pads are as tall as given, so a lone pad meets the minimum area
+proc stack {x y from to {tall 0.3} {low 0}} {
+    if {$low == 0} {set low $tall}
+    for {set level $from} {$level <= $to} {incr level} {
+        set height [expr {$level == 1 ? $low : $tall}]
+        rect metal$level [expr {$x - 0.145}] [expr {$y - $height / 2.0}] [expr {$x + 0.145}] [expr {$y + $height / 2.0}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+proc vwire {layer x y1 y2 {width 0.26}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc hwire {layer y x1 x2 {width 0.36}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# ==============================================================================
+# Generated devices
+# ==============================================================================
+
+# Place a kit device with its lower-left corner at (x, y) and return its
+# bounding box and labelled points in the parent's coordinates.
+proc device {inst gencell x y parameters} {
+    set parent [cellname list self]
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$gencell $inst {*}$parameters
+    set flat [expr {[string match *mos $gencell]}]
+    select cell $inst
+    lassign [box values] ix1 iy1 ix2 iy2
+    set child [instance list celldef $inst]
+    load $child
+    select top cell
+    lassign [box values] cx1 cy1 cx2 cy2
+    set points [dict create]
+    set index [port first]
+    while {$index != -1} {
+        set name [port $index name]
+        findlabel $name
+        lassign [box values] lx ly
+        dict set points $name [list $lx $ly]
+        set index [port $index next]
+    }
+    load $parent
+    select clear
+    select cell $inst
+    move to ${x}um ${y}um
+    if {$flat} {flatten -nolabels -doinplace $inst}
+    select clear
+    set moved [dict create]
+    dict for {name point} $points {
+        lassign $point lx ly
+        dict set moved $name [list [expr {$lx - $cx1 + $x}] [expr {$ly - $cy1 + $y}]]
+    }
+    return [list [list $x $y [expr {$x + $ix2 - $ix1}] [expr {$y + $iy2 - $iy1}]] $moved]
+}
+
+# ==============================================================================
+# Leaf cells
+# ==============================================================================
+
+# A leaf is one row of guarded MOS devices and its MIMs, with one M4 track a
+# net below the row. Each device terminal rises on M3 to its net's track; the
+# tracks of the ports run the whole width of the cell, so a cell placed
+# anywhere is reached from either side.
+set pitch  0.8
+set trackY -1.6
+
+proc track_y {index} {
+    global pitch trackY
+    return [expr {$trackY - $pitch * $index}]
+}
+
+proc leaf {cell ports nets devices caps} {
+    cellname create $cell
+    load $cell
+    set risers {}
+    set taps {}
+    set x 0.0
+
+    # devices
+    foreach spec $devices {
+        lassign $spec inst gencell w l nf drain gate source bulk
+        set wf [expr {$w / $nf}]
+        if {$wf < 0.6} {
+            set vias {viadrn 100 viasrc 100 viagate 0 botc 0 set_y_to_guard 0.9}
+        } elseif {$nf == 1} {
+            set vias {viadrn 100 viasrc 100}
+        } else {
+            set vias {viadrn -40 viasrc +40 conn_gates 1}
+        }
+        lassign [device $inst $gencell $x 0 [list w $wf l $l nf $nf m 1 guard 1 {*}$vias]] bbox points
+        lassign $bbox bx1 by1 bx2 by2
+        if {$nf == 1} {
+            set first D
+            set second S
+            set gatelabel G
+        } else {
+            set first D0
+            set second S1
+            set gatelabel G0
+        }
+        lassign [dict get $points $first] x0 yc
+        set x1 [lindex [dict get $points $second] 0]
+        set step [expr {$x1 - $x0}]
+        if {![dict exists $points $gatelabel]} {set gatelabel G}
+        set gy [lindex [dict get $points $gatelabel] 1]
+        set gb [expr {2.0 * $yc - $gy}]
+        set xlast [expr {$x0 + $nf * $step}]
+        set xg [expr {$xlast + $step}]
+
+        # source and drain
+        if {$nf == 1} {
+            stack $x0 $yc 2 3 0.5
+            stack $x1 $yc 2 3 0.5
+            lappend risers [list $drain $x0 $yc] [list $source $x1 $yc]
+        } else {
+            set contact [expr {$wf - 0.15}]
+            set yd [expr {$yc + 0.3 * $contact}]
+            set ys [expr {$yc - 0.3 * $contact}]
+            hwire metal2 $yd [expr {$x0 - 0.13}] [expr {$xlast + 0.13}] 0.26
+            hwire metal2 $ys [expr {$x0 - 0.13}] [expr {$xlast + 0.13}] 0.26
+            stack $x0 $yd 2 3
+            stack $x1 $ys 2 3
+            lappend risers [list $drain $x0 $yd] [list $source $x1 $ys]
+        }
+
+        # gate, out past the last column at the top; joined gates carry an
+        # M1 bar there, single gates an M2 pad at each end
+        set xfirst [expr {$x0 + $step / 2.0}]
+        if {$wf < 0.6} {
+            set gy [expr {$gy + 0.45}]
+            vwire metal1 $xfirst [expr {$gy - 0.5}] [expr {$gy + 0.1}] 0.2
+            stack $xfirst $gy 1 2 0.3
+            hwire metal2 $gy $xfirst [expr {$xg + 0.145}] 0.3
+            stack $xg $gy 2 3
+        } elseif {$nf == 1} {
+            hwire metal2 $gy [expr {$xfirst - 0.1}] [expr {$xg + 0.145}] 0.26
+            stack $xg $gy 2 3
+            rect metal2 [expr {$xfirst - 0.2}] $gb [expr {$xfirst + 0.2}] [expr {$gb - 0.45}]
+        } else {
+            hwire metal2 $gy [expr {$xfirst - 0.1}] [expr {$xg + 0.145}] 0.26
+            stack $xg $gy 2 3
+        }
+        lappend risers [list $gate $xg $gy]
+
+        # guard ring, from a stub left of its lower-left corner
+        set xring [expr {$bx1 + 0.46}]
+        set yb [expr {$by1 + 0.46}]
+        rect metal1 [expr {$xring - 0.65}] [expr {$yb - 0.08}] [expr {$xring - 0.08}] [expr {$yb + 0.08}]
+        set xb [expr {$xring - 0.45}]
+        stack $xb $yb 1 3 0.6
+        lappend risers [list $bulk $xb $yb]
+
+        set x [expr {$bx2 + 1.5}]
+    }
+
+    # MIMs right of the devices, plates clear of the tracks
+    foreach spec $caps {
+        lassign $spec inst side top bottom
+        lassign [device $inst cap_cmim [expr {$x + 0.5}] 2.5 [list w $side l $side]] bbox points
+        lassign $bbox bx1 by1 bx2 by2
+        set xc [expr {($bx1 + $bx2) / 2.0}]
+        mim_taps $xc $by1 [track_y [lsearch $nets $top]] [track_y [lsearch $nets $bottom]]
+        lappend taps [list $top [expr {$xc - 3.0}]] [list $bottom [expr {$xc + 3.0}]]
+        set x [expr {$bx2 + 1.5}]
+    }
+    set width [expr {$x + 1.0}]
+
+    # risers and tracks
+    set spans [dict create]
+    foreach riser $risers {
+        lassign $riser net xr yr
+        set index [lsearch $nets $net]
+        if {$index < 0} {error "$cell: no track for $net"}
+        set yt [track_y $index]
+        vwire metal3 $xr [expr {$yt - 0.18}] [expr {$yr + 0.18}]
+        stack $xr $yt 3 4
+        dict lappend spans $net $xr
+    }
+    foreach tap $taps {
+        dict lappend spans {*}$tap
+    }
+    foreach net $nets {
+        set yt [track_y [lsearch $nets $net]]
+        if {[lsearch $ports $net] >= 0} {
+            hwire metal4 $yt 0 $width
+            pin $net metal4 0.2 $yt
+        } elseif {[dict exists $spans $net]} {
+            set xs [lsort -real [dict get $spans $net]]
+            hwire metal4 $yt [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]
+        }
+    }
+    save $cell
+    return [list $width [expr {[track_y [expr {[llength $nets] - 1}]] - 0.6}]]
+}
+
+# MIM plates down to their tracks: the bottom plate (M5) on a tab, the top
+# plate (TopMetal1) through a TopVia1 onto a separate M5 strap.
+proc mim_taps {xc yplate ytop ybottom {short 0}} {
+    set xt [expr {$xc - 3.0}]
+    set xb [expr {$xc + 3.0}]
+    rect metal6 [expr {$xt - 0.9}] [expr {$yplate + 2.0}] [expr {$xt + 0.9}] [expr {$yplate - 2.2}]
+    rect via5 [expr {$xt - 0.31}] [expr {$yplate - 1.0}] [expr {$xt + 0.31}] [expr {$yplate - 1.62}]
+    if {$short} {
+        rect metal5 [expr {$xt - 0.6}] [expr {$yplate + 0.3}] [expr {$xt + 0.6}] [expr {$yplate - 1.9}]
+        return
+    }
+    rect metal5 [expr {$xt - 0.6}] [expr {$yplate - 0.6}] [expr {$xt + 0.6}] [expr {$yplate - 1.9}]
+    vwire metal5 $xt [expr {$yplate - 1.9}] [expr {$ytop - 0.18}] 0.6
+    stack $xt $ytop 4 5
+    vwire metal5 $xb [expr {$yplate + 0.3}] [expr {$ybottom - 0.18}] 0.6
+    stack $xb $ybottom 4 5
+}
+
+# ==============================================================================
+# Bootstrapped switch and sample gate
+# ==============================================================================
+
+# devices as in the schematics: instance, generator, w, l, fingers, d g s b
+leaf bootstrap {VIN VOUT EN VDD VSS} {VIN VOUT EN VDD VSS G BT T XN GM ENB} {
+    {msw   sg13_lv_nmos 48  0.13 12 VIN G   VOUT VSS}
+    {min   sg13_lv_nmos 8   0.13 1  VIN G   BT   VSS}
+    {mpre  sg13_lv_nmos 1.5 0.13 1  VIN EN  BT   VSS}
+    {mxen  sg13_lv_nmos 4   0.13 1  XN  EN  BT   VSS}
+    {mxg   sg13_lv_nmos 1   0.13 1  XN  G   BT   VSS}
+    {mbot  sg13_lv_nmos 4   0.13 1  BT  ENB VSS  VSS}
+    {mgc   sg13_lv_nmos 3   0.13 1  G   VDD GM   VSS}
+    {mgd   sg13_lv_nmos 3   0.13 1  GM  ENB VSS  VSS}
+    {menn  sg13_lv_nmos 2   0.13 1  ENB EN  VSS  VSS}
+    {menp  sg13_lv_pmos 3   0.13 1  ENB EN  VDD  VDD}
+    {mxo   sg13_lv_pmos 1   0.13 1  XN  EN  VDD  VDD}
+    {mchg  sg13_lv_pmos 2   0.13 1  T   G   VDD  T}
+    {mtop  sg13_lv_pmos 5   0.13 1  G   XN  T    T}
+    {mxp   sg13_lv_pmos 0.5 0.13 1  XN  G   T    T}
+} {
+    {cb 17.3 T BT}
+}
+
+leaf sample_gate {CLK SEL PB VDD VSS} {CLK SEL PB VDD VSS NX NM N1} {
+    {mnc sg13_lv_nmos 6  0.15 1 NX CLK VSS VSS}
+    {mns sg13_lv_nmos 1  0.13 1 NX SEL VSS VSS}
+    {mn1 sg13_lv_nmos 2  0.13 1 N1 NX  VSS VSS}
+    {mn2 sg13_lv_nmos 10 0.15 2 PB N1  VSS VSS}
+    {mp2 sg13_lv_pmos 8  0.13 2 PB N1  VDD VDD}
+    {mp1 sg13_lv_pmos 12 0.15 2 N1 NX  VDD VDD}
+    {mpc sg13_lv_pmos 4  0.13 1 NX CLK NM  VDD}
+    {mps sg13_lv_pmos 4  0.13 1 NM SEL VDD VDD}
+} {}
+
+writeall force
