@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/twinhold.toml
 CORNER   ?= typical
 
-.PHONY: all netlist cosim test fft sim clean
+.PHONY: all netlist cosim layout test fft sim clean
 .DELETE_ON_ERROR:
 
 # ==============================================================================
@@ -40,6 +40,21 @@ build/netlist/%.spice: xschem/%.sch
 	    -o $(CURDIR)/build/netlist -N $*.spice $<
 	@test -s $@
 	@! grep -q 'IS MISSING' $@ || { echo "$@: symbols missing"; rm -f $@; exit 1; }
+
+# ==============================================================================
+# Sampling core layout
+# ==============================================================================
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/sampling_core.gds
+
+build/layout/sampling_core.gds: layout/sampling_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< $(CURDIR)/build/layout \
+	    < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log ; exit 1 ; }
+	@! grep -q '^Error' build/layout/magic.log || { grep '^Error' build/layout/magic.log ; rm -f $@ ; exit 1 ; }
+	@test -s $@
 
 # ==============================================================================
 # Sequencer co-simulation

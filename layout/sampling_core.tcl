@@ -286,4 +286,271 @@ leaf sample_gate {CLK SEL PB VDD VSS} {CLK SEL PB VDD VSS NX NM N1} {
     {mps sg13_lv_pmos 4  0.13 1 NM SEL VDD VDD}
 } {}
 
+leaf bottom_plate {XP XN PB VCMI VSS} {XP XN PB VCMI VSS} {
+    {mbp sg13_lv_nmos 8 0.13 4 XP PB VCMI VSS}
+    {mbn sg13_lv_nmos 8 0.13 4 XN PB VCMI VSS}
+} {}
+
+# ==============================================================================
+# Sampling core
+# ==============================================================================
+
+cellname create sampling_core
+load sampling_core
+
+# an instance with the lower-left corner of its bounding box at (x, y)
+proc place {cell inst x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+    identify $inst
+    select cell $inst
+    move to ${x}um ${y}um
+    select clear
+}
+
+# ports of each leaf, in track order, with the bounding box of each leaf
+set leafbox [dict create]
+foreach cell {bootstrap sample_gate bottom_plate} {
+    load $cell
+    select top cell
+    dict set leafbox $cell [box values]
+}
+load sampling_core
+set leafports [dict create \
+    bootstrap    {VIN VOUT EN VDD VSS} \
+    sample_gate  {CLK SEL PB VDD VSS} \
+    bottom_plate {XP XN PB VCMI VSS}]
+
+# Buses run vertically on M3 beside the centre column, channel A's on the left
+# and channel B's on the right in mirror order. The leaves of the outer
+# columns reach them on M4, the centre column on M2, so the two never cross.
+set busesA {SELA PBA XAP XAN VCMI BAP BAN OUTAP OUTAN PRA PHA PTA INP INN VDD VSS}
+set busesB {SELB PBB XBP XBN VCMI BBP BBN OUTBP OUTBN PRB PHB PTB INP INN VDD VSS}
+set nbus [llength $busesA]
+
+lassign [dict get $leafbox bootstrap] lx1 ly1 lx2 ly2
+set bootWidth  [expr {$lx2 - $lx1}]
+set bootHeight [expr {$ly2 - $ly1}]
+set bootPitch  [expr {$bootHeight + 1.7}]
+
+set unit     14.08
+set plate    15.28
+set colPitch [expr {$plate + 2.0}]
+set channel  [expr {2.6 + 8 * $pitch + 0.6}]
+set centreWidth [expr {6 * $colPitch + 1.0}]
+
+set xBusA0   [expr {$bootWidth + 2.0}]
+set xCentre  [expr {$xBusA0 + $nbus * $pitch + 1.5}]
+set xBusB0   [expr {$xCentre + $centreWidth + 1.5}]
+set xBootB   [expr {$xBusB0 + $nbus * $pitch + 2.0}]
+
+proc bus_x {side net} {
+    global busesA busesB xBusA0 xBusB0 pitch nbus
+    if {$side eq "A"} {
+        set index [lsearch $busesA $net]
+        return [expr {$xBusA0 + ($nbus - 1 - $index) * $pitch}]
+    }
+    set index [lsearch $busesB $net]
+    return [expr {$xBusB0 + $index * $pitch}]
+}
+
+set busReach [dict create]
+proc reach {side net y} {
+    global busReach
+    dict lappend busReach "$side $net" $y
+}
+
+# from a track end (x, y) on M4 straight to the bus
+proc to_bus_m4 {side net x y} {
+    set xb [bus_x $side $net]
+    hwire metal4 $y $x $xb
+    stack $xb $y 3 4
+    reach $side $net $y
+}
+
+# from a track end (x, y) down to M2, then to the bus
+proc to_bus_m2 {side net x y} {
+    set xb [bus_x $side $net]
+    stack $x $y 2 4 0.5
+    hwire metal2 $y $x $xb 0.3
+    stack $xb $y 2 3 0.5
+    reach $side $net $y
+}
+
+# ------------------------------------------------------------------------------
+# Bootstrapped switches, channel A left and channel B right
+# ------------------------------------------------------------------------------
+
+set switches {
+    inp {INP   BAP   PTA INP   BBP   PTB}
+    inn {INN   BAN   PTA INN   BBN   PTB}
+    flp {OUTAP BAP   PHA OUTBP BBP   PHB}
+    fln {OUTAN BAN   PHA OUTBN BBN   PHB}
+    rst {OUTAP OUTAN PRA OUTBP OUTBN PRB}
+}
+set row 0
+foreach {name nets} $switches {
+    set y [expr {$row * $bootPitch}]
+    set yorigin [expr {$y - $ly1}]
+    place bootstrap ${name}_a 0 $y
+    place bootstrap ${name}_b $xBootB $y
+    foreach port {VIN VOUT EN VDD VSS} a [list {*}[lrange $nets 0 2] VDD VSS] b [list {*}[lrange $nets 3 5] VDD VSS] {
+        set yt [expr {$yorigin + [track_y [lsearch {VIN VOUT EN VDD VSS} $port]]}]
+        to_bus_m4 A $a $bootWidth $yt
+        to_bus_m4 B $b [expr {$xBootB + 0.3}] $yt
+    }
+    incr row
+}
+
+# ------------------------------------------------------------------------------
+# Cs array: 4 x 4 common centroid inside a ring of dummy units
+# ------------------------------------------------------------------------------
+
+# Each row and each column holds each of A+, A-, B+ and B- once, so every
+# centroid is the array centre. A channel below each active row carries one
+# M4 track per net; channel A's nets leave on the left, B's on the right.
+set pattern {
+    {AP BN BP AN}
+    {BP AN AP BN}
+    {BN AP AN BP}
+    {AN BP BN AP}
+}
+set plates   {AP XAP AN XAN BP XBP BN XBN}
+set bottoms  {AP BAP AN BAN BP BBP BN BBN}
+set arrayNets {XAP XAN BAP BAN XBP XBN BBP BBN}
+
+set xArray [expr {$xCentre + 0.5}]
+set yArray 3.0
+set yPlate [list $yArray]
+for {set r 1} {$r <= 5} {incr r} {
+    set gap [expr {$r == 5 ? 5.0 : 1.0 + $channel}]
+    lappend yPlate [expr {[lindex $yPlate end] + $plate + $gap}]
+}
+
+set unitIndex 0
+for {set r 0} {$r < 6} {incr r} {
+    set yp [lindex $yPlate $r]
+    for {set c 0} {$c < 6} {incr c} {
+        set xp [expr {$xArray + $c * $colPitch}]
+        set xc [expr {$xp + $plate / 2.0}]
+        set active [expr {$r >= 1 && $r <= 4 && $c >= 1 && $c <= 4}]
+        set inst cs[incr unitIndex]
+        lassign [device $inst cap_cmim $xp $yp [list w $unit l $unit]] bbox points
+        if {!$active} {
+            mim_taps $xc $yp 0 0 1
+            continue
+        }
+        set kind [lindex $pattern [expr {$r - 1}] [expr {$c - 1}]]
+        set top [dict get $plates $kind]
+        set bottom [dict get $bottoms $kind]
+        set ytop [expr {$yp - 2.6 - [lsearch $arrayNets $top] * $pitch}]
+        set ybottom [expr {$yp - 2.6 - [lsearch $arrayNets $bottom] * $pitch}]
+        mim_taps $xc $yp $ytop $ybottom
+        foreach net [list $top $bottom] yt [list $ytop $ybottom] xt [list [expr {$xc - 3.0}] [expr {$xc + 3.0}]] {
+            if {[string index $net 1] eq "A"} {
+                hwire metal4 $yt [expr {$xArray - 0.3}] [expr {$xt + 0.3}]
+                to_bus_m2 A $net [expr {$xArray - 0.3}] $yt
+            } else {
+                set xr [expr {$xArray + 6 * $colPitch - 1.7}]
+                hwire metal4 $yt [expr {$xt - 0.3}] $xr
+                to_bus_m2 B $net $xr $yt
+            }
+        }
+    }
+}
+set yArrayTop [expr {[lindex $yPlate 5] + $plate}]
+
+# ------------------------------------------------------------------------------
+# Bottom-plate switches and sample gates, channel B a translated copy of A
+# ------------------------------------------------------------------------------
+
+lassign [dict get $leafbox bottom_plate] px1 py1 px2 py2
+lassign [dict get $leafbox sample_gate] gx1 gy1 gx2 gy2
+set gateWidth [expr {$gx2 - $gx1}]
+set shift [expr {$centreWidth - $gateWidth - 3.0}]
+
+set yPlateSwitch [expr {$yArrayTop + 2.0}]
+set yGate [expr {$yPlateSwitch + ($py2 - $py1) + 2.0}]
+foreach side {A B} dx [list 0 $shift] {
+    set x [expr {$xCentre + $dx}]
+    place bottom_plate bp_[string tolower $side] $x $yPlateSwitch
+    place sample_gate gate_[string tolower $side] $x $yGate
+    foreach port {XP XN PB VCMI VSS} {
+        set yt [expr {$yPlateSwitch - $py1 + [track_y [lsearch {XP XN PB VCMI VSS} $port]]}]
+        set net [string map [list XP X${side}P XN X${side}N PB PB${side}] $port]
+        if {$side eq "A"} {
+            to_bus_m2 A $net [expr {$x - 0.3}] $yt
+            hwire metal4 $yt [expr {$x - 0.3}] [expr {$x + 0.5}]
+        } else {
+            set xr [expr {$x + ($px2 - $px1) + 0.3}]
+            to_bus_m2 B $net $xr $yt
+            hwire metal4 $yt [expr {$xr - 0.8}] $xr
+        }
+    }
+    foreach port {SEL PB VDD VSS} {
+        set yt [expr {$yGate - $gy1 + [track_y [lsearch {CLK SEL PB VDD VSS} $port]]}]
+        set net [string map [list SEL SEL${side} PB PB${side}] $port]
+        if {$side eq "A"} {
+            to_bus_m2 A $net [expr {$x - 0.3}] $yt
+            hwire metal4 $yt [expr {$x - 0.3}] [expr {$x + 0.5}]
+        } else {
+            set xr [expr {$x + $gateWidth + 0.3}]
+            to_bus_m2 B $net $xr $yt
+            hwire metal4 $yt [expr {$xr - 0.8}] $xr
+        }
+    }
+}
+
+# CLK: one entry at the top centre, a T on M4 and equal drops on M3 to each
+# gate's CLK track, one bend and the same vias on either branch
+set yClkTrack [expr {$yGate - $gy1 + [track_y 0]}]
+set yTee [expr {$yGate + ($gy2 - $gy1) + 1.5}]
+set xDropA [expr {$xCentre + $gateWidth + 1.2}]
+set xDropB [expr {$xDropA + $shift}]
+set xEntry [expr {($xDropA + $xDropB) / 2.0}]
+foreach xd [list $xDropA $xDropB] {
+    hwire metal4 $yClkTrack [expr {$xd - 1.5}] [expr {$xd + 0.15}]
+    stack $xd $yClkTrack 3 4
+    vwire metal3 $xd $yClkTrack $yTee
+    stack $xd $yTee 3 4
+}
+hwire metal4 $yTee [expr {$xDropA - 0.15}] [expr {$xDropB + 0.15}]
+set yTop [expr {$yTee + 3.0}]
+stack $xEntry $yTee 3 4
+vwire metal3 $xEntry $yTee $yTop
+pin CLK metal3 $xEntry [expr {$yTop - 0.2}]
+
+# ------------------------------------------------------------------------------
+# Buses, the nets shared by both channels, and the ports
+# ------------------------------------------------------------------------------
+
+set shared {INP INN VCMI VDD VSS}
+set yJoin -1.0
+foreach net $shared {
+    foreach side {A B} {reach $side $net $yJoin}
+    hwire metal2 $yJoin [bus_x A $net] [bus_x B $net] 0.3
+    stack [bus_x A $net] $yJoin 2 3 0.5
+    stack [bus_x B $net] $yJoin 2 3 0.5
+    set yJoin [expr {$yJoin - $pitch}]
+}
+
+set yBusTop [expr {max($yTop, 5 * $bootPitch) - 0.5}]
+dict for {key ys} $busReach {
+    lassign $key side net
+    set ys [lsort -real $ys]
+    set xb [bus_x $side $net]
+    set ya [expr {[lindex $ys 0] - 0.25}]
+    set yb [expr {[lindex $ys end] + 0.25}]
+    if {[lsearch {BAP BAN BBP BBN} $net] < 0} {
+        set yb $yBusTop
+        pin $net metal3 $xb [expr {$yBusTop - 0.2}]
+    }
+    vwire metal3 $xb $ya $yb
+}
+
+save sampling_core
 writeall force
+select top cell
+gds write sampling_core
+
+if {![info exists ::keep_open]} {quit -noprompt}
