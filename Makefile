@@ -46,8 +46,15 @@ build/netlist/%.spice: xschem/%.sch
 # ==============================================================================
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+DRAWN   := build/netlist/drawn/bootstrap.spice build/netlist/drawn/sample_gate.spice
 
-layout: build/layout/sampling_core.gds
+layout: build/layout/sampling_core.gds $(DRAWN)
+
+# The drawn leaves are matched and simulated as extracted, so the netlists that
+# the layout is matched against leave out their estimated wire loads.
+build/netlist/drawn/%.spice: build/netlist/%.spice
+	@mkdir -p build/netlist/drawn
+	grep -v -i ' cparasitic ' $< > $@
 
 build/layout/sampling_core.gds: layout/sampling_core.tcl
 	@mkdir -p build/layout
@@ -74,7 +81,7 @@ sim: netlist cosim
 # Tests
 # ==============================================================================
 
-test: netlist cosim
+test: netlist cosim layout
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac ; \

@@ -234,14 +234,20 @@ proc leaf {cell ports nets devices caps} {
 }
 
 # MIM plates down to their tracks: the bottom plate (M5) on a tab, the top
-# plate (TopMetal1) through a TopVia1 onto a separate M5 strap.
+# plate (TopMetal1) through a TopVia1 onto a separate M5 strap. A dummy has
+# both plates joined and taken to a VSS track.
+set dummyTracks [dict create]
 proc mim_taps {xc yplate ytop ybottom {short 0}} {
+    global dummyTracks
     set xt [expr {$xc - 3.0}]
     set xb [expr {$xc + 3.0}]
     rect metal6 [expr {$xt - 0.9}] [expr {$yplate + 2.0}] [expr {$xt + 0.9}] [expr {$yplate - 2.2}]
     rect via5 [expr {$xt - 0.31}] [expr {$yplate - 1.0}] [expr {$xt + 0.31}] [expr {$yplate - 1.62}]
     if {$short} {
         rect metal5 [expr {$xt - 0.6}] [expr {$yplate + 0.3}] [expr {$xt + 0.6}] [expr {$yplate - 1.9}]
+        vwire metal5 $xt [expr {$yplate - 1.9}] [expr {$ytop - 0.18}] 0.6
+        stack $xt $ytop 4 5
+        dict set dummyTracks $ytop 1
         return
     }
     rect metal5 [expr {$xt - 0.6}] [expr {$yplate - 0.6}] [expr {$xt + 0.6}] [expr {$yplate - 1.9}]
@@ -336,7 +342,7 @@ set bootPitch  [expr {$bootHeight + 1.7}]
 set unit     14.08
 set plate    15.28
 set colPitch [expr {$plate + 2.0}]
-set channel  [expr {2.6 + 8 * $pitch + 0.6}]
+set channel  [expr {2.6 + 9 * $pitch + 0.6}]
 set centreWidth [expr {6 * $colPitch + 1.0}]
 
 set xBusA0   [expr {$bootWidth + 2.0}]
@@ -437,7 +443,9 @@ for {set r 0} {$r < 6} {incr r} {
         set inst cs[incr unitIndex]
         lassign [device $inst cap_cmim $xp $yp [list w $unit l $unit]] bbox points
         if {!$active} {
-            mim_taps $xc $yp 0 0 1
+            set row [expr {$r == 0 || $r == 5 ? $r : 1}]
+            set yvss [expr {$yp - 2.6 - ($row == 1 ? 8 * $pitch : 0)}]
+            mim_taps $xc $yp $yvss 0 1
             continue
         }
         set kind [lindex $pattern [expr {$r - 1}] [expr {$c - 1}]]
@@ -459,6 +467,14 @@ for {set r 0} {$r < 6} {incr r} {
     }
 }
 set yArrayTop [expr {[lindex $yPlate 5] + $plate}]
+
+# VSS tracks of the dummy units, to the VSS buses on both sides
+set xr [expr {$xArray + 6 * $colPitch - 1.7}]
+foreach yt [dict keys $dummyTracks] {
+    hwire metal4 $yt [expr {$xArray - 0.3}] $xr
+    to_bus_m2 A VSS [expr {$xArray - 0.3}] $yt
+    to_bus_m2 B VSS $xr $yt
+}
 
 # ------------------------------------------------------------------------------
 # Bottom-plate switches and sample gates, channel B a translated copy of A

@@ -12,9 +12,6 @@
 xgatea CLK SELA PBA VDD VSS sample_gate
 xgateb CLK SELB PBB VDD VSS sample_gate
 
-* CLK tree from the top-centre entry, one branch per gate
-xwclk   CLK VSS cparasitic c=12f
-
 * ==============================================================================
 * Channel A
 * ==============================================================================
@@ -42,13 +39,6 @@ xflan OUTAN BAN PHA VDD VSS bootstrap
 * output reset, both sides near VCM
 xrsta OUTAP OUTAN PRA VDD VSS bootstrap
 
-* centroid routing of the Cs array
-xwxap XAP VSS cparasitic c=15f
-xwxan XAN VSS cparasitic c=15f
-xwbap BAP VSS cparasitic c=20f
-xwban BAN VSS cparasitic c=20f
-xwpba PBA VSS cparasitic c=15f
-
 * ==============================================================================
 * Channel B
 * ==============================================================================
@@ -71,15 +61,5 @@ xflbp OUTBP BBP PHB VDD VSS bootstrap
 xflbn OUTBN BBN PHB VDD VSS bootstrap
 
 xrstb OUTBP OUTBN PRB VDD VSS bootstrap
-
-xwxbp XBP VSS cparasitic c=15f
-xwxbn XBN VSS cparasitic c=15f
-xwbbp BBP VSS cparasitic c=20f
-xwbbn BBN VSS cparasitic c=20f
-xwpbb PBB VSS cparasitic c=15f
-
-* input lines to both channels' switches
-xwinp INP VSS cparasitic c=25f
-xwinn INN VSS cparasitic c=25f
 
 .ends sampling_core
