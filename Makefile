@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/twinhold.toml
 CORNER   ?= typical
 
-.PHONY: all netlist cosim layout test fft sim clean
+.PHONY: all netlist cosim layout layout_view test fft sim clean
 .DELETE_ON_ERROR:
 
 # ==============================================================================
@@ -62,6 +62,10 @@ build/layout/sampling_core.gds: layout/sampling_core.tcl
 	    < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log ; exit 1 ; }
 	@! grep -q '^Error' build/layout/magic.log || { grep '^Error' build/layout/magic.log ; rm -f $@ ; exit 1 ; }
 	@test -s $@
+
+# The committed view of the layout, drawn with KLayout's Python module
+layout_view: build/layout/sampling_core.gds
+	$(PYTHON_EXE) scripts/render_layout.py $< doc/layout_sampling_core.png
 
 # ==============================================================================
 # Sequencer co-simulation

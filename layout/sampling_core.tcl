@@ -477,28 +477,31 @@ foreach yt [dict keys $dummyTracks] {
 }
 
 # ------------------------------------------------------------------------------
-# Bottom-plate switches and sample gates, channel B a translated copy of A
+# Bottom-plate switches and sample gates
 # ------------------------------------------------------------------------------
 
+# Gate B is gate A moved right. Both gates and both switch pairs sit as far
+# from their own PB bus, so PBA and PBB are wired alike.
 lassign [dict get $leafbox bottom_plate] px1 py1 px2 py2
 lassign [dict get $leafbox sample_gate] gx1 gy1 gx2 gy2
-set gateWidth [expr {$gx2 - $gx1}]
-set shift [expr {$centreWidth - $gateWidth - 3.0}]
+set gateWidth  [expr {$gx2 - $gx1}]
+set plateWidth [expr {$px2 - $px1}]
+set shift [expr {$centreWidth - $gateWidth - 0.8}]
+set xPlateB [expr {$xCentre + $centreWidth - 0.8 - $plateWidth}]
 
 set yPlateSwitch [expr {$yArrayTop + 2.0}]
 set yGate [expr {$yPlateSwitch + ($py2 - $py1) + 2.0}]
-foreach side {A B} dx [list 0 $shift] {
-    set x [expr {$xCentre + $dx}]
-    place bottom_plate bp_[string tolower $side] $x $yPlateSwitch
+foreach side {A B} x [list $xCentre [expr {$xCentre + $shift}]] xp [list $xCentre $xPlateB] {
+    place bottom_plate bp_[string tolower $side] $xp $yPlateSwitch
     place sample_gate gate_[string tolower $side] $x $yGate
     foreach port {XP XN PB VCMI VSS} {
         set yt [expr {$yPlateSwitch - $py1 + [track_y [lsearch {XP XN PB VCMI VSS} $port]]}]
         set net [string map [list XP X${side}P XN X${side}N PB PB${side}] $port]
         if {$side eq "A"} {
-            to_bus_m2 A $net [expr {$x - 0.3}] $yt
-            hwire metal4 $yt [expr {$x - 0.3}] [expr {$x + 0.5}]
+            to_bus_m2 A $net [expr {$xp - 0.3}] $yt
+            hwire metal4 $yt [expr {$xp - 0.3}] [expr {$xp + 0.5}]
         } else {
-            set xr [expr {$x + ($px2 - $px1) + 0.3}]
+            set xr [expr {$xp + $plateWidth + 0.3}]
             to_bus_m2 B $net $xr $yt
             hwire metal4 $yt [expr {$xr - 0.8}] $xr
         }
