@@ -219,3 +219,58 @@ adaptive time points. Fix: eight warm-up cycles and ``linearize`` onto a 5 ps
 grid, which gave -87.0 dBc for the track path and -190.9 dBc for the ideal
 source. Run: ``hd3_track`` at typical, before and after.
 
+
+1.21 Vias over generated devices in the layout script
+-----------------------------------------------------
+
+Symptom: Magic's DRC of the first bootstrap leaf listed 178 errors, most of
+them "This layer can't abut or partially overlap between subcells", where the
+script painted Via1 onto the source and drain strips of generated devices, and
+M2 minimum-area errors on the gate pads. Cause: a contact painted in the
+parent over a contact of a subcell. Fix: each generated MOS is flattened into
+its leaf as soon as it is placed, the generator draws the source and drain
+vias itself (drain at the top 40 %, source at the bottom 40 % of a finger),
+and the script's M2 bars join them. Run: ``make layout`` with Magic's DRC of
+each leaf, 0 errors after the fix.
+
+1.22 Guard ring too close to a single-contact gate
+--------------------------------------------------
+
+Symptom: "pFET spacing to tap < 0.33 (pSD.i + pSD.d1)" and "nFET spacing to
+tap" on every device drawn with its bottom gate contact removed. Cause: with
+``botc 0`` the generator places the guard ring by the gate's poly end alone.
+Fix: both gate contacts are kept. The 0.5 um PMOS of the bootstrap (MXP) gets
+no gate vias, because its gate vias collide with its drain and source vias,
+and one top contact with ``set_y_to_guard 0.9``. Run: Magic's DRC of the
+bootstrap leaf.
+
+1.23 Gate shorted to the well of MXP
+------------------------------------
+
+Symptom: the first LVS of the bootstrap leaf found 10 nets against 11, with G
+and T merged. Cause: MXP's M1 gate jog ran out to the riser on the line of its
+own guard ring, whose well is T. Fix: the gate goes up to M2 above its contact
+and crosses the ring on M2. Run: ``signoff extract`` on the leaf, which then
+matched uniquely.
+
+1.24 Floating dummy units
+-------------------------
+
+Symptom: the core_skew bench found its operating point only by ngspice's
+transient fallback, with "singular matrix: check node
+xcore.net_133_96_3_m5". Cause: the ring of dummy Cs units had each unit's
+plates joined but left floating. Fix: each dummy unit is taken to a VSS track
+and so to both VSS buses; LVS drops the shorted dummies. Run:
+``signoff sim signoff/sampling_core.toml core_skew --corner typical``, no
+singular matrix after the fix.
+
+1.25 Unequal PB wiring
+----------------------
+
+Symptom: an extracted skew of 0.81 ps at typical (delay_a_ps 78.56,
+delay_b_ps 79.37). Cause: channel B's bottom-plate switch pair sat 24 um
+farther from its PB bus than channel A's, so PBB carried 38.4 fF of wiring
+against 33.6 fF on PBA. Fix: both pairs and both gates are placed at the same
+distance from their own bus, which leaves 33.6 fF and 33.2 fF and a skew of
+0.03 ps. Run: ``signoff sim signoff/sampling_core.toml core_skew --corner
+typical`` before and after.

@@ -98,8 +98,8 @@ proc device {inst gencell x y parameters} {
 # ==============================================================================
 
 # A leaf is one row of guarded MOS devices and its MIMs, with one M4 track a
-# net below the row. Each device terminal rises on M3 to its net's track; the
-# tracks of the ports run the whole width of the cell, so a cell placed
+# net below the row. Each device terminal runs down on M3 to its net's track.
+# The tracks of the ports run the whole width of the cell, so a leaf placed
 # anywhere is reached from either side.
 set pitch  0.8
 set trackY -1.6
