@@ -520,15 +520,18 @@ foreach side {A B} x [list $xCentre [expr {$xCentre + $shift}]] xp [list $xCentr
     }
 }
 
-# CLK: one entry at the top centre, a T on M4 and equal drops on M3 to each
-# gate's CLK track, one bend and the same vias on either branch
+# CLK: one entry at the top centre and a T on M4 between the two gates, each
+# branch a mirror of the other down to the near end of its gate's CLK track
 set yClkTrack [expr {$yGate - $gy1 + [track_y 0]}]
 set yTee [expr {$yGate + ($gy2 - $gy1) + 1.5}]
-set xDropA [expr {$xCentre + $gateWidth + 1.2}]
-set xDropB [expr {$xDropA + $shift}]
+set xTrackA [expr {$xCentre + $gateWidth}]
+set xTrackB [expr {$xCentre + $shift - $gx1}]
+set xDropA [expr {$xTrackA + 1.2}]
+set xDropB [expr {$xTrackB - 1.2}]
 set xEntry [expr {($xDropA + $xDropB) / 2.0}]
+hwire metal4 $yClkTrack [expr {$xTrackA - 0.3}] [expr {$xDropA + 0.15}]
+hwire metal4 $yClkTrack [expr {$xDropB - 0.15}] [expr {$xTrackB + 0.3}]
 foreach xd [list $xDropA $xDropB] {
-    hwire metal4 $yClkTrack [expr {$xd - 1.5}] [expr {$xd + 0.15}]
     stack $xd $yClkTrack 3 4
     vwire metal3 $xd $yClkTrack $yTee
     stack $xd $yTee 3 4
