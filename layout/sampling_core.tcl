@@ -322,16 +322,14 @@ foreach cell {bootstrap sample_gate bottom_plate} {
     dict set leafbox $cell [box values]
 }
 load sampling_core
-set leafports [dict create \
-    bootstrap    {VIN VOUT EN VDD VSS} \
-    sample_gate  {CLK SEL PB VDD VSS} \
-    bottom_plate {XP XN PB VCMI VSS}]
 
 # Buses run vertically on M3 beside the centre column, channel A's on the left
 # and channel B's on the right in mirror order. The leaves of the outer
 # columns reach them on M4, the centre column on M2, so the two never cross.
-set busesA {SELA PBA XAP XAN VCMI BAP BAN OUTAP OUTAN PRA PHA PTA INP INN VDD VSS}
-set busesB {SELB PBB XBP XBN VCMI BBP BBN OUTBP OUTBN PRB PHB PTB INP INN VDD VSS}
+# Each top plate (OTA input) runs beside its own bottom plate and has an empty
+# track on its other side, to keep the two inputs and the other nets off it.
+set busesA {SELA PBA - XAP BAP - BAN XAN - VCMI OUTAP OUTAN PRA PHA PTA INP INN VDD VSS}
+set busesB {SELB PBB - XBP BBP - BBN XBN - VCMI OUTBP OUTBN PRB PHB PTB INP INN VDD VSS}
 set nbus [llength $busesA]
 
 lassign [dict get $leafbox bootstrap] lx1 ly1 lx2 ly2
@@ -342,7 +340,7 @@ set bootPitch  [expr {$bootHeight + 1.7}]
 set unit     14.08
 set plate    15.28
 set colPitch [expr {$plate + 2.0}]
-set channel  [expr {2.6 + 9 * $pitch + 0.6}]
+set channel  [expr {2.6 + 12 * $pitch + 0.6}]
 set centreWidth [expr {6 * $colPitch + 1.0}]
 
 set xBusA0   [expr {$bootWidth + 2.0}]
@@ -414,7 +412,8 @@ foreach {name nets} $switches {
 
 # Each row and each column holds each of A+, A-, B+ and B- once, so every
 # centroid is the array centre. A channel below each active row carries one
-# M4 track per net; channel A's nets leave on the left, B's on the right.
+# M4 track per net, ordered like the buses, and a VSS track for the dummies.
+# Channel A's nets leave on the left, B's on the right.
 set pattern {
     {AP BN BP AN}
     {BP AN AP BN}
@@ -423,7 +422,7 @@ set pattern {
 }
 set plates   {AP XAP AN XAN BP XBP BN XBN}
 set bottoms  {AP BAP AN BAN BP BBP BN BBN}
-set arrayNets {XAP XAN BAP BAN XBP XBN BBP BBN}
+set arrayNets {BAP XAP - XAN BAN - BBP XBP - XBN BBN - VSS}
 
 set xArray [expr {$xCentre + 0.5}]
 set yArray 3.0
@@ -444,7 +443,7 @@ for {set r 0} {$r < 6} {incr r} {
         lassign [device $inst cap_cmim $xp $yp [list w $unit l $unit]] bbox points
         if {!$active} {
             set row [expr {$r == 0 || $r == 5 ? $r : 1}]
-            set yvss [expr {$yp - 2.6 - ($row == 1 ? 8 * $pitch : 0)}]
+            set yvss [expr {$yp - 2.6 - ($row == 1 ? [lsearch $arrayNets VSS] * $pitch : 0)}]
             mim_taps $xc $yp $yvss 0 1
             continue
         }
@@ -563,7 +562,9 @@ dict for {key ys} $busReach {
     set xb [bus_x $side $net]
     set ya [expr {[lindex $ys 0] - 0.25}]
     set yb [expr {[lindex $ys end] + 0.25}]
-    if {[lsearch {BAP BAN BBP BBN} $net] < 0} {
+    if {[string match X* $net]} {
+        pin $net metal3 $xb [expr {$yb - 0.2}]
+    } elseif {[lsearch {BAP BAN BBP BBN} $net] < 0} {
         set yb $yBusTop
         pin $net metal3 $xb [expr {$yBusTop - 0.2}]
     }
