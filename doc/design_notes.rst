@@ -274,3 +274,36 @@ against 33.6 fF on PBA. Fix: both pairs and both gates are placed at the same
 distance from their own bus, which leaves 33.6 fF and 33.2 fF and a skew of
 0.03 ps. Run: ``signoff sim signoff/sampling_core.toml core_skew --corner
 typical`` before and after.
+
+1.26 Coupling between the OTA inputs in the drawn core
+------------------------------------------------------
+
+Symptom: with the extracted core in place of the schematic one, the settle
+bench at slow read 2.24 % against 0.040 % on the schematic core. The extracted
+top plates carried 71 fF (XAP) and 90 fF (XAN), with 30.8 fF from XAP to XAN,
+18.0 fF from channel A's P-side bottom plate to XAN and 13.8 fF from VCMI to
+XAN, against the 15 fF wire load that the schematic had assumed. Cause: the
+top-plate tracks of the Cs array and their buses ran next to each other and
+next to the opposite side's bottom plate, and the buses ran up to the top
+edge. Fix: each top plate runs beside its own bottom plate, where the coupling
+only adds to Cs, with an empty track on its other side, and its bus ends at
+the bottom-plate switches. XAP to XAN fell to 9.7 fF, and the opposite-side
+coupling to 0. The settle figure at slow moved to 1.87 %, so most of the gap
+to the schematic is not this coupling. Runs: ``signoff extract
+signoff/sampling_core.toml sampling_core`` and ``signoff sim
+signoff/twinhold.toml settle --corner slow``, before and after, and with
+``--schematic``.
+
+1.27 The settle figure reads the ringing of the hold loop
+---------------------------------------------------------
+
+Symptom: the settle bench at slow gave 0.040 % on the schematic core and
+1.87 % on the extracted one. Cause: both held outputs ring with a period near
+7 ns, as in finding R13 of the design review. Their errors are -3.0 % and
+-3.2 % at 550 ns, +1.4 % and +1.6 % at 553 ns, and the reading at 551.025 ns
+falls near a zero crossing of the schematic's ringing. The extracted core's
+parasitics delay the ringing by about 0.5 ns, which moves the reading off that
+zero. Fix: none in the layout. The settle row follows the hold loop's
+stability, which R13 assigns to the OTA's gain-boost loops. Run: the
+settle run.sp of both cases rerun with ngspice and the differential output
+written to a raw file, both at slow.
