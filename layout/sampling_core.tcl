@@ -163,23 +163,23 @@ proc leaf {cell ports nets devices caps} {
             lappend risers [list $drain $x0 $yd] [list $source $x1 $ys]
         }
 
-        # gate, out past the last column at the top; joined gates carry an
-        # M1 bar there, single gates an M2 pad at each end
+        # gate, on M2 out past the last column at the top. A finger under
+        # 0.6 um has no gate vias from the generator, so its gate is lifted
+        # to M2 above its contact. A single gate's bottom pad is grown to
+        # the M2 minimum area.
         set xfirst [expr {$x0 + $step / 2.0}]
         if {$wf < 0.6} {
             set gy [expr {$gy + 0.45}]
             vwire metal1 $xfirst [expr {$gy - 0.5}] [expr {$gy + 0.1}] 0.2
             stack $xfirst $gy 1 2 0.3
             hwire metal2 $gy $xfirst [expr {$xg + 0.145}] 0.3
-            stack $xg $gy 2 3
-        } elseif {$nf == 1} {
-            hwire metal2 $gy [expr {$xfirst - 0.1}] [expr {$xg + 0.145}] 0.26
-            stack $xg $gy 2 3
-            rect metal2 [expr {$xfirst - 0.2}] $gb [expr {$xfirst + 0.2}] [expr {$gb - 0.45}]
         } else {
             hwire metal2 $gy [expr {$xfirst - 0.1}] [expr {$xg + 0.145}] 0.26
-            stack $xg $gy 2 3
+            if {$nf == 1} {
+                rect metal2 [expr {$xfirst - 0.2}] $gb [expr {$xfirst + 0.2}] [expr {$gb - 0.45}]
+            }
         }
+        stack $xg $gy 2 3
         lappend risers [list $gate $xg $gy]
 
         # guard ring, from a stub left of its lower-left corner
@@ -230,7 +230,6 @@ proc leaf {cell ports nets devices caps} {
         }
     }
     save $cell
-    return [list $width [expr {[track_y [expr {[llength $nets] - 1}]] - 0.6}]]
 }
 
 # MIM plates down to their tracks: the bottom plate (M5) on a tab, the top
@@ -314,7 +313,7 @@ proc place {cell inst x y} {
     select clear
 }
 
-# ports of each leaf, in track order, with the bounding box of each leaf
+# bounding box of each leaf
 set leafbox [dict create]
 foreach cell {bootstrap sample_gate bottom_plate} {
     load $cell
