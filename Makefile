@@ -12,8 +12,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/twinhold.toml
 CORNER   ?= typical
 
-.PHONY: all netlist cosim test fft sim clean crossings crossings-fft psrr-scaling \
-        psrr-trace reltol-compare
+.PHONY: all netlist cosim layout layout_view test fft sim clean crossings crossings-fft \
+        psrr-scaling psrr-trace reltol-compare
 .DELETE_ON_ERROR:
 
 # ==============================================================================
@@ -43,6 +43,32 @@ build/netlist/%.spice: xschem/%.sch
 	@! grep -q 'IS MISSING' $@ || { echo "$@: symbols missing"; rm -f $@; exit 1; }
 
 # ==============================================================================
+# Sampling core layout
+# ==============================================================================
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+DRAWN   := build/netlist/drawn/bootstrap.spice build/netlist/drawn/sample_gate.spice
+
+layout: build/layout/sampling_core.gds $(DRAWN)
+
+# The drawn leaves are matched and simulated as extracted, so the netlists that
+# the layout is matched against leave out their estimated wire loads.
+build/netlist/drawn/%.spice: build/netlist/%.spice
+	@mkdir -p build/netlist/drawn
+	grep -v -i ' cparasitic ' $< > $@
+
+build/layout/sampling_core.gds: layout/sampling_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< $(CURDIR)/build/layout \
+	    < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log ; exit 1 ; }
+	@! grep -q '^Error' build/layout/magic.log || { grep '^Error' build/layout/magic.log ; rm -f $@ ; exit 1 ; }
+	@test -s $@
+
+# The committed view of the layout, drawn with KLayout's Python module
+layout_view: build/layout/sampling_core.gds
+	$(PYTHON_EXE) scripts/render_layout.py $< doc/layout_sampling_core.png
+
+# ==============================================================================
 # Sequencer co-simulation
 # ==============================================================================
 
@@ -60,7 +86,7 @@ sim: netlist cosim
 # Tests
 # ==============================================================================
 
-test: netlist cosim
+test: netlist cosim layout
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac ; \

@@ -308,3 +308,91 @@ Fix: the pulse moved to 1010 ns, in the same clock-low phase, and the
 power-down window to 1900 ns to 2100 ns. Run: ``signoff sim
 signoff/twinhold.toml sequencer_cosim --corner typical``, READY at 715.7 ns and
 again 715.2 ns after the pulse.
+
+1.27 Vias over generated devices in the layout script
+-----------------------------------------------------
+
+Symptom: Magic's DRC of the first bootstrap leaf listed 178 errors, most of
+them "This layer can't abut or partially overlap between subcells", where the
+script painted Via1 onto the source and drain strips of generated devices, and
+M2 minimum-area errors on the gate pads. Cause: a contact painted in the
+parent over a contact of a subcell. Fix: each generated MOS is flattened into
+its leaf as soon as it is placed, the generator draws the source and drain
+vias itself (drain at the top 40 %, source at the bottom 40 % of a finger),
+and the script's M2 bars join them. Run: ``make layout`` with Magic's DRC of
+each leaf, 0 errors after the fix.
+
+1.28 Guard ring too close to a single-contact gate
+--------------------------------------------------
+
+Symptom: "pFET spacing to tap < 0.33 (pSD.i + pSD.d1)" and "nFET spacing to
+tap" on every device drawn with its bottom gate contact removed. Cause: with
+``botc 0`` the generator places the guard ring by the gate's poly end alone.
+Fix: both gate contacts are kept. The 0.5 um PMOS of the bootstrap (MXP) gets
+no gate vias, because its gate vias collide with its drain and source vias,
+and one top contact with ``set_y_to_guard 0.9``. Run: Magic's DRC of the
+bootstrap leaf.
+
+1.29 Gate shorted to the well of MXP
+------------------------------------
+
+Symptom: the first LVS of the bootstrap leaf found 10 nets against 11, with G
+and T merged. Cause: MXP's M1 gate jog ran out to the riser on the line of its
+own guard ring, whose well is T. Fix: the gate goes up to M2 above its contact
+and crosses the ring on M2. Run: ``signoff extract`` on the leaf, which then
+matched uniquely.
+
+1.30 Floating dummy units
+-------------------------
+
+Symptom: the core_skew bench found its operating point only by ngspice's
+transient fallback, with "singular matrix: check node
+xcore.net_133_96_3_m5". Cause: the ring of dummy Cs units had each unit's
+plates joined but left floating. Fix: each dummy unit is taken to a VSS track
+and so to both VSS buses; LVS drops the shorted dummies. Run:
+``signoff sim signoff/sampling_core.toml core_skew --corner typical``, no
+singular matrix after the fix.
+
+1.31 Unequal PB wiring
+----------------------
+
+Symptom: an extracted skew of 0.81 ps at typical (delay_a_ps 78.56,
+delay_b_ps 79.37). Cause: channel B's bottom-plate switch pair sat 24 um
+farther from its PB bus than channel A's, so PBB carried 38.4 fF of wiring
+against 33.6 fF on PBA. Fix: both pairs and both gates are placed at the same
+distance from their own bus, which leaves 33.6 fF and 33.2 fF and a skew of
+0.03 ps. Run: ``signoff sim signoff/sampling_core.toml core_skew --corner
+typical`` before and after.
+
+1.32 Coupling between the OTA inputs in the drawn core
+------------------------------------------------------
+
+Symptom: with the extracted core in place of the schematic one, the settle
+bench at slow read 2.24 % against 0.040 % on the schematic core. The extracted
+top plates carried 71 fF (XAP) and 90 fF (XAN), with 30.8 fF from XAP to XAN,
+18.0 fF from channel A's P-side bottom plate to XAN and 13.8 fF from VCMI to
+XAN, against the 15 fF wire load that the schematic had assumed. Cause: the
+top-plate tracks of the Cs array and their buses ran next to each other and
+next to the opposite side's bottom plate, and the buses ran up to the top
+edge. Fix: each top plate runs beside its own bottom plate, where the coupling
+only adds to Cs, with an empty track on its other side, and its bus ends at
+the bottom-plate switches. XAP to XAN fell to 9.7 fF, and the opposite-side
+coupling to 0. The settle figure at slow moved to 1.87 %, so most of the gap
+to the schematic is not this coupling. Runs: ``signoff extract
+signoff/sampling_core.toml sampling_core`` and ``signoff sim
+signoff/twinhold.toml settle --corner slow``, before and after, and with
+``--schematic``.
+
+1.33 The settle figure reads the ringing of the hold loop
+---------------------------------------------------------
+
+Symptom: the settle bench at slow gave 0.040 % on the schematic core and
+1.87 % on the extracted one. Cause: both held outputs ring with a period near
+7 ns, as in finding R13 of the design review. Their errors are -3.0 % and
+-3.2 % at 550 ns, +1.4 % and +1.6 % at 553 ns, and the reading at 551.025 ns
+falls near a zero crossing of the schematic's ringing. The extracted core's
+parasitics delay the ringing by about 0.5 ns, which moves the reading off that
+zero. Fix: none in the layout. The settle row follows the hold loop's
+stability, which R13 assigns to the OTA's gain-boost loops. Run: the
+settle run.sp of both cases rerun with ngspice and the differential output
+written to a raw file, both at slow.
