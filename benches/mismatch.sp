@@ -1,0 +1,79 @@
+LUF-TWINHOLD channel gain, offset and sampling instant, both channels
+* ------------------------------------------------------------------------------
+* mismatch.sp : two DC levels and a ramp into both channels
+* ------------------------------------------------------------------------------
+
+.include ../spice/signal_path.spice
+
+* Looser than the configuration's 1e-4 to stay within one CPU-minute a
+* sample; the comparison of the two is in the mismatch record.
+.option reltol=1e-3
+
+.param vcm=0.55 tclk=12.5n ten=1n tclk0=2n
+* 0.433 V is sqrt(3)/2 of the 0.5 V tone amplitude, where a cubic channel's
+* two-level gain equals its gain for the full-scale tone
+.param level=0.433
+* first measured channel A edge, the eighth A edge after release
+.param tmeas={tclk0+tclk+25n*7}
+.param tlevel={tmeas+15n} tramp={tmeas+45n}
+
+* ==============================================================================
+* Supply, references and enables
+* ==============================================================================
+
+* The run starts from the operating point with BIAS_EN and CMFB_RST high and
+* SAMPLE_EN low, the state that the CMFB reset defines.
+vsup  vdd_src 0 dc {vdd}
+rsup  vdd_src vdd 1
+vgnd  vss 0 dc 0
+
+vvcm  vcm_src 0 dc {vcm}
+rvcm  vcm_src vcm 100
+
+vbias bias_src 0 dc {vdd}
+rbias bias_src bias_en 50
+vcmfb cmfb_src 0 pwl(0 {vdd} {ten} {vdd} {ten+50p} 0)
+rcmfb cmfb_src cmfb_rst 50
+vsamp samp_src 0 pwl(0 0 {ten} 0 {ten+50p} {vdd})
+rsamp samp_src sample_en 50
+
+vclk  clk_src 0 pulse(0 {vdd} {tclk0} 50p 50p {tclk/2-50p} {tclk})
+rclk  clk_src clk 50
+
+* ==============================================================================
+* Input: +level, then -level, then a ramp through zero at each sampling edge
+* ==============================================================================
+
+* Steps fall where neither channel tracks. Each ramp runs 5 ns either side of
+* its edge at 86.6 mV/ns, and channel B's starts once channel A's has ended.
+.param ta={tramp+5n} tb={tramp+17.5n}
+vinp inp_src 0 pwl(0 {vcm+level/2} {tlevel} {vcm+level/2} {tlevel+1n} {vcm-level/2}
++ {ta-5n} {vcm-level/2} {ta+5n} {vcm+level/2} {tb-5n} {vcm-level/2} {tb+5n} {vcm+level/2})
+vinn inn_src 0 pwl(0 {vcm-level/2} {tlevel} {vcm-level/2} {tlevel+1n} {vcm+level/2}
++ {ta-5n} {vcm+level/2} {ta+5n} {vcm-level/2} {tb-5n} {vcm+level/2} {tb+5n} {vcm-level/2})
+rinp  inp_src inp 50
+rinn  inn_src inn 50
+
+* ==============================================================================
+* Signal path and next-stage loads
+* ==============================================================================
+
+xdut inp inn vcm clk bias_en cmfb_rst sample_en outap outan outbp outbn holda holdb vdd vss signal_path
+
+xlap outap vss cap_cmim w=18.2u l=18.2u
+xlan outan vss cap_cmim w=18.2u l=18.2u
+xlbp outbp vss cap_cmim w=18.2u l=18.2u
+xlbn outbn vss cap_cmim w=18.2u l=18.2u
+xlha holda vss cap_cmim w=7u l=7u
+xlhb holdb vss cap_cmim w=7u l=7u
+
+.control
+save clk holda holdb outap outan outbp outbn inp_src inn_src xdut.pba xdut.pbb
+tran 100p 264.5n
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata mismatch.dat v(clk) v(holda) v(holdb) v(outap) v(outan) v(outbp) v(outbn) v(inp_src) v(inn_src) v(xdut.pba) v(xdut.pbb)
+.endc
+
+.end

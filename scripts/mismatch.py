@@ -1,0 +1,309 @@
+# ------------------------------------------------------------------------------
+# mismatch.py : channel gain, offset and skew, then the model's spurs
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import records  # noqa: E402
+import spectrum  # noqa: E402
+from records import RecordError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECK = os.path.join(ROOT, "benches", "mismatch.sp")
+MODEL = os.path.join(ROOT, "model", "twinhold_model.sv")
+MODEL_BENCH = os.path.join(ROOT, "model", "twinhold_model_tb.sv")
+
+HOLD_DELAY = records.HOLD_DELAY
+RAMP_WINDOW = 4e-9
+LEVEL_TOLERANCE = 0.01
+RECORD_LENGTH = 128
+
+TABLE = "mismatch.dat"
+PARAMETERS = "twinhold_params.svh"
+MODEL_RECORD = "model_record.csv"
+COLUMNS = ["time", "v(clk)", "v(holda)", "v(holdb)", "v(outap)", "v(outan)",
+           "v(outbp)", "v(outbn)", "v(inp_src)", "v(inn_src)",
+           "v(xdut.pba)", "v(xdut.pbb)"]
+
+
+# ==============================================================================
+# Run deck
+# ==============================================================================
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+
+
+def subcircuit_names(path):
+    with open(path) as handle:
+        return {match.group(1).lower() for match in map(SUBCKT.match, handle) if match}
+
+
+def expand(path, supplied, depth=0):
+    """Lines of a file with its includes inlined and the supplied cells dropped.
+
+    A block that signoff supplies (a schematic or, once drawn, an extraction)
+    replaces the project's own text of it, as in signoff's plain decks.
+    """
+    if depth > 8:
+        raise RecordError(f"{path}: includes nest too deep")
+    if not os.path.isfile(path):
+        raise RecordError(f"{path} does not exist")
+    folder = os.path.dirname(path)
+    lines = []
+    skipping = False
+    with open(path) as handle:
+        for line in handle:
+            match = SUBCKT.match(line)
+            if match and match.group(1).lower() in supplied:
+                skipping = True
+            if skipping:
+                if ENDS.match(line):
+                    skipping = False
+                continue
+            match = INCLUDE.match(line)
+            if match:
+                lines.extend(expand(os.path.join(folder, match.group(1)), supplied, depth + 1))
+                continue
+            lines.append(line if line.endswith("\n") else line + "\n")
+    if skipping:
+        raise RecordError(f"{path}: a .subckt has no .ends")
+    return lines
+
+
+def write_run_deck(folder, header, netlist, deck=DECK):
+    for name, path in (("header", header), ("netlist", netlist)):
+        if not path or not os.path.isfile(path):
+            raise RecordError(f"the {name} file {path!r} does not exist")
+    with open(deck) as handle:
+        title = handle.readline()
+    body = expand(deck, subcircuit_names(netlist))[1:]
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w") as handle:
+        handle.write(title)
+        handle.write(f".include {header}\n.include {netlist}\n")
+        handle.writelines(body)
+    return path
+
+
+def run_ngspice(folder, deck):
+    """Runs one deck and returns its CPU time in seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(os.path.join(folder, "run.log")) as log:
+        text = log.read()
+    if result.returncode != 0:
+        raise RecordError(f"ngspice exited with {result.returncode}, see run.log")
+    for pattern in (r"^\s*error", r"timestep too small", r"simulation interrupted",
+                    r"doAnalyses:", r"run simulation\(s\) aborted"):
+        found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+        if found:
+            raise RecordError(f"ngspice reported '{found.group(0).strip()}', see run.log")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+# ==============================================================================
+# Channel figures from the transient
+# ==============================================================================
+
+@dataclass
+class Channel:
+    gain: float
+    offset: float
+    delay: float
+    tau: float
+
+
+def source_difference(table):
+    return table["v(inp_src)"] - table["v(inn_src)"]
+
+
+def channel_edges(table, channel, vdd):
+    time = table["time"]
+    clock = records.crossings(time, table["v(clk)"], vdd / 2)
+    holds = records.crossings(time, table[f"v(hold{channel})"], vdd / 2)
+    edges = records.sampling_edges(clock, holds)
+    edges = edges[edges + HOLD_DELAY <= time[-1]]
+    if len(edges) < 3:
+        raise RecordError(f"channel {channel.upper()} has fewer than three held samples")
+    return edges[-3:]
+
+
+def held(table, channel, edge):
+    time = table["time"]
+    instant = edge + HOLD_DELAY
+    return float(records.value_at(time, table[f"v(out{channel}p)"], instant) -
+                 records.value_at(time, table[f"v(out{channel}n)"], instant))
+
+
+def ramp_instant(time, source, edge, value):
+    """Time at which the rising source ramp around edge passes value."""
+    inside = (time >= edge - RAMP_WINDOW) & (time <= edge + RAMP_WINDOW)
+    segment_time = time[inside]
+    segment = source[inside]
+    if len(segment) < 3 or np.any(np.diff(segment) <= 0):
+        raise RecordError(f"the input does not rise steadily around {edge:.4e} s")
+    if not segment[0] < value < segment[-1]:
+        raise RecordError(f"the held ramp value {value:.4f} V lies outside the ramp "
+                          f"around {edge:.4e} s")
+    return float(np.interp(value, segment, segment_time))
+
+
+def measure_channel(table, channel, vdd, level):
+    """Gain and offset from the two levels, effective instant from the ramp.
+
+    The last three samples of the channel are +level, -level and the ramp.
+    The delay runs from the CLK edge to the effective sampling instant. The
+    held ramp lags the input by the tracking time constant tau, so the
+    effective instant lies tau before the fall of the bottom-plate gate.
+    """
+    time = table["time"]
+    source = source_difference(table)
+    edges = channel_edges(table, channel, vdd)
+    inputs = records.value_at(time, source, edges)
+    expected = (level, -level)
+    for index in range(2):
+        if abs(inputs[index] - expected[index]) > LEVEL_TOLERANCE * level:
+            raise RecordError(f"channel {channel.upper()} sample {index + 1} saw "
+                              f"{inputs[index]:.4f} V, not {expected[index]:.4f} V")
+    if abs(inputs[2]) > LEVEL_TOLERANCE * level:
+        raise RecordError(f"channel {channel.upper()} ramp sample saw {inputs[2]:.4f} V "
+                          f"at its edge, not zero")
+
+    outputs = [held(table, channel, edge) for edge in edges]
+    gain = (outputs[0] - outputs[1]) / (inputs[0] - inputs[1])
+    if not gain > 0:
+        raise RecordError(f"channel {channel.upper()} gain {gain:.4g} is not positive")
+    offset = outputs[0] - gain * inputs[0]
+    instant = ramp_instant(time, source, edges[2], (outputs[2] - offset) / gain)
+
+    gate = records.crossings(time, table[f"v(xdut.pb{channel})"], vdd / 2, rising=False)
+    gate = gate[(gate > edges[2]) & (gate < edges[2] + 1e-9)]
+    if len(gate) != 1:
+        raise RecordError(f"channel {channel.upper()} has no single bottom-plate gate "
+                          f"fall within 1 ns of its ramp edge")
+    tau = float(gate[0]) - instant
+    if not tau > 0:
+        raise RecordError(f"channel {channel.upper()} samples {-tau:.4e} s after its "
+                          f"bottom-plate gate falls, so it has no tracking lag")
+    return Channel(gain=gain, offset=offset, delay=instant - edges[2], tau=tau)
+
+
+def measure(table, vdd, level):
+    """Both channels, channel B sampling the ramp one period after channel A."""
+    ramp_edges = {channel: channel_edges(table, channel, vdd)[2] for channel in "ab"}
+    period = records.clock_period(records.crossings(table["time"], table["v(clk)"], vdd / 2))
+    spacing = ramp_edges["b"] - ramp_edges["a"]
+    if abs(spacing - period) > records.PERIOD_TOLERANCE * period:
+        raise RecordError(f"channel B's ramp edge is {spacing:.4e} s after channel A's, "
+                          f"not one period after it")
+    return {channel: measure_channel(table, channel, vdd, level) for channel in "ab"}
+
+
+# ==============================================================================
+# Model
+# ==============================================================================
+
+PARAMETER_NAMES = ("gain", "offset", "delay", "tau")
+
+
+def write_parameters(path, channels):
+    lines = ["// twinhold_params.svh : channel parameters, written by scripts/mismatch.py\n"]
+    for channel in "ab":
+        for name in PARAMETER_NAMES:
+            value = getattr(channels[channel], name)
+            if not math.isfinite(value):
+                raise RecordError(f"channel {channel.upper()} {name} is not finite")
+            lines.append(f"`define TWINHOLD_{name.upper()}_{channel.upper()} {value:.15e}\n")
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+
+
+def run_model(folder):
+    """Compiles and runs the model with folder's parameter file, returns the record."""
+    if not os.path.isfile(os.path.join(folder, PARAMETERS)):
+        raise RecordError(f"{PARAMETERS} does not exist in {folder}")
+    program = os.path.join(folder, "model.vvp")
+    record = os.path.join(folder, MODEL_RECORD)
+    for stale in (program, record):
+        if os.path.exists(stale):
+            os.remove(stale)
+    steps = (["iverilog", "-g2012", "-I", folder, "-o", program, MODEL, MODEL_BENCH],
+             ["vvp", "-n", program, f"+record={record}"])
+    with open(os.path.join(folder, "model.log"), "w") as log:
+        for command in steps:
+            result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            if result.returncode != 0:
+                raise RecordError(f"{command[0]} exited with {result.returncode}, see model.log")
+    with open(os.path.join(folder, "model.log")) as log:
+        text = log.read()
+    if re.search(r"error|fatal|warning", text, re.IGNORECASE):
+        raise RecordError("the model run printed an error or a warning, see model.log")
+    return read_model_record(record)
+
+
+def read_model_record(path, samples=RECORD_LENGTH):
+    edges, channels, values = records.read_record(path)
+    if len(values) != samples:
+        raise RecordError(f"{path} holds {len(values)} samples, not {samples}")
+    expected = np.array(["a" if index % 2 == 0 else "b" for index in range(samples)])
+    if np.any(channels != expected):
+        raise RecordError(f"{path}: the channels do not alternate from A")
+    return values
+
+
+# ==============================================================================
+# Bench
+# ==============================================================================
+
+LEVEL = 0.433
+
+
+def main():
+    folder = records.run_folder()
+    vdd = records.supply_voltage()
+    deck = write_run_deck(folder, os.environ.get("SIGNOFF_HEADER"),
+                          os.environ.get("SIGNOFF_NETLIST"))
+    cpu = run_ngspice(folder, deck)
+    table = records.read_table(os.path.join(folder, TABLE), COLUMNS)
+
+    channels = measure(table, vdd, LEVEL)
+    write_parameters(os.path.join(folder, PARAMETERS), channels)
+    result = spectrum.figures(run_model(folder))
+
+    a, b = channels["a"], channels["b"]
+    records.print_figures([
+        ("image_dbc", result.image_dbc),
+        ("offset_dbc", result.offset_dbc),
+        ("gain_diff_pct", 200 * (b.gain - a.gain) / (a.gain + b.gain)),
+        ("offset_diff_mv", 1e3 * (b.offset - a.offset)),
+        ("skew_ps", 1e12 * (b.delay - a.delay)),
+        ("gate_skew_ps", 1e12 * ((b.delay + b.tau) - (a.delay + a.tau))),
+        ("gain_a", a.gain),
+        ("gain_b", b.gain),
+        ("offset_a_mv", 1e3 * a.offset),
+        ("offset_b_mv", 1e3 * b.offset),
+        ("delay_a_ps", 1e12 * a.delay),
+        ("delay_b_ps", 1e12 * b.delay),
+        ("tau_a_ps", 1e12 * a.tau),
+        ("tau_b_ps", 1e12 * b.tau),
+        ("spice_cpu_s", cpu),
+    ])
+
+
+if __name__ == "__main__":
+    records.main_guard("mismatch", main)

@@ -1,0 +1,303 @@
+# ------------------------------------------------------------------------------
+# test_mismatch.py : channel figures, run deck and the channel model
+# ------------------------------------------------------------------------------
+
+import cmath
+import math
+import pathlib
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+
+import mismatch  # noqa: E402
+import records  # noqa: E402
+from records import RecordError  # noqa: E402
+
+VDD = 1.2
+LEVEL = 0.433
+PERIOD = 12.5e-9
+FIRST_EDGE = 2e-9
+MEASURED = FIRST_EDGE + PERIOD + 7 * 25e-9
+TONE = 2 * math.pi * 19.375e6
+
+
+# ==============================================================================
+# Synthetic transient of the mismatch deck
+# ==============================================================================
+
+def ramp_source(time):
+    """Source difference of the deck: +level, -level, then two ramps."""
+    ramp_a = MEASURED + 50e-9
+    ramp_b = MEASURED + 62.5e-9
+    corners = [(0, LEVEL), (MEASURED + 15e-9, LEVEL), (MEASURED + 16e-9, -LEVEL),
+               (ramp_a - 5e-9, -LEVEL), (ramp_a + 5e-9, LEVEL),
+               (ramp_b - 5e-9, -LEVEL), (ramp_b + 5e-9, LEVEL), (1, LEVEL)]
+    return np.interp(time, *zip(*corners))
+
+
+def synthetic_table(channels, swap_holds=False, swap_outputs=False, falling_ramp=False):
+    """Deck-like waveforms whose held values follow gain, offset, delay and tau."""
+    time = np.arange(0, MEASURED + 75e-9, 10e-12)
+    source = ramp_source(time)
+    if falling_ramp:
+        source = -source
+    edges = FIRST_EDGE + PERIOD * np.arange(0, 30)
+    edges = edges[edges < time[-1]]
+
+    clock = np.zeros_like(time)
+    for edge in edges:
+        clock += np.clip((time - edge) / 50e-12 + 0.5, 0, 1) * (time < edge + PERIOD / 2)
+    clock *= VDD
+
+    table = {"time": time, "v(clk)": clock, "v(inp_src)": 0.55 + source / 2,
+             "v(inn_src)": 0.55 - source / 2}
+    for channel, first in (("a", 1), ("b", 2)):
+        own = edges[first::2]
+        other = edges[3 - first::2]
+        parameters = channels[channel]
+        hold = np.zeros_like(time)
+        difference = np.zeros_like(time)
+        gate = np.full_like(time, VDD)
+        for edge in own:
+            after = [e for e in other if e > edge]
+            end = after[0] + 0.5e-9 if after else time[-1] + 1
+            hold[(time >= edge + 0.3e-9) & (time < end)] = VDD
+            value = parameters.gain * np.interp(edge + parameters.delay, time, source) \
+                + parameters.offset
+            difference[(time >= edge + 1e-9) & (time < edge + 2 * PERIOD)] = value
+            fall = edge + parameters.delay + parameters.tau
+            gate = np.minimum(gate, np.where((time > fall - 6 * PERIOD) & (time < fall + 4e-9),
+                                             np.clip((time - fall) / -30e-12 + 0.5, 0, 1) * VDD,
+                                             VDD))
+        if swap_outputs and channel == "b":
+            difference = -difference
+        table[f"v(hold{channel})"] = hold
+        table[f"v(out{channel}p)"] = 0.55 + difference / 2
+        table[f"v(out{channel}n)"] = 0.55 - difference / 2
+        table[f"v(xdut.pb{channel})"] = gate
+    if swap_holds:
+        table["v(holda)"], table["v(holdb)"] = table["v(holdb)"], table["v(holda)"]
+    return table
+
+
+PAIR = {
+    "a": mismatch.Channel(gain=1.0102, offset=2.0e-3, delay=-340e-12, tau=410e-12),
+    "b": mismatch.Channel(gain=1.0131, offset=-1.0e-3, delay=-322e-12, tau=392e-12),
+}
+
+
+# ==============================================================================
+# Gain, offset and instant from the transient
+# ==============================================================================
+
+@pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])
+def test_each_channel_gets_its_own_figures(first, second):
+    channels = {first: PAIR["a"], second: PAIR["b"]}
+    table = synthetic_table(channels)
+    for channel in "ab":
+        result = mismatch.measure_channel(table, channel, VDD, LEVEL)
+        expected = channels[channel]
+        assert result.gain == pytest.approx(expected.gain, rel=1e-9)
+        assert result.offset == pytest.approx(expected.offset, abs=1e-9)
+        assert result.delay == pytest.approx(expected.delay, abs=0.05e-12)
+        assert result.tau == pytest.approx(expected.tau, abs=0.2e-12)
+
+
+def test_exchanged_output_pins_fail():
+    with pytest.raises(RecordError, match="not positive"):
+        mismatch.measure_channel(synthetic_table(PAIR, swap_outputs=True), "b", VDD, LEVEL)
+
+
+def test_both_channels_in_order():
+    result = mismatch.measure(synthetic_table(PAIR), VDD, LEVEL)
+    assert result["b"].delay - result["a"].delay == pytest.approx(18e-12, abs=0.05e-12)
+
+
+def test_exchanged_channels_fail():
+    with pytest.raises(RecordError, match="period after"):
+        mismatch.measure(synthetic_table(PAIR, swap_holds=True), VDD, LEVEL)
+
+
+def test_falling_ramp_fails():
+    with pytest.raises(RecordError):
+        mismatch.measure_channel(synthetic_table(PAIR, falling_ramp=True), "a", VDD, LEVEL)
+
+
+def test_other_level_fails():
+    with pytest.raises(RecordError, match="not"):
+        mismatch.measure_channel(synthetic_table(PAIR), "a", VDD, 2 * LEVEL)
+
+
+def test_missing_and_garbled_transient_fail(tmp_path):
+    with pytest.raises(RecordError):
+        records.read_table(tmp_path / "mismatch.dat", mismatch.COLUMNS)
+    table = synthetic_table(PAIR)
+    path = tmp_path / "mismatch.dat"
+    with open(path, "w") as handle:
+        handle.write(" ".join(mismatch.COLUMNS) + "\n")
+        for row in range(5):
+            handle.write(" ".join(f"{table[name][row]:.6e}" for name in mismatch.COLUMNS) + "\n")
+        handle.write(" ".join(["abc"] * len(mismatch.COLUMNS)) + "\n")
+    with pytest.raises(RecordError, match="not numeric"):
+        records.read_table(path, mismatch.COLUMNS)
+    with open(path, "w") as handle:
+        handle.write(" ".join(mismatch.COLUMNS[:-1]) + "\n")
+    with pytest.raises(RecordError, match="no column"):
+        records.read_table(path, mismatch.COLUMNS)
+
+
+# ==============================================================================
+# Run deck
+# ==============================================================================
+
+def test_supplied_cells_are_dropped_and_includes_inlined(tmp_path):
+    (tmp_path / "core.spice").write_text(
+        ".subckt core A B\nxg A B gate\n.ends core\n.subckt gate A B\nr1 A B 1\n.ends\n")
+    (tmp_path / "path.spice").write_text(".include core.spice\n.subckt path A\nxc A 0 core\n.ends\n")
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench title\n.include path.spice\nxp n path\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt GATE A B\nr1 A B 2\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+
+    text = pathlib.Path(mismatch.write_run_deck(str(tmp_path), str(header), str(netlist),
+                                                deck=str(deck))).read_text()
+    lines = text.splitlines()
+    assert lines[0] == "bench title"
+    assert lines[1] == f".include {header}"
+    assert lines[2] == f".include {netlist}"
+    assert ".subckt core A B" in lines and ".subckt path A" in lines
+    assert ".subckt gate A B" not in lines and "r1 A B 1" not in lines
+    assert not any(line.lower().startswith(".include") for line in lines[3:])
+
+
+def test_missing_include_or_open_subcircuit_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    header = tmp_path / "header.spice"
+    header.write_text("")
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench title\n.include nothere.spice\n.end\n")
+    with pytest.raises(RecordError, match="does not exist"):
+        mismatch.write_run_deck(str(tmp_path), str(header), str(netlist), deck=str(deck))
+    deck.write_text("bench title\n.subckt open A\nr1 A 0 1\n.end\n")
+    netlist.write_text(".subckt open A\n.ends\n")
+    with pytest.raises(RecordError, match="no .ends"):
+        mismatch.write_run_deck(str(tmp_path), str(header), str(netlist), deck=str(deck))
+    with pytest.raises(RecordError, match="netlist"):
+        mismatch.write_run_deck(str(tmp_path), str(header), str(tmp_path / "none"),
+                                deck=str(deck))
+
+
+def test_product_deck_composes_from_the_signal_path(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota A\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text("")
+    text = pathlib.Path(mismatch.write_run_deck(str(tmp_path), str(header),
+                                                str(netlist))).read_text().lower()
+    assert ".subckt signal_path " in text and ".subckt sampling_core " in text
+    assert "xotab " in text and "xcore " in text
+
+
+# ==============================================================================
+# Channel model
+# ==============================================================================
+
+def closed_form(channels, amplitude=0.5):
+    """Image and offset spur of two channels against the tone, in dBc."""
+    phasors = [c.gain * cmath.exp(1j * TONE * (c.delay + c.tau)) / (1 + 1j * TONE * c.tau)
+               for c in (channels["a"], channels["b"])]
+    tone = amplitude * abs(phasors[0] + phasors[1]) / 2
+    image = amplitude * abs(phasors[0] - phasors[1]) / 2
+    offset = abs(channels["a"].offset - channels["b"].offset) / 2
+    return 20 * math.log10(image / tone), 20 * math.log10(offset / tone)
+
+
+def model_figures(tmp_path, channels):
+    mismatch.write_parameters(str(tmp_path / mismatch.PARAMETERS), channels)
+    return mismatch.spectrum.figures(mismatch.run_model(str(tmp_path)))
+
+
+KNOWN_PAIRS = [
+    {"a": mismatch.Channel(gain=1.0, offset=1e-3, delay=-340e-12, tau=410e-12),
+     "b": mismatch.Channel(gain=1.002, offset=-3e-3, delay=-320e-12, tau=390e-12)},
+    {"a": mismatch.Channel(gain=1.004, offset=-2e-3, delay=-300e-12, tau=400e-12),
+     "b": mismatch.Channel(gain=1.0, offset=-8e-3, delay=-302e-12, tau=400e-12)},
+]
+
+
+@pytest.mark.parametrize("pair", KNOWN_PAIRS)
+def test_model_spurs_match_the_closed_form(tmp_path, pair):
+    result = model_figures(tmp_path, pair)
+    image, offset = closed_form(pair)
+    assert result.image_dbc == pytest.approx(image, abs=0.1)
+    assert result.offset_dbc == pytest.approx(offset, abs=0.1)
+
+
+def test_model_skew_is_the_ramp_instant_not_the_gate_fall(tmp_path):
+    # Equal gains and offsets: 20 ps of effective skew, opposite tau skew.
+    pair = {"a": mismatch.Channel(gain=1.0, offset=0.0, delay=-340e-12, tau=410e-12),
+            "b": mismatch.Channel(gain=1.0, offset=1e-3, delay=-320e-12, tau=390e-12)}
+    expected = 20 * math.log10(math.tan(TONE * 20e-12 / 2))
+    assert model_figures(tmp_path, pair).image_dbc == pytest.approx(expected, abs=0.1)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(RecordError, match="does not exist"):
+        mismatch.run_model(str(tmp_path))
+
+
+@pytest.mark.parametrize("damage", ["value", "line"])
+def test_garbled_parameter_file_fails(tmp_path, damage):
+    path = tmp_path / mismatch.PARAMETERS
+    mismatch.write_parameters(str(path), KNOWN_PAIRS[0])
+    lines = path.read_text().splitlines(keepends=True)
+    if damage == "value":
+        lines[3] = lines[3].split()[0] + " " + lines[3].split()[1] + " 1.0e-3x\n"
+    else:
+        del lines[5]
+    path.write_text("".join(lines))
+    with pytest.raises(RecordError):
+        mismatch.run_model(str(tmp_path))
+
+
+def test_parameter_that_is_not_finite_fails(tmp_path):
+    pair = dict(KNOWN_PAIRS[0])
+    pair["b"] = mismatch.Channel(gain=math.nan, offset=0.0, delay=0.0, tau=1e-10)
+    with pytest.raises(RecordError, match="not finite"):
+        mismatch.write_parameters(str(tmp_path / mismatch.PARAMETERS), pair)
+
+
+def write_record(path, rows):
+    with open(path, "w") as handle:
+        handle.write("index,edge_time_s,channel,held_v\n")
+        for index, (channel, value) in enumerate(rows):
+            handle.write(f"{index},{1e-7 + index * PERIOD:.12e},{channel},{value}\n")
+
+
+def test_model_record_must_alternate_from_a_and_be_complete(tmp_path):
+    path = tmp_path / "record.csv"
+    good = [("A" if index % 2 == 0 else "B", 0.1) for index in range(128)]
+    write_record(path, good)
+    assert len(mismatch.read_model_record(str(path))) == 128
+    write_record(path, good[:127])
+    with pytest.raises(RecordError, match="not 128"):
+        mismatch.read_model_record(str(path))
+    write_record(path, [("B" if channel == "A" else "A", value) for channel, value in good])
+    with pytest.raises(RecordError, match="alternate"):
+        mismatch.read_model_record(str(path))
+    write_record(path, good[:10] + [("A", "nan?")] + good[11:])
+    with pytest.raises(RecordError):
+        mismatch.read_model_record(str(path))
+    with pytest.raises(RecordError):
+        mismatch.read_model_record(str(tmp_path / "none.csv"))
+
+
+def test_icarus_is_installed():
+    assert shutil.which("iverilog") and shutil.which("vvp")
