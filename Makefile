@@ -68,3 +68,26 @@ test: netlist cosim
 
 clean:
 	rm -rf build
+
+# ==============================================================================
+# Mismatch samples and the worst seed's PSRR
+# ==============================================================================
+
+MISMATCH_RUN := build/signoff/mm/spec/mismatch
+
+.PHONY: mismatch mismatch-table psrr-worst-seed
+
+mismatch: netlist
+	signoff sim $(CONFIG) mismatch --corner typical -j 2 --out build/signoff/mm \
+	    || echo "mismatch: a row is missed, as printed above"
+	python3 scripts/mismatch_table.py $(MISMATCH_RUN)
+
+mismatch-table:
+	python3 scripts/mismatch_table.py $(MISMATCH_RUN)
+
+# signoff draws seeds 1 to N for N samples, so the worst seed's PSRR is the
+# last sample of a run of that many.
+psrr-worst-seed: netlist cosim
+	seed=$$(python3 scripts/mismatch_table.py $(MISMATCH_RUN) --worst image_dbc) && \
+	signoff sim $(CONFIG) psrr --corner typical --samples $$seed -j 2 \
+	    --out build/signoff/psrr_seeds || echo "psrr-worst-seed: a row is missed, as printed above"

@@ -13,9 +13,9 @@ LUF-TWINHOLD channel gain, offset and sampling instant, both channels
 * 0.433 V is sqrt(3)/2 of the 0.5 V tone amplitude, where a cubic channel's
 * two-level gain equals its gain for the full-scale tone
 .param level=0.433
-* first measured channel A edge, the eighth A edge after release
-.param tmeas={tclk0+tclk+25n*7}
-.param tlevel={tmeas+15n} tramp={tmeas+45n}
+* first measured channel A edge, the seventh A edge after release
+.param tmeas={tclk0+tclk+25n*6}
+.param ta={tmeas+50n} tb={tmeas+62.5n}
 
 * ==============================================================================
 * Supply, references and enables
@@ -41,16 +41,27 @@ vclk  clk_src 0 pulse(0 {vdd} {tclk0} 50p 50p {tclk/2-50p} {tclk})
 rclk  clk_src clk 50
 
 * ==============================================================================
-* Input: +level, then -level, then a ramp through zero at each sampling edge
+* Input: -level, then +level, -level and a ramp through +level
 * ==============================================================================
 
-* Steps fall where neither channel tracks. Each ramp runs 5 ns either side of
-* its edge at 86.6 mV/ns, and channel B's starts once channel A's has ended.
-.param ta={tramp+5n} tb={tramp+17.5n}
-vinp inp_src 0 pwl(0 {vcm+level/2} {tlevel} {vcm+level/2} {tlevel+1n} {vcm-level/2}
-+ {ta-5n} {vcm-level/2} {ta+5n} {vcm+level/2} {tb-5n} {vcm-level/2} {tb+5n} {vcm+level/2})
-vinn inn_src 0 pwl(0 {vcm-level/2} {tlevel} {vcm-level/2} {tlevel+1n} {vcm+level/2}
-+ {ta-5n} {vcm+level/2} {ta+5n} {vcm-level/2} {tb-5n} {vcm+level/2} {tb+5n} {vcm-level/2})
+* Each channel samples -level while warming up, then +level, -level and the
+* ramp. The ramp passes +level at the channel's edge, so its held value is
+* compared with the +level sample at the same input and after the same
+* previous samples, and neither static nonlinearity nor the memory of the
+* previous sample enters the instant. The ramp rises at 60 mV/ns, the peak
+* slope of the full-scale tone, from 6.5 ns before the edge, so it already
+* moves when the track phase starts. Both channels see the same input
+* throughout their track phases. Steps fall 1 ns after the last edge.
+.param slope=60meg
+.param xstart={level-6.5n*slope} xend={level+1n*slope}
+vinp inp_src 0 pwl(0 {vcm-level/2} {tmeas-11.5n} {vcm-level/2} {tmeas-10.5n} {vcm+level/2}
++ {tmeas+13.5n} {vcm+level/2} {tmeas+14.5n} {vcm-level/2} {ta-11.5n} {vcm-level/2}
++ {ta-10.5n} {vcm+xstart/2} {ta-6.5n} {vcm+xstart/2} {ta+1n} {vcm+xend/2}
++ {ta+2n} {vcm+xstart/2} {tb-6.5n} {vcm+xstart/2} {tb+1n} {vcm+xend/2})
+vinn inn_src 0 pwl(0 {vcm+level/2} {tmeas-11.5n} {vcm+level/2} {tmeas-10.5n} {vcm-level/2}
++ {tmeas+13.5n} {vcm-level/2} {tmeas+14.5n} {vcm+level/2} {ta-11.5n} {vcm+level/2}
++ {ta-10.5n} {vcm-xstart/2} {ta-6.5n} {vcm-xstart/2} {ta+1n} {vcm-xend/2}
++ {ta+2n} {vcm-xstart/2} {tb-6.5n} {vcm-xstart/2} {tb+1n} {vcm-xend/2})
 rinp  inp_src inp 50
 rinn  inn_src inn 50
 
@@ -69,7 +80,7 @@ xlhb holdb vss cap_cmim w=7u l=7u
 
 .control
 save clk holda holdb outap outan outbp outbn inp_src inn_src xdut.pba xdut.pbb
-tran 100p 264.5n
+tran 100p 239.5n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

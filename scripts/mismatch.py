@@ -24,7 +24,8 @@ MODEL = os.path.join(ROOT, "model", "twinhold_model.sv")
 MODEL_BENCH = os.path.join(ROOT, "model", "twinhold_model_tb.sv")
 
 HOLD_DELAY = records.HOLD_DELAY
-RAMP_WINDOW = 4e-9
+RAMP_BEFORE = 4e-9
+RAMP_AFTER = 0.9e-9
 LEVEL_TOLERANCE = 0.01
 RECORD_LENGTH = 128
 
@@ -152,7 +153,7 @@ def held(table, channel, edge):
 
 def ramp_instant(time, source, edge, value):
     """Time at which the rising source ramp around edge passes value."""
-    inside = (time >= edge - RAMP_WINDOW) & (time <= edge + RAMP_WINDOW)
+    inside = (time >= edge - RAMP_BEFORE) & (time <= edge + RAMP_AFTER)
     segment_time = time[inside]
     segment = source[inside]
     if len(segment) < 3 or np.any(np.diff(segment) <= 0):
@@ -166,30 +167,30 @@ def ramp_instant(time, source, edge, value):
 def measure_channel(table, channel, vdd, level):
     """Gain and offset from the two levels, effective instant from the ramp.
 
-    The last three samples of the channel are +level, -level and the ramp.
-    The delay runs from the CLK edge to the effective sampling instant. The
-    held ramp lags the input by the tracking time constant tau, so the
-    effective instant lies tau before the fall of the bottom-plate gate.
+    The last three samples of the channel are +level, -level and the ramp,
+    which passes +level at the edge. The first and the last follow a -level
+    sample, so the ramp's held value less the +level one is the input moved
+    between the effective instant and the instant of the +level sample. The
+    delay runs from the CLK edge to the effective sampling instant. The held
+    ramp lags the input by the tracking time constant tau, so the effective
+    instant lies tau before the fall of the bottom-plate gate.
     """
     time = table["time"]
     source = source_difference(table)
     edges = channel_edges(table, channel, vdd)
     inputs = records.value_at(time, source, edges)
-    expected = (level, -level)
-    for index in range(2):
-        if abs(inputs[index] - expected[index]) > LEVEL_TOLERANCE * level:
+    for index, expected in enumerate((level, -level, level)):
+        if abs(inputs[index] - expected) > LEVEL_TOLERANCE * level:
             raise RecordError(f"channel {channel.upper()} sample {index + 1} saw "
-                              f"{inputs[index]:.4f} V, not {expected[index]:.4f} V")
-    if abs(inputs[2]) > LEVEL_TOLERANCE * level:
-        raise RecordError(f"channel {channel.upper()} ramp sample saw {inputs[2]:.4f} V "
-                          f"at its edge, not zero")
+                              f"{inputs[index]:.4f} V, not {expected:.4f} V")
 
     outputs = [held(table, channel, edge) for edge in edges]
     gain = (outputs[0] - outputs[1]) / (inputs[0] - inputs[1])
     if not gain > 0:
         raise RecordError(f"channel {channel.upper()} gain {gain:.4g} is not positive")
     offset = outputs[0] - gain * inputs[0]
-    instant = ramp_instant(time, source, edges[2], (outputs[2] - offset) / gain)
+    instant = ramp_instant(time, source, edges[2],
+                           inputs[0] + (outputs[2] - outputs[0]) / gain)
 
     gate = records.crossings(time, table[f"v(xdut.pb{channel})"], vdd / 2, rising=False)
     gate = gate[(gate > edges[2]) & (gate < edges[2] + 1e-9)]

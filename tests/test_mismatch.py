@@ -21,7 +21,7 @@ VDD = 1.2
 LEVEL = 0.433
 PERIOD = 12.5e-9
 FIRST_EDGE = 2e-9
-MEASURED = FIRST_EDGE + PERIOD + 7 * 25e-9
+MEASURED = FIRST_EDGE + PERIOD + 6 * 25e-9
 TONE = 2 * math.pi * 19.375e6
 
 
@@ -29,22 +29,30 @@ TONE = 2 * math.pi * 19.375e6
 # Synthetic transient of the mismatch deck
 # ==============================================================================
 
-def ramp_source(time):
-    """Source difference of the deck: +level, -level, then two ramps."""
+def ramp_source(time, falling=False):
+    """Source difference of the deck: -level, +level, -level, then the ramps."""
+    slope = -60e6 if falling else 60e6
     ramp_a = MEASURED + 50e-9
     ramp_b = MEASURED + 62.5e-9
-    corners = [(0, LEVEL), (MEASURED + 15e-9, LEVEL), (MEASURED + 16e-9, -LEVEL),
-               (ramp_a - 5e-9, -LEVEL), (ramp_a + 5e-9, LEVEL),
-               (ramp_b - 5e-9, -LEVEL), (ramp_b + 5e-9, LEVEL), (1, LEVEL)]
+    start = LEVEL - 6.5e-9 * slope
+    end = LEVEL + 1e-9 * slope
+    corners = [(0, -LEVEL), (MEASURED - 11.5e-9, -LEVEL), (MEASURED - 10.5e-9, LEVEL),
+               (MEASURED + 13.5e-9, LEVEL), (MEASURED + 14.5e-9, -LEVEL),
+               (ramp_a - 11.5e-9, -LEVEL), (ramp_a - 10.5e-9, start), (ramp_a - 6.5e-9, start),
+               (ramp_a + 1e-9, end), (ramp_a + 2e-9, start), (ramp_b - 6.5e-9, start),
+               (ramp_b + 1e-9, end), (1, end)]
     return np.interp(time, *zip(*corners))
 
 
-def synthetic_table(channels, swap_holds=False, swap_outputs=False, falling_ramp=False):
-    """Deck-like waveforms whose held values follow gain, offset, delay and tau."""
+def synthetic_table(channels, swap_holds=False, swap_outputs=False, falling_ramp=False,
+                    square=0.0, memory=0.0):
+    """Deck-like waveforms whose held values follow gain, offset, delay and tau.
+
+    square adds square * x^2 to every held value, and memory adds memory times
+    the channel's previous sampled input.
+    """
     time = np.arange(0, MEASURED + 75e-9, 10e-12)
-    source = ramp_source(time)
-    if falling_ramp:
-        source = -source
+    source = ramp_source(time, falling=falling_ramp)
     edges = FIRST_EDGE + PERIOD * np.arange(0, 30)
     edges = edges[edges < time[-1]]
 
@@ -62,12 +70,15 @@ def synthetic_table(channels, swap_holds=False, swap_outputs=False, falling_ramp
         hold = np.zeros_like(time)
         difference = np.zeros_like(time)
         gate = np.full_like(time, VDD)
+        previous = 0.0
         for edge in own:
             after = [e for e in other if e > edge]
             end = after[0] + 0.5e-9 if after else time[-1] + 1
             hold[(time >= edge + 0.3e-9) & (time < end)] = VDD
-            value = parameters.gain * np.interp(edge + parameters.delay, time, source) \
-                + parameters.offset
+            sampled = np.interp(edge + parameters.delay, time, source)
+            value = parameters.gain * sampled + parameters.offset + square * sampled ** 2 \
+                + memory * previous
+            previous = sampled
             difference[(time >= edge + 1e-9) & (time < edge + 2 * PERIOD)] = value
             fall = edge + parameters.delay + parameters.tau
             gate = np.minimum(gate, np.where((time > fall - 6 * PERIOD) & (time < fall + 4e-9),
@@ -105,6 +116,20 @@ def test_each_channel_gets_its_own_figures(first, second):
         assert result.offset == pytest.approx(expected.offset, abs=1e-9)
         assert result.delay == pytest.approx(expected.delay, abs=0.05e-12)
         assert result.tau == pytest.approx(expected.tau, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("square, memory", [(5e-3, 0.0), (0.0, 3e-3), (-5e-3, -3e-3)])
+def test_nonlinearity_and_memory_leave_the_instant(square, memory):
+    # Read at zero input against the two-level offset, these terms would move
+    # the instant by 15 ps and 43 ps. At +level they only scale the small input
+    # step between the two instants, by the local gain over the two-level one.
+    table = synthetic_table(PAIR, square=square, memory=memory)
+    for channel in "ab":
+        result = mismatch.measure_channel(table, channel, VDD, LEVEL)
+        expected = PAIR[channel]
+        assert result.gain == pytest.approx(expected.gain - memory, rel=1e-6)
+        scale = (2 * square * LEVEL + memory) / (expected.gain - memory)
+        assert result.delay == pytest.approx(expected.delay * (1 + scale), abs=0.05e-12)
 
 
 def test_exchanged_output_pins_fail():
