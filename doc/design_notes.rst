@@ -219,3 +219,40 @@ adaptive time points. Fix: eight warm-up cycles and ``linearize`` onto a 5 ps
 grid, which gave -87.0 dBc for the track path and -190.9 dBc for the ideal
 source. Run: ``hd3_track`` at typical, before and after.
 
+
+1.21 Instant of the mismatch ramp moved by the previous sample
+--------------------------------------------------------------
+
+Symptom: with the ramp passing zero at the sampling edge and the instant
+taken against the two-level offset, the tracking lag read about 415 ps and
+the skew of one seed 23.5 ps, and both moved by tens of picoseconds when the
+order of the levels changed. Cause: the held value depends on the channel's
+previous sample. Between the two orders (both levels after a +level sample,
+against each level after the other one) the two-level gain of seed 1 moved
+from 1.0117 to 1.0025 and its offset from 4.67 mV to 0.56 mV, a memory term
+near 0.9 % of the previous input. Read at zero input, that term moves the
+instant by about 90 ps at 86.6 mV/ns. Fix: each channel samples -level, then
++level, -level and a ramp through +level, so the ramp is compared with the
++level sample at the same input and after the same previous samples, and
+both channels see the same input in their track phases. The lag then reads
+about 340 ps. The source of the memory was not traced. Runs: ``signoff sim
+signoff/twinhold.toml mismatch --corner typical --samples 2`` before and
+after.
+
+1.22 Output common mode from the CMFB reset
+-------------------------------------------
+
+Symptom: from the operating point with CMFB_RST high, the outputs sit near
+0.08 V, and after release the output common mode is still 15 mV below VCM
+160 ns later, while the held differential values drift by up to 0.1 mV a
+cycle. Cause: the reset ties VCTRL to VBN, which is not the operating value
+for an output common mode at VCM, so the switched-capacitor CMFB has to walk
+the outputs up over about ten cycles of each channel. Effect on the mismatch
+bench: it warms up for six cycles of each channel before it measures, which
+sets most of its CPU time. With the earlier zero-crossing ramp (1.21),
+measuring two cycles earlier than the first version of the bench moved a
+seed's skew by up to 1.7 ps and its gain difference by up to 0.02 %. The fix
+planned for the wake-up accuracy (the reset leaving the CMFB capacitors and
+outputs at their operating state) would shorten this warm-up. Runs: the
+mismatch deck with its first measured edge at 139.5 ns and 189.5 ns, seeds 1
+and 2, run by hand with ngspice in a scratch folder.

@@ -236,6 +236,7 @@ def write_parameters(path, channels):
 
 def run_model(folder):
     """Compiles and runs the model with folder's parameter file, returns the record."""
+    folder = os.path.abspath(folder)
     if not os.path.isfile(os.path.join(folder, PARAMETERS)):
         raise RecordError(f"{PARAMETERS} does not exist in {folder}")
     program = os.path.join(folder, "model.vvp")

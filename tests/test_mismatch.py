@@ -273,6 +273,14 @@ def test_model_skew_is_the_ramp_instant_not_the_gate_fall(tmp_path):
     assert model_figures(tmp_path, pair).image_dbc == pytest.approx(expected, abs=0.1)
 
 
+def test_model_runs_in_a_relative_folder(tmp_path, monkeypatch):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    mismatch.write_parameters(str(folder / mismatch.PARAMETERS), KNOWN_PAIRS[1])
+    monkeypatch.chdir(tmp_path)
+    assert len(mismatch.run_model("run")) == 128
+
+
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(RecordError, match="does not exist"):
         mismatch.run_model(str(tmp_path))
