@@ -243,7 +243,7 @@ after.
 -------------------------------------------
 
 Symptom: from the operating point with CMFB_RST high, the outputs sit near
-0.08 V, and after release the output common mode is still 15 mV below VCM
+0.08 V, and after release the output common mode is still about 25 mV below VCM
 160 ns later, while the held differential values drift by up to 0.1 mV a
 cycle. Cause: the reset ties VCTRL to VBN, which is not the operating value
 for an output common mode at VCM, so the switched-capacitor CMFB has to walk

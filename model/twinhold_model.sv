@@ -19,7 +19,7 @@ module twinhold_model #(
 ) (
     input  logic clk,
     input  logic sample_en,
-    input  real  vin,          // differential input (V)
+    input  real  vin,          // differential input (V), updated every few ps
     output real  out_a,        // held differential output (V)
     output real  out_b,
     output logic hold_a,
@@ -33,7 +33,8 @@ module twinhold_model #(
     // ==========================================================================
 
     // dv/dt = (vin - v) / tau, solved exactly for an input that moves linearly
-    // from x0 with slope s over the time h
+    // from x0 with slope s over the time h. Between input updates the last
+    // slope is carried on, so the input must change at every update.
     function automatic real tracked(real v, real tau, real x0, real s, real h);
         return x0 + s * h - tau * s + (v - x0 + tau * s) * $exp(-h / tau);
     endfunction
