@@ -75,7 +75,8 @@ def expand(path, supplied, depth=0):
                 continue
             match = INCLUDE.match(line)
             if match:
-                lines.extend(expand(os.path.join(folder, match.group(1)), supplied, depth + 1))
+                name = match.group(1).strip("\"'")
+                lines.extend(expand(os.path.join(folder, name), supplied, depth + 1))
                 continue
             lines.append(line if line.endswith("\n") else line + "\n")
     if skipping:
