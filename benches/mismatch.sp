@@ -5,16 +5,18 @@ LUF-TWINHOLD channel gain, offset and sampling instant, both channels
 
 .include ../spice/signal_path.spice
 
-* Looser than the configuration's 1e-4 to stay within one CPU-minute a
-* sample; the comparison of the two is in the mismatch record.
+* Looser than the configuration's 1e-4 to save CPU time. The comparison of the
+* two is recorded with the mismatch runs.
 .option reltol=1e-3
 
 .param vcm=0.55 tclk=12.5n ten=1n tclk0=2n
 * 0.433 V is sqrt(3)/2 of the 0.5 V tone amplitude, where a cubic channel's
 * two-level gain equals its gain for the full-scale tone
 .param level=0.433
-* first measured channel A edge, the seventh A edge after release
-.param tmeas={tclk0+tclk+25n*6}
+* First measured channel A edge, the eleventh after release. The CMFB takes
+* about ten cycles of each channel to bring the outputs up from the reset
+* state, and the channel figures move until then.
+.param tmeas={tclk0+tclk+25n*10}
 .param ta={tmeas+50n} tb={tmeas+62.5n}
 
 * ==============================================================================
@@ -80,7 +82,7 @@ xlhb holdb vss cap_cmim w=7u l=7u
 
 .control
 save clk holda holdb outap outan outbp outbn inp_src inn_src xdut.pba xdut.pbb
-tran 100p 239.5n
+tran 100p 339.5n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
