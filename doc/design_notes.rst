@@ -245,14 +245,19 @@ after.
 Symptom: from the operating point with CMFB_RST high, the outputs sit near
 0.08 V, and after release the output common mode is still about 25 mV below VCM
 160 ns later, while the held differential values drift by up to 0.1 mV a
-cycle. Cause: the reset ties VCTRL to VBN, which is not the operating value
-for an output common mode at VCM, so the switched-capacitor CMFB has to walk
-the outputs up over about ten cycles of each channel. Effect on the mismatch
-bench: it warms up for six cycles of each channel before it measures, which
-sets most of its CPU time. With the earlier zero-crossing ramp (1.21),
-measuring two cycles earlier than the first version of the bench moved a
-seed's skew by up to 1.7 ps and its gain difference by up to 0.02 %. The fix
-planned for the wake-up accuracy (the reset leaving the CMFB capacitors and
-outputs at their operating state) would shorten this warm-up. Runs: the
-mismatch deck with its first measured edge at 139.5 ns and 189.5 ns, seeds 1
-and 2, run by hand with ngspice in a scratch folder.
+cycle. The channel figures of the mismatch bench move with the warm-up. At
+seed 14, measured after 4, 5, 6, 8 and 10 cycles of each channel, the gain
+difference read 0.380, 0.441, 0.482, 0.527 and 0.547 %, the skew 21.0, 17.0,
+14.4, 11.9 and 11.1 ps, and the model's image -52.64, -52.14, -51.72, -51.20
+and -50.94 dBc, for 47, 53, 48, 68 and 79 s of ngspice CPU time. Cause: the
+reset ties VCTRL to VBN, which is not the operating value for an output
+common mode at VCM, so the switched-capacitor CMFB has to walk the outputs up
+over about ten cycles of each channel. Fix in the bench: it measures after
+ten cycles, where the step to the next two cycles is 0.26 dB of image, at
+the cost of about 80 s of CPU time a sample instead of the planned minute.
+The fix planned for the wake-up accuracy (the reset leaving the CMFB
+capacitors and outputs at their operating state) would shorten this
+warm-up. Runs: the mismatch deck of seed 14 with its first measured edge
+moved, run by hand with ngspice in a scratch folder, and ``signoff sim
+signoff/twinhold.toml mismatch --corner typical`` with six cycles of
+warm-up (commit 26c2b17).
