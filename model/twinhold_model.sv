@@ -54,9 +54,6 @@ module twinhold_model #(
             slope = (vin - input_last) / step;
             track_a = tracked(track_a, TauA, input_last, slope, step);
             track_b = tracked(track_b, TauB, input_last, slope, step);
-        end else begin
-            track_a = vin;
-            track_b = vin;
         end
         input_last = vin;
         time_last = now;
