@@ -396,3 +396,45 @@ zero. Fix: none in the layout. The settle row follows the hold loop's
 stability, which R13 assigns to the OTA's gain-boost loops. Run: the
 settle run.sp of both cases rerun with ngspice and the differential output
 written to a raw file, both at slow.
+
+1.34 Instant of the mismatch ramp moved by the previous sample
+--------------------------------------------------------------
+
+Symptom: with the ramp passing zero at the sampling edge and the instant
+taken against the two-level offset, the tracking lag read about 415 ps and
+the skew of one seed 23.5 ps, and both moved by tens of picoseconds when the
+order of the levels changed. Cause: the held value depends on the channel's
+previous sample. Between the two orders (both levels after a +level sample,
+against each level after the other one) the two-level gain of seed 1 moved
+from 1.0117 to 1.0025 and its offset from 4.67 mV to 0.56 mV, a memory term
+near 0.9 % of the previous input. Read at zero input, that term moves the
+instant by about 90 ps at 86.6 mV/ns. Fix: each channel samples -level, then
++level, -level and a ramp through +level, so the ramp is compared with the
++level sample at the same input and after the same previous samples, and
+both channels see the same input in their track phases. The lag then reads
+about 340 ps. The source of the memory was not traced. Runs: ``signoff sim
+signoff/twinhold.toml mismatch --corner typical --samples 2`` before and
+after.
+
+1.35 Output common mode from the CMFB reset
+-------------------------------------------
+
+Symptom: from the operating point with CMFB_RST high, the outputs sit near
+0.08 V, and after release the output common mode is still about 25 mV below VCM
+160 ns later, while the held differential values drift by up to 0.1 mV a
+cycle. The channel figures of the mismatch bench move with the warm-up. At
+seed 14, measured after 4, 5, 6, 8 and 10 cycles of each channel, the gain
+difference read 0.380, 0.441, 0.482, 0.527 and 0.547 %, the skew 21.0, 17.0,
+14.4, 11.9 and 11.1 ps, and the model's image -52.64, -52.14, -51.72, -51.20
+and -50.94 dBc, for 47, 53, 48, 68 and 79 s of ngspice CPU time. Cause: the
+reset ties VCTRL to VBN, which is not the operating value for an output
+common mode at VCM, so the switched-capacitor CMFB has to walk the outputs up
+over about ten cycles of each channel. Fix in the bench: it measures after
+ten cycles, where the step to the next two cycles is 0.26 dB of image, at
+the cost of about 80 s of CPU time a sample instead of the planned minute.
+The fix planned for the wake-up accuracy (the reset leaving the CMFB
+capacitors and outputs at their operating state) would shorten this
+warm-up. Runs: the mismatch deck of seed 14 with its first measured edge
+moved, run by hand with ngspice in a scratch folder, and ``signoff sim
+signoff/twinhold.toml mismatch --corner typical`` with six cycles of
+warm-up (commit 26c2b17).
