@@ -234,8 +234,8 @@ of the hold loop. The 10 um by 1 um PMOS mirrors at 11 uA put a pole near
 followers with a pole near 400 MHz. Fix: booster inputs of 8 um by 1 um (16 um
 on the PMOS side for headroom), three-unit tails on the NMOS side and six on
 the PMOS side, followers at three units with 12 um devices, and mirrors of
-5 um by 1 um and 4 um by 0.5 um. The booster loops then have at least 60.8
-degrees at every corner. Runs: ``signoff sim signoff/twinhold.toml loop`` and
+5 um by 1 um and 4 um by 0.5 um. The booster loops then have at least 61.6
+degrees at every corner and crossing (with the followers of 1.25). Runs: ``signoff sim signoff/twinhold.toml loop`` and
 ``settle --corner slow`` on the schematics before and after.
 
 1.22 Reference followers at another density
@@ -259,7 +259,8 @@ boosters, chosen to cut their noise, the held error at slow was 0.28 % at
 ringing. Cause: the booster unity-gain frequency (100 MHz to 140 MHz) sat well
 below the hold loop's crossover (235 MHz at slow), so the pole-zero doublet
 lay inside the loop bandwidth. Fix: three-unit tails and 5 um by 1 um mirrors
-(158 MHz at slow), which give 0.025 % at 11 ns and 0.046 % up to 13 ns. A
+(157 MHz at slow), which give 0.016 % at 11 ns and 0.040 % up to 13 ns with
+the followers of 1.25, and a ringing that still decays inside the window. A
 five-unit tail (228 MHz) gave 0.016 % without the ringing but left no
 operating point at fast, see 1.24, and more noise. Run:
 ``signoff sim signoff/twinhold.toml settle --corner slow`` on netlist copies
@@ -281,3 +282,35 @@ gives the same figures as the sparse solver at typical to five digits. ngspice
 point on the sparse solver, so the noise bench still gives no figure at fast.
 Runs: ``signoff sim signoff/twinhold.toml loop --corner fast`` before and
 after, and the noise bench at fast.
+
+1.25 NMOS-side boosters without room when hot
+---------------------------------------------
+
+Symptom: at ss, 1.08 V, 125 C the loop gain was 45.7 dB at the 0.30 V level,
+and the noise at slow (125 C) 305.8 uVrms against 282.2 uVrms at typical,
+with the NMOS-side booster devices on top. Cause: the booster held its
+follower output 38 mV below the reference instead of at it, because its input
+device had 0.21 V across it against a saturation voltage of 0.21 V. The
+follower shift (0.53 V) puts the input pair's source high, while the cascode
+gate that the booster must drive is low when hot. Fix: followers of 36 um
+instead of 12 um, which shift less, leave 20 mV of error and raise the
+loop gain at ss, 1.08 V, 125 C to 47.6 dB and at fast to 38.1 dB, and bring
+the noise at slow to 282 uVrms. Wider followers (72 um) and wider booster
+inputs made the error larger again. Run: the loop bench at ss, 1.08 V, 125 C
+and the noise bench at slow, on netlist copies.
+
+1.26 Noise attempts on the hold term
+------------------------------------
+
+Three changes were run against the noise row, on netlist copies with the
+noise bench at typical and 125 C (282.2 uVrms before). Input pair of 120 um
+instead of 180 um, for less folding-node capacitance: 285.1 uVrms, so the
+pair's drains are not the lever. NMOS-side booster tails of five units with
+0.1 pF of cap_cmim on each booster output, for the same bandwidth from more
+gm: 263.4 uVrms at typical and 0.003 % settling at slow, but 433 uVrms at
+slow, because the larger booster current left its input device in the linear
+region when hot (1.25). A 0.2 pF output capacitor inside the OTA, on a
+variant with slower NMOS-side boosters: 265.0 uVrms, with the held error at
+slow rising to 0.40 %. None was kept. The main amplifier's own 183 uVrms
+(sources, pair, sinks, cascodes) is already its whole budget, so the row
+needs a lower-noise main stage as well as quieter boosters.
