@@ -13,7 +13,7 @@ vinn  inn_src 0 dc {vcm} sin({vcm} {amp} {fin} 0 0 180)
 
 .control
 save clk ready holda holdb outap outan outbp outbn vsup#branch
-tran 100p 2.41u uic
+tran 100p 2.51u uic
 let isupply = -i(vsup)
 set wr_singlescale
 set wr_vecnames

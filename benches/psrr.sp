@@ -18,13 +18,13 @@ set wr_vecnames
 set numdgt=12
 
 * record with ripple
-tran 100p 2.41u uic
+tran 100p 2.51u uic
 wrdata psrr_ripple.dat v(clk) v(ready) v(holda) v(holdb) v(outap) v(outan) v(outbp) v(outbn)
 
 * same record without it
 alterparam ripple=0
 reset
-tran 100p 2.41u uic
+tran 100p 2.51u uic
 wrdata psrr_clean.dat v(clk) v(ready) v(holda) v(holdb) v(outap) v(outan) v(outbp) v(outbn)
 .endc
 

@@ -46,12 +46,12 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-tran 100p 2.41u uic
+tran 100p 2.51u uic
 wrdata psrr_ripple.dat v(clk) v(ready) v(holda) v(holdb) v(outap) v(outan) v(outbp) v(outbn)
 
 alterparam ripple=0
 reset
-tran 100p 2.41u uic
+tran 100p 2.51u uic
 wrdata psrr_clean.dat v(clk) v(ready) v(holda) v(holdb) v(outap) v(outan) v(outbp) v(outbn)
 .endc
 

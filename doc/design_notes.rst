@@ -294,21 +294,28 @@ the CMFB reset leaves VCTRL at VBN, which puts the output common mode at
 error each channel cycle (C1 60 fF against a C2 of 30 fF), so the common mode
 was still 0.28 V when READY rose 4 cycles after sampling started, and the
 negative output clipped. Fix: C2 is twice C1 (120 fF), so two thirds of the
-error goes each refresh, and sampling runs 16 cycles before READY instead of
-4. READY now comes 58 cycles after the release, 715.6 ns at slow. Runs:
-``signoff sim signoff/twinhold.toml wake --corner slow`` (2.84 % before,
-0.173 % with 12 sampling cycles, 0.0104 % with 16), typical and fast with 12
-sampling cycles (0.0147 % and 0.0028 %).
+error goes each refresh, and sampling runs 24 cycles before READY instead of
+4. READY now comes 66 cycles after the release, 815.9 ns at slow in the
+sequencer bench. Runs: ``signoff sim signoff/twinhold.toml wake --corner
+slow`` (2.84 % before, 0.173 % with 12 sampling cycles, 0.0104 % with 16),
+typical and fast with 12 sampling cycles (0.0147 % and 0.0028 %). With the
+faster OTA and the drawn core, the fft record at slow still started 0.266 %
+of full scale off its fit with 16 sampling cycles, a decaying error that
+alternates from one sample of a channel to the next, and 0.032 % with 24
+(``signoff sim signoff/twinhold.toml fft --corner slow``, commits 7777b2e
+and its successor).
 
 1.26 Sequencer bench timeline
 -----------------------------
 
 Symptom: the sequencer_cosim bench found no READY rise before its PD pulse.
-Cause: READY now comes 715 ns after the release, after the pulse at 810 ns.
+Cause: READY now comes 715 ns (later 815 ns) after the release, after the
+pulse at 810 ns.
 Fix: the pulse moved to 1010 ns, in the same clock-low phase, and the
 power-down window to 1900 ns to 2100 ns. Run: ``signoff sim
 signoff/twinhold.toml sequencer_cosim --corner typical``, READY at 715.7 ns and
-again 715.2 ns after the pulse.
+again 715.2 ns after the pulse, and at slow with 24 sampling cycles, 815.9 ns
+and 815.3 ns.
 
 1.27 Vias over generated devices in the layout script
 -----------------------------------------------------

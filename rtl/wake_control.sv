@@ -5,7 +5,7 @@
 module wake_control #(
     parameter int unsigned BiasCycles   = 32,
     parameter int unsigned CmfbCycles   = 8,
-    parameter int unsigned SampleCycles = 16
+    parameter int unsigned SampleCycles = 24
 ) (
     input  logic clk,
     input  logic rst_n,
