@@ -303,7 +303,7 @@ faster OTA and the drawn core, the fft record at slow still started 0.266 %
 of full scale off its fit with 16 sampling cycles, a decaying error that
 alternates from one sample of a channel to the next, and 0.032 % with 24
 (``signoff sim signoff/twinhold.toml fft --corner slow``, commits 7777b2e
-and its successor).
+and 6e76d2e).
 
 1.26 Sequencer bench timeline
 -----------------------------

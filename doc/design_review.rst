@@ -8,8 +8,10 @@ LUF-TWINHOLD design review
 The plan of LUF-TWINHOLD was reviewed against the specification before any
 design work. The findings were worked as concrete failing cases by hand, and
 the plan was fixed before the first circuit was drawn. A second reading of the
-fixed plan found one more case (R12). No limit of the specification was eased
-by any fix.
+fixed plan found one more case (R12). The first whole circuit was then
+reviewed by rerunning its benches (R13 to R19), and the revised plan by
+reading it against the sign-off tool's rules (R20 to R25). No limit of the
+specification was eased by any fix.
 
 2 Findings
 ==========
@@ -146,3 +148,128 @@ bench has been run on the circuit as built.
      - clockgen_phases at every corner: hold end to own bottom-plate rise,
        and hold length, both rows of the project's configuration. Met: at
        least 5988 ps and 12.26 ns.
+
+3 Findings on the first circuit and the revised plan
+====================================================
+
+The findings below came from rerunning the first whole circuit's benches and
+from reading the revised plan. Each status names the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R13
+     - The hold loop rang with a period near 7 ns at slow, and the four
+       gain-boost outputs rang with it. The settle figure read 0.48 % at
+       11 ns only because 11 ns fell near a zero of the ringing.
+     - high
+     - Faster, stable gain-boost amplifiers (design notes 1.21 to 1.24).
+       The loop bench breaks each booster loop and prints its margin. A
+       project row (settle_tail) takes the largest error from 11 ns to
+       13 ns.
+     - loop at every corner: booster margins 61.6 to 74.6 degrees, also at
+       both crossings. settle at slow on the schematic core: 0.0158 % and
+       0.0396 % (tail). On the drawn core: SETTLE_STATUS
+   * - R14
+     - The loop bench found no operating point at ff, 1.08 V, 125 C.
+     - high
+     - The loop bench runs on KLU, which finds the operating point that a
+       transient from rest also reaches (design note 1.24).
+     - loop and settle at both crossings reach an operating point (analog
+       record). Loop gain at 0.30 V per side is 37.6 dB at ff, 1.08 V,
+       125 C and 47.6 dB at ss, 1.08 V, 125 C, against the plan's 60 dB.
+       Open (R1).
+   * - R15
+     - READY rose before the held outputs were valid: the CMFB reset left
+       the output common mode at 0.12 V at slow, and the first samples were
+       off by up to 34 mV.
+     - high
+     - CMFB refresh capacitor twice C1, and 24 sampling cycles before READY
+       (66 cycles, 815.9 ns at slow), design note 1.25. A project row
+       (ready_settled) judges the first eight samples after READY against a
+       fit of the record's second half.
+     - wake at every corner; fft at slow on the drawn core: 0.032 % of full
+       scale (commit 6e76d2e). WAKE_STATUS
+   * - R16
+     - Supply ripple modulates the channel gain: the largest bin of the psrr
+       difference is a sideband of the tone.
+     - medium
+     - The ripple is put on one block group's supply at a time by
+       ``make psrr-trace`` (signoff/recorded/psrr_trace.toml).
+     - PSRR_STATUS
+   * - R17
+     - CI was near its limit before the layout, mismatch and model existed.
+     - medium
+     - The whole-circuit records run at reltol 1e-3 with the KLU solver from
+       one fixture, chosen by a recorded comparison against 1e-4.
+     - runtime record: every spur above -80 dBc within 0.075 dB. The fft
+       record at slow takes 15.6 to 15.9 CPU-minutes on the drawn core and
+       psrr 31.6, over the plan's 12 and 24. RUNTIME_STATUS
+   * - R18
+     - The noise was over its limit at every corner, led by the gain-boost
+       amplifiers and level-shift followers.
+     - high
+     - Boosters and followers resized for noise as far as settling allowed
+       (design note 1.37, three recorded attempts).
+     - noise at 125 C: 282.6 uV at typical and 282.3 uV at slow against
+       250 uV. The fast corner gives no figure, because ngspice refuses
+       .noise with KLU and the sparse solver loses the operating point.
+       Open.
+   * - R19
+     - The four whole-circuit decks repeated the same bench conditions.
+     - low
+     - benches/whole_circuit.inc and benches/bench_conditions.inc hold the
+       supply, references, clock, PD and loads once.
+     - powerdown at typical after the change: 1.5012 uA, as before.
+   * - R20
+     - A skew row on the shared CLK net cannot catch a detour on one
+       channel's net.
+     - high
+     - The skew row of the drawn core compares CLK to PBA against CLK to
+       PBB, and the planted detour lies on PBA.
+     - sampling_core configuration: 0.02 ps at every corner, limit 2 ps set
+       from the clean figure; the PBA detour reads 3.66 to 5.68 ps and is
+       caught (layout record).
+   * - R21
+     - The image and offset rows could not see the drawn core or a planted
+       fault in one channel.
+     - high
+     - The mismatch bench simulates the product's signal path with the
+       extracted core. The planted fault exchanges two bias pins on channel
+       B's OTA.
+     - mismatch at 20 seeds (mismatch record); the fault is caught by the
+       image row at every seed on the schematic core. MISMATCH_STATUS
+   * - R22
+     - A psrr run without ripple measures nothing.
+     - medium
+     - A scaling run at 5 mV and 1.58 mV of ripple (``make psrr-scaling``).
+     - runtime record: 20.439 dB and 20.465 dB at slow, within 0.03 dB.
+       psrr at 1e-4 against 1e-3 at slow was not run.
+   * - R23
+     - The mismatch rows would push CI past 45 minutes.
+     - medium
+     - Both channels, both levels and the ramp in one transient per seed.
+     - about 87 CPU-seconds a sample, over the planned minute, because the
+       outputs need ten cycles of each channel after the CMFB reset
+       (design note 1.35). CI_STATUS
+   * - R24
+     - A start-up test against a pure sine fails a circuit that meets its
+       SFDR row.
+     - medium
+     - The first samples are judged against a fit of the record's second
+       half holding the tone, its second and third harmonics, their images
+       and fs/2.
+     - fft_post start_error_pct, with its tests.
+   * - R25
+     - The crossings left out the passives against the transistors.
+     - low
+     - signoff/recorded/passives.toml holds ss MOS with bcs passives and ff
+       MOS with wcs, outside CI's loop, run by ``make crossings``.
+     - crossings record: the bootstrap's on-resistance reaches 73.1 ohm at
+       ss MOS with bcs passives, over the 60 ohm budget; listed.
