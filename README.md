@@ -50,11 +50,25 @@ The main job runs the whole circuit at the typical corner and prints the interle
 
     make
 
-The tests run the measurement scripts' unit tests and then the sign-off on every configuration in signoff/:
+The tests build the leaf netlists, the sequencer's co-simulation library and the sampling core's layout, run the measurement scripts' unit tests, and then the sign-off on every configuration in signoff/ (twinhold.toml for the whole circuit, sampling_core.toml for the drawn core):
 
     make test
 
-Both need the project's sign-off tool, `signoff`, on the PATH, together with xschem, ngspice 45 with its vlnggen script, Verilator, Python 3.11 with numpy, scipy, pytest and matplotlib, and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+Both need the project's sign-off tool, `signoff`, on the PATH, together with xschem, ngspice 45 with its vlnggen script, Verilator, Icarus Verilog (iverilog and vvp, for the model), Magic, Netgen and KLayout, Python 3.11 with numpy, scipy, pytest and matplotlib, and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+
+The runs that are too long or too special for CI are make targets, and their results are kept in doc/records:
+
+| Target | Runs |
+|---|---|
+| `make layout` | the sampling core's GDS from layout/sampling_core.tcl, under build/layout |
+| `make layout_view` | the layout picture doc/layout_sampling_core.png |
+| `make -j4 crossings` | each block's shortest bench at the four crossings (signoff/recorded/passives.toml holds the passive corners) |
+| `make crossings-fft` | fft at ff, 1.08 V, 125 C and at ss, 1.08 V, 125 C |
+| `make -j2 psrr-scaling` | psrr at slow with 5 mV and 1.58 mV of ripple |
+| `make -j5 psrr-trace` | psrr at slow with the ripple on one block group's supply at a time |
+| `make -j2 reltol-compare CORNER=slow` | the fft record with the fixture's tolerance against reltol 1e-4 |
+| `make mismatch` | the 20 mismatch samples and their table |
+| `make psrr-worst-seed` | psrr at typical up to the worst mismatch seed |
 
 ## 4 Layout of the repository
 
@@ -64,9 +78,11 @@ The files are arranged by view, as listed in the table below.
 |---|---|
 | xschem/ | leaf cells: bootstrap, sample_gate, clockgen, ota, cmfb, bias |
 | spice/ | hand-written levels above the leaf cells: sampling_core, signal_path, wake_sequencer, twinhold |
+| layout/ | Magic Tcl script of the sampling core |
 | rtl/ | wake-up sequencer in SystemVerilog and its d_cosim build |
-| benches/ | ngspice testbenches, one for each figure of the specification and the block benches |
-| scripts/ | measurement scripts run after the benches |
+| model/ | real-number SystemVerilog model of the two channels and its record bench |
+| benches/ | ngspice testbenches, the whole-circuit fixture, and the block benches |
+| scripts/ | measurement scripts run after the benches, and the mismatch bench's command |
 | tests/ | unit tests of the scripts, and planted faults |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations, the locked limits and the pending list; recorded/ holds the configurations of the recorded runs outside CI |
 | doc/ | design review, design notes and recorded runs |
