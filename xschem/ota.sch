@@ -192,13 +192,13 @@ C {lab_pin.sym} 920 2330 0 1 {name=l110 sig_type=std_logic lab=ANTP}
 C {lab_pin.sym} 880 2300 0 0 {name=l111 sig_type=std_logic lab=REFNS}
 C {lab_pin.sym} 920 2300 0 1 {name=l112 sig_type=std_logic lab=VSS}
 T {matched to MAN2} 950 2345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2300 0 0 {name=MAN4 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2300 0 0 {name=MAN4 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 2270 0 1 {name=l113 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 2330 0 1 {name=l114 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 1280 2300 0 0 {name=l115 sig_type=std_logic lab=ANMP}
 C {lab_pin.sym} 1320 2300 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {mirror pole near 1 GHz; its noise falls with longer L} 1350 2345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2300 0 0 {name=MAN5 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {short L, the 1 um mirror pole cut the booster phase margin} 1350 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2300 0 0 {name=MAN5 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 2270 0 1 {name=l117 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1720 2330 0 1 {name=l118 sig_type=std_logic lab=ANMP}
 C {lab_pin.sym} 1680 2300 0 0 {name=l119 sig_type=std_logic lab=ANMP}
@@ -226,13 +226,13 @@ C {lab_pin.sym} 920 2630 0 1 {name=l132 sig_type=std_logic lab=ANTN}
 C {lab_pin.sym} 880 2600 0 0 {name=l133 sig_type=std_logic lab=REFNS}
 C {lab_pin.sym} 920 2600 0 1 {name=l134 sig_type=std_logic lab=VSS}
 T {matched to MAN2} 950 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2600 0 0 {name=MBN4 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2600 0 0 {name=MBN4 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 2570 0 1 {name=l135 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 2630 0 1 {name=l136 sig_type=std_logic lab=GNB}
 C {lab_pin.sym} 1280 2600 0 0 {name=l137 sig_type=std_logic lab=ANMN}
 C {lab_pin.sym} 1320 2600 0 1 {name=l138 sig_type=std_logic lab=VDD}
 T {matched to MAN4} 1350 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2600 0 0 {name=MBN5 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2600 0 0 {name=MBN5 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 2570 0 1 {name=l139 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1720 2630 0 1 {name=l140 sig_type=std_logic lab=ANMN}
 C {lab_pin.sym} 1680 2600 0 0 {name=l141 sig_type=std_logic lab=ANMN}
