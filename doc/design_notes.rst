@@ -471,3 +471,26 @@ variant with slower NMOS-side boosters: 265.0 uVrms, with the held error at
 slow rising to 0.40 %. None was kept. The main amplifier's own 183 uVrms
 (sources, pair, sinks, cascodes) is already its whole budget, so the row
 needs a lower-noise main stage as well as quieter boosters.
+
+1.38 Hold ringing on the extracted core
+---------------------------------------
+
+Symptom: with the sampling core simulated from its extracted layout, the
+settle bench at slow read 0.0786 % at 11 ns and 0.0662 % up to 13 ns, over
+the 0.05 % limit of both rows, where the schematic core had given 0.0158 %
+and 0.0396 %. The held output rang with a period near 4.8 ns, its error
+peaking at 0.90 %, 0.14 % and 0.034 % at 7.8 ns, 10.2 ns and 12.7 ns. Cause:
+the NMOS-side booster loops had only 61.7 degrees at slow, and the extracted
+input nodes (71 fF to 79 fF of wiring against 15 fF) lowered the hold loop's
+damping enough that the booster's complex poles showed in the held output.
+Faster NMOS-side boosters at the same densities (tails of four and five
+units) rang more, 0.090 % and 0.126 % up to 13 ns, so the booster's phase
+margin, not its unity-gain frequency, was short. The 5 um by 1 um PMOS
+mirrors of those boosters put their gate capacitance on the mirror node and
+took the phase. Fix: mirrors MAN4, MAN5, MBN4 and MBN5 of 2.5 um by 0.5 um,
+the same W/L at the same current. The NMOS-side booster margin rose to
+67.3 degrees at slow and 69.8 degrees at typical, and settle at slow reads
+0.0101 % and 0.0137 %, with no ringing after 10 ns. Runs: ``signoff sim
+signoff/twinhold.toml settle --corner slow`` before and after, ngspice on
+copies of its deck for the other variants, and the loop bench at every corner
+and both crossings.
