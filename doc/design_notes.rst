@@ -480,9 +480,10 @@ settle bench at slow read 0.0786 % at 11 ns and 0.0662 % up to 13 ns, over
 the 0.05 % limit of both rows, where the schematic core had given 0.0158 %
 and 0.0396 %. The held output rang with a period near 4.8 ns, its error
 peaking at 0.90 %, 0.14 % and 0.034 % at 7.8 ns, 10.2 ns and 12.7 ns. Cause:
-the NMOS-side booster loops had only 61.7 degrees at slow, and the extracted
-input nodes (71 fF to 79 fF of wiring against 15 fF) lowered the hold loop's
-damping enough that the booster's complex poles showed in the held output.
+the NMOS-side booster loops had only 61.7 degrees at slow. The schematic
+core rang at the same period, falling by about seven times a half period,
+and the extracted input nodes (71 fF to 79 fF of wiring against 15 fF) slowed
+that to four to six times, so the ringing still showed after 11 ns.
 Faster NMOS-side boosters at the same densities (tails of four and five
 units) rang more, 0.090 % and 0.126 % up to 13 ns, so the booster's phase
 margin, not its unity-gain frequency, was short. The 5 um by 1 um PMOS
