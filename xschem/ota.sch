@@ -105,12 +105,12 @@ C {lab_pin.sym} 120 1430 0 1 {name=l54 sig_type=std_logic lab=REFNC}
 C {lab_pin.sym} 80 1400 0 0 {name=l55 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 120 1400 0 1 {name=l56 sig_type=std_logic lab=VDD}
 T {one NMOS unit of current} 150 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1400 0 0 {name=MRN2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1400 0 0 {name=MRN2 l=0.3u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1370 0 1 {name=l57 sig_type=std_logic lab=REFNC}
 C {lab_pin.sym} 520 1430 0 1 {name=l58 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 480 1400 0 0 {name=l59 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 520 1400 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {cascode at unit density} 550 1445 0 0 0.2 0.2 {}
+T {narrower than a unit, lowers the folding node for room at fast} 550 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1400 0 0 {name=MRN3 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 1 {name=l61 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 920 1430 0 1 {name=l62 sig_type=std_logic lab=VSS}
