@@ -495,3 +495,23 @@ the same W/L at the same current. The NMOS-side booster margin rose to
 signoff/twinhold.toml settle --corner slow`` before and after, ngspice on
 copies of its deck for the other variants, and the loop bench at every corner
 and both crossings.
+
+1.39 Third harmonic at fast
+---------------------------
+
+Symptom: the fft bench at fast gave 56.49 dBc SFDR on the schematic core,
+set by the third harmonic, with the first samples after READY on the
+second-half fit, so the hold phase set it. Cause: at the 0.30 V output level
+the NMOS cascode MC1 is in the linear region (0.065 V across it, folding node
+at 0.237 V), so the loop gain there is 37.7 dB against 53.5 dB at 0.55 V, and
+its booster loop slows to 31 MHz, which left a 9 ns tail in the held output.
+Fix: the short booster mirrors of 1.38 removed most of the tail (settle at
+fast 0.0184 % instead of 0.0827 %) and gave 60.37 dBc. The replica cascode
+MRN2 of 3.5 um instead of 4 um lowers the folding nodes, which raises the
+loop gain at the 0.30 V level at fast to 39.2 dB and gives 62.82 dBc, while
+slow keeps 60.3 dB. A 3 um replica gave 40.9 dB at fast but 59.6 dB at slow.
+The lower node costs settling at fast (0.0296 % at 11 ns) and 2.4 uVrms of
+noise at typical. The two NMOS under a 0.30 V output still cannot both be
+saturated at fast, so the loop gain of 60 dB there stays missed. Runs:
+``signoff sim signoff/twinhold.toml fft --corner fast``, ``loop`` and
+``settle`` at every corner, before and after each change.
