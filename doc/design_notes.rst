@@ -506,7 +506,8 @@ the NMOS cascode MC1 is in the linear region (0.065 V across it, folding node
 at 0.237 V), so the loop gain there is 37.7 dB against 53.5 dB at 0.55 V, and
 its booster loop slows to 31 MHz, which left a 9 ns tail in the held output.
 Fix: the short booster mirrors of 1.38 removed most of the tail (settle at
-fast 0.0184 % instead of 0.0827 %) and gave 60.37 dBc. The replica cascode
+fast 0.0184 % on the extracted core, 0.0827 % before on the schematic
+core) and gave 60.37 dBc. The replica cascode
 MRN2 of 3.5 um instead of 4 um lowers the folding nodes, which raises the
 loop gain at the 0.30 V level at fast to 39.2 dB and gives 62.82 dBc, while
 slow keeps 60.3 dB. A 3 um replica gave 40.9 dB at fast but 59.6 dB at slow.
