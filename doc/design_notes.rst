@@ -478,3 +478,48 @@ variant with slower NMOS-side boosters: 265.0 uVrms, with the held error at
 slow rising to 0.40 %. None was kept. The main amplifier's own 183 uVrms
 (sources, pair, sinks, cascodes) is already its whole budget, so the row
 needs a lower-noise main stage as well as quieter boosters.
+
+1.38 Hold ringing on the extracted core
+---------------------------------------
+
+Symptom: with the sampling core simulated from its extracted layout, the
+settle bench at slow read 0.0786 % at 11 ns and 0.0662 % up to 13 ns, over
+the 0.05 % limit of both rows, where the schematic core had given 0.0158 %
+and 0.0396 %. The held output rang with a period near 4.8 ns, its error
+peaking at 0.90 %, 0.14 % and 0.034 % at 7.8 ns, 10.2 ns and 12.7 ns. Cause:
+the NMOS-side booster loops had only 61.7 degrees at slow. The schematic
+core rang at the same period, falling by about seven times a half period,
+and the extracted input nodes (71 fF to 79 fF of wiring against 15 fF) slowed
+that to four to six times, so the ringing still showed after 11 ns.
+Faster NMOS-side boosters at the same densities (tails of four and five
+units) rang more, 0.090 % and 0.126 % up to 13 ns, so the booster's phase
+margin, not its unity-gain frequency, was short. The 5 um by 1 um PMOS
+mirrors of those boosters put their gate capacitance on the mirror node and
+took the phase. Fix: mirrors MAN4, MAN5, MBN4 and MBN5 of 2.5 um by 0.5 um,
+the same W/L at the same current. The NMOS-side booster margin rose to
+67.3 degrees at slow and 69.8 degrees at typical, and settle at slow reads
+0.0101 % and 0.0137 %, with no ringing after 10 ns. Runs: ``signoff sim
+signoff/twinhold.toml settle --corner slow`` before and after, ngspice on
+copies of its deck for the other variants, and the loop bench at every corner
+and both crossings.
+
+1.39 Third harmonic at fast
+---------------------------
+
+Symptom: the fft bench at fast gave 56.49 dBc SFDR on the schematic core,
+set by the third harmonic, with the first samples after READY on the
+second-half fit, so the hold phase set it. Cause: at the 0.30 V output level
+the NMOS cascode MC1 is in the linear region (0.065 V across it, folding node
+at 0.237 V), so the loop gain there is 37.7 dB against 53.5 dB at 0.55 V, and
+its booster loop slows to 31 MHz, which left a 9 ns tail in the held output.
+Fix: the short booster mirrors of 1.38 removed most of the tail (settle at
+fast 0.0184 % on the extracted core, 0.0827 % before on the schematic
+core) and gave 60.37 dBc. The replica cascode
+MRN2 of 3.5 um instead of 4 um lowers the folding nodes, which raises the
+loop gain at the 0.30 V level at fast to 39.2 dB and gives 62.82 dBc, while
+slow keeps 60.3 dB. A 3 um replica gave 40.9 dB at fast but 59.6 dB at slow.
+The lower node costs settling at fast (0.0296 % at 11 ns) and 2.4 uVrms of
+noise at typical. The two NMOS under a 0.30 V output still cannot both be
+saturated at fast, so the loop gain of 60 dB there stays missed. Runs:
+``signoff sim signoff/twinhold.toml fft --corner fast``, ``loop`` and
+``settle`` at every corner, before and after each change.
