@@ -438,3 +438,23 @@ warm-up. Runs: the mismatch deck of seed 14 with its first measured edge
 moved, run by hand with ngspice in a scratch folder, and ``signoff sim
 signoff/twinhold.toml mismatch --corner typical`` with six cycles of
 warm-up (commit 26c2b17).
+
+1.36 Supply ripple moves the bottom-plate switch resistance
+-----------------------------------------------------------
+
+Symptom: the psrr figure at slow was near 20 dB against the 45 dB limit,
+and with the ripple on one block group at a time the sampling core alone
+gave 20.20 dB, the bias 33.42 dB and every other group more than 41 dB. The
+core's error is a timing modulation of about 16 ps peak for 5 mV of ripple,
+alike in both channels. Cause: the gate of each bottom-plate switch is
+driven to VDD and its source sits at VCMI, a quarter of VDD from an rppd
+divider, so the switch overdrive moves with 0.75 of the ripple. At slow
+that overdrive is only about 90 mV, so the switch resistance, and with it
+the tracking lag of about 340 ps, moves by about 3 ps per mV. Fix: VCMI is
+made from VDD by a PMOS diode and a resistor over a sink mirrored from the
+beta multiplier, with its decoupling capacitor to VDD. VCMI then follows
+about 0.65 of the ripple at 1.25 MHz, and it sits at 0.18 V at slow instead
+of 0.27 V, which adds about 86 mV of overdrive. It stays near 0.30 V at
+typical. Runs: ``make psrr-trace`` and ``signoff sim signoff/twinhold.toml
+psrr --corner slow`` after the fix, both recorded with their figures in the
+project's supply rejection records.
