@@ -450,11 +450,14 @@ alike in both channels. Cause: the gate of each bottom-plate switch is
 driven to VDD and its source sits at VCMI, a quarter of VDD from an rppd
 divider, so the switch overdrive moves with 0.75 of the ripple. At slow
 that overdrive is only about 90 mV, so the switch resistance, and with it
-the tracking lag of about 340 ps, moves by about 3 ps per mV. Fix: VCMI is
-made from VDD by a PMOS diode and a resistor over a sink mirrored from the
-beta multiplier, with its decoupling capacitor to VDD. VCMI then follows
-about 0.65 of the ripple at 1.25 MHz, and it sits at 0.18 V at slow instead
-of 0.27 V, which adds about 86 mV of overdrive. It stays near 0.30 V at
-typical. Runs: ``make psrr-trace`` and ``signoff sim signoff/twinhold.toml
-psrr --corner slow`` after the fix, both recorded with their figures in the
-project's supply rejection records.
+the tracking lag of about 340 ps, moves by about 3 ps per mV. Fix tried,
+not kept: VCMI was made from VDD by a PMOS diode and a resistor over a sink
+mirrored from the beta multiplier, with its decoupling capacitor to VDD, so
+that it follows about 0.65 of the ripple and sits at 0.18 V at slow. psrr at
+slow rose to 27.92 dB, but the settle error at slow rose from 0.079 % to
+0.171 % and the held full-scale value fell by 3 %. With four times the
+current the settle error was 0.092 % and the held value still 3.7 % low.
+The divider was restored and the row stays unmet. Runs: ``make
+psrr-trace``, ``signoff sim signoff/twinhold.toml psrr --corner slow`` and
+``signoff sim signoff/twinhold.toml settle --corner slow`` on each version,
+all recorded with their figures in the project's supply rejection records.

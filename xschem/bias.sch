@@ -196,30 +196,22 @@ C {lab_pin.sym} 120 2930 0 1 {name=l112 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 2900 0 0 {name=l113 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 120 2900 0 1 {name=l114 sig_type=std_logic lab=VSS}
 T {VCMI to its off rail} 150 2945 0 0 0.2 0.2 {}
-T {VCMI, referred to VDD through a replica of the OTA input device} 0 3040 0 0 0.4 0.4 {}
+T {VCMI divider, about VDD / 4} 0 3040 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 3200 0 0 {name=MH1 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 3170 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 3230 0 1 {name=l116 sig_type=std_logic lab=DT}
 C {lab_pin.sym} 80 3200 0 0 {name=l117 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 120 3200 0 1 {name=l118 sig_type=std_logic lab=VDD}
-T {header, opens the path in power-down} 150 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 3200 0 0 {name=MR1 l=0.13u w=8.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 3170 0 1 {name=l119 sig_type=std_logic lab=DT}
-C {lab_pin.sym} 520 3230 0 1 {name=l125 sig_type=std_logic lab=DR}
-C {lab_pin.sym} 480 3200 0 0 {name=l126 sig_type=std_logic lab=DR}
-C {lab_pin.sym} 520 3200 0 1 {name=l127 sig_type=std_logic lab=DT}
-T {PMOS diode, so VCMI follows VDD} 550 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 3200 0 0 {name=R4 w=1u l=105u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 3170 0 1 {name=l120 sig_type=std_logic lab=DR}
-C {lab_pin.sym} 900 3230 0 1 {name=l121 sig_type=std_logic lab=VCMI}
-T {about 23 kohm, VCMI near 0.30 V at typical, 0.18 V at slow} 950 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3200 0 0 {name=MN7 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 3170 0 1 {name=l122 sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 1320 3230 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 3200 0 0 {name=l129 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 1320 3200 0 1 {name=l130 sig_type=std_logic lab=VSS}
-T {sink from NG, 2u for output resistance} 1350 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 3200 0 0 {name=C1 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 3170 0 1 {name=l123 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1700 3230 0 1 {name=l124 sig_type=std_logic lab=VCMI}
-T {about 1 pF to VDD, so ripple moves VCMI with the PB high level} 1750 3245 0 0 0.2 0.2 {}
+T {header, opens the divider in power-down} 150 3245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 3200 0 0 {name=R4 w=1u l=81u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 3170 0 1 {name=l119 sig_type=std_logic lab=DT}
+C {lab_pin.sym} 500 3230 0 1 {name=l120 sig_type=std_logic lab=VCMI}
+T {top of the 3:1 divider} 550 3245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 3200 0 0 {name=R5 w=1u l=27u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 3170 0 1 {name=l121 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 900 3230 0 1 {name=l122 sig_type=std_logic lab=VSS}
+T {about 6 kohm, 40 uA at typical} 950 3245 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 3200 0 0 {name=C1 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 3170 0 1 {name=l123 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 1300 3230 0 1 {name=l124 sig_type=std_logic lab=VSS}
+T {about 1 pF of decoupling} 1350 3245 0 0 0.2 0.2 {}
