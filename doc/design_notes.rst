@@ -523,3 +523,26 @@ noise at typical. The two NMOS under a 0.30 V output still cannot both be
 saturated at fast, so the loop gain of 60 dB there stays missed. Runs:
 ``signoff sim signoff/twinhold.toml fft --corner fast``, ``loop`` and
 ``settle`` at every corner, before and after each change.
+
+1.40 Supply ripple moves the bottom-plate switch resistance
+-----------------------------------------------------------
+
+Symptom: the psrr figure at slow was near 20 dB against the 45 dB limit,
+and with the ripple on one block group at a time the sampling core alone
+gave 20.20 dB, the bias 33.42 dB and every other group more than 41 dB. The
+core's error is a timing modulation of about 16 ps peak for 5 mV of ripple,
+alike in both channels. Cause: the gate of each bottom-plate switch is
+driven to VDD and its source sits at VCMI, a quarter of VDD from an rppd
+divider, so the switch overdrive moves with 0.75 of the ripple. At slow
+that overdrive is only about 90 mV, so the switch resistance, and with it
+the tracking lag of about 340 ps, moves by about 3 ps per mV. Fix tried,
+not kept: VCMI was made from VDD by a PMOS diode and a resistor over a sink
+mirrored from the beta multiplier, with its decoupling capacitor to VDD, so
+that it follows about 0.65 of the ripple and sits at 0.18 V at slow. psrr at
+slow rose to 27.92 dB, but the settle error at slow rose from 0.079 % to
+0.171 % and the held full-scale value fell by 3 %. With four times the
+current the settle error was 0.092 % and the held value still 3.7 % low.
+The divider was restored and the row stays unmet. Runs: ``make
+psrr-trace``, ``signoff sim signoff/twinhold.toml psrr --corner slow`` and
+``signoff sim signoff/twinhold.toml settle --corner slow`` on each version,
+all recorded with their figures in the project's supply rejection records.

@@ -4,6 +4,8 @@ LUF-TWINHOLD is a two-channel time-interleaved track-and-hold macro for the IHP 
 
 Both sampling instants come from CLK rising edges through two identical NOR gates, one for each channel, so channel timing skew is set by two matched gates rather than by the divider. Each channel's track, hold and reset phases are derived from its own bottom-plate phase, and its hold phase ends on the other channel's sampling edge.
 
+The OTA's cascodes are gain-boosted on both sides, and each booster loop is shown stable on its own in the loop bench. The sampling core (bootstrapped switches, sample gates, bottom-plate switches and the common-centroid Cs array) is drawn by a Magic Tcl script, and every bench simulates its extracted netlist. After PD is released, the sequencer releases the bias for 32 cycles, holds the CMFB in reset for 8, lets both channels sample for 24, and then raises READY, 66 cycles after the release.
+
 ## 1 Block diagram
 
 ```
