@@ -38,9 +38,11 @@ bench has been run on the circuit as built.
      - Output-branch devices sized for at most 0.12 V at ff/125 C, cascodes
        from a wide-swing bias, headroom budgeted at both temperature ends.
      - loop bench, loop gain at 0.30, 0.55 and 0.80 V per side at every
-       corner; fft at fast. Open: 62.4 dB at slow, 57.6 dB at typical and
-       35.0 dB at fast with an output at 0.30 V, because the folding node
-       leaves the cascode no headroom at ff/125 C.
+       corner; fft at fast. Open: in the CI run of commit f97b927 the loop
+       gain at 0.30 V is 60.3 dB at slow, 57.1 dB at typical and 39.2 dB at
+       fast, because the folding node leaves the NMOS cascode about 0.07 V
+       at ff/125 C (design note 1.39); fft at fast meets the SFDR row at
+       62.8 dBc.
    * - R2
      - At ss/1.08 V/-40 C an NMOS and a PMOS at 0.55 V are both below
        threshold, so a transmission-gate flip-around switch is about
@@ -49,8 +51,9 @@ bench has been run on the circuit as built.
      - Flip-around and output reset switches bootstrapped with the same
        constant-VGS cell, CMFB switches at VCM with boosted gates.
      - bootstrap_ron sweep from 0.25 V to 0.85 V at slow, 56.2 ohm worst;
-       loop at slow, 72.1 degrees. Settle at slow is 0.48 % against 0.05 %,
-       traced to the OTA's settling tail rather than the switches.
+       loop at slow, 69.3 degrees, and settle at slow, 0.0085 %, in the CI
+       run of commit f97b927. At ss MOS with bcs passives the on-resistance
+       is 73.1 ohm (crossings record), listed.
    * - R3
      - Two synchroniser flops clocked at 80 MHz during power-down draw more
        than the 5 uA budget together, and a co-simulated sequencer draws no
@@ -69,8 +72,9 @@ bench has been run on the circuit as built.
      - Cs of 1.2 pF a side, 0.3 pF output cap a side, OTA at 1.45 mA, noise
        budget 220 uV.
      - noise bench at every corner at 125 C, printing the sampled, hold and
-       switch terms. Open: 319 uV to 338 uV, with the hold term 60 % to 70 %
-       over its budget.
+       switch terms. Open: 285.0 uV at typical and 287.8 uV at slow in the
+       CI run of commit f97b927, with the hold term at 260 uV to 265 uV;
+       no figure at fast (R18).
    * - R5
      - A track gate built from a delayed CLK and the selects sees the select
        change while its clock input is still low, and pulses the idle
@@ -107,8 +111,9 @@ bench has been run on the circuit as built.
      - medium
      - The psrr bench runs with the tone on, with and without ripple, and
        reads the largest bin of the complex difference of the two records.
-     - psrr at every corner. Open: 33.4 dB at typical, 19.4 dB at slow and
-       42.0 dB at fast, each set by a ripple sideband of the tone.
+     - psrr at every corner. Open: 34.1 dB at typical, 22.3 dB at slow and
+       41.7 dB at fast in the CI run of commit f97b927 (R16). The PSRR of
+       the worst mismatch seed was not run.
    * - R9
      - At reltol 1e-3 the integration error is near the -60 dBc spurs that
        are measured, and at 1e-4 a whole-circuit run is about 21 minutes.
@@ -119,20 +124,24 @@ bench has been run on the circuit as built.
        rather than a slice: every spur moved by 0.10 dB or less. Open: the
        fft run at typical took 25.5 CPU-minutes, over the 20-minute
        budget. A whole .ci/run took 55 minutes on 8 cores, led by the psrr
-       bench at about 52 CPU-minutes a corner.
+       bench at about 52 CPU-minutes a corner. Superseded by R17: the
+       whole-circuit records now run at reltol 1e-3 with KLU.
    * - R10
      - Taken as channel differences at 3 sigma with 5 ps of deterministic
        skew, the stated sigmas give an image of -52.5 dBc to -55 dBc.
      - low
      - Sigmas stated as channel differences at 3 sigma, image planned at
        -55 dBc.
-     - mismatch bench. Open: not built yet.
+     - mismatch bench at 20 seeds on the drawn core: image -63.1 dBc at
+       the worst seed (CI run of commit f97b927). The effective instants
+       differ by 7 ps on average, over the 5 ps planned, listed.
    * - R11
      - A 24-cycle bias window equals the 300 ns start-up limit.
      - low
-     - Bias window of 32 cycles, 46 cycles to READY.
+     - Bias window of 32 cycles, 46 cycles to READY, later 66 (R15).
      - startup and wake at every corner. Met: start-up at most 176.1 ns,
-       READY 565 ns after PD release.
+       READY 815.6 ns after PD release at worst (CI run of commit
+       f97b927).
    * - R12
      - The hold phase of a channel must end before its own bottom-plate
        phase rises again, yet that phase has no edge between the sampling
@@ -175,7 +184,7 @@ from reading the revised plan. Each status names the run that shows it.
        13 ns.
      - loop at every corner: booster margins 61.6 to 74.6 degrees, also at
        both crossings. settle at slow on the schematic core: 0.0158 % and
-       0.0396 % (tail). On the drawn core: SETTLE_STATUS
+       0.0396 % (tail). On the drawn core, after shorter NMOS-side booster mirrors (design note 1.38): 0.0085 % and 0.0143 % in the CI run of commit f97b927. Met.
    * - R14
      - The loop bench found no operating point at ff, 1.08 V, 125 C.
      - high
@@ -195,14 +204,14 @@ from reading the revised plan. Each status names the run that shows it.
        (ready_settled) judges the first eight samples after READY against a
        fit of the record's second half.
      - wake at every corner; fft at slow on the drawn core: 0.032 % of full
-       scale (commit 6e76d2e). WAKE_STATUS
+       scale (commit 6e76d2e). CI run of commit f97b927: held error at READY 0.0002 % to 0.0009 %, READY 815.3 ns to 815.6 ns after the release, first samples after READY 0.0040 % to 0.036 % of full scale. Met.
    * - R16
      - Supply ripple modulates the channel gain: the largest bin of the psrr
        difference is a sideband of the tone.
      - medium
      - The ripple is put on one block group's supply at a time by
        ``make psrr-trace`` (signoff/recorded/psrr_trace.toml).
-     - PSRR_STATUS
+     - make psrr-trace at slow on commit 32ec01e names the sampling core's supply (20.2 dB alone, a 16 ps sampling-time modulation through the bottom-plate switch's gate drive against VCMI), then the bias (33.4 dB) and the OTAs (41.8 dB); psrr record and design note 1.40. A VCMI that follows VDD gave 27.9 dB but slowed the settling and was not kept. psrr in the CI run of commit f97b927: 34.1, 22.3 and 41.7 dB. Open.
    * - R17
      - CI was near its limit before the layout, mismatch and model existed.
      - medium
@@ -210,15 +219,15 @@ from reading the revised plan. Each status names the run that shows it.
        one fixture, chosen by a recorded comparison against 1e-4.
      - runtime record: every spur above -80 dBc within 0.075 dB. The fft
        record at slow takes 15.6 to 15.9 CPU-minutes on the drawn core and
-       psrr 31.6, over the plan's 12 and 24. RUNTIME_STATUS
+       psrr 31.6, over the plan's 12 and 24. A whole .ci/run took CI_WALL on 8 cores, led by the psrr bench (about 44 minutes of wall time a corner). Open.
    * - R18
      - The noise was over its limit at every corner, led by the gain-boost
        amplifiers and level-shift followers.
      - high
      - Boosters and followers resized for noise as far as settling allowed
        (design note 1.37, three recorded attempts).
-     - noise at 125 C: 282.6 uV at typical and 282.3 uV at slow against
-       250 uV. The fast corner gives no figure, because ngspice refuses
+     - noise at 125 C: 285.0 uV at typical and 287.8 uV at slow against
+       250 uV (CI run of commit f97b927). The fast corner gives no figure, because ngspice refuses
        .noise with KLU and the sparse solver loses the operating point.
        Open.
    * - R19
@@ -244,7 +253,7 @@ from reading the revised plan. Each status names the run that shows it.
        extracted core. The planted fault exchanges two bias pins on channel
        B's OTA.
      - mismatch at 20 seeds (mismatch record); the fault is caught by the
-       image row at every seed on the schematic core. MISMATCH_STATUS
+       image row at every seed on the schematic core. CI run of commit f97b927: image -63.1 dBc and offset spur -43.6 dBc at the worst of 20 seeds on the drawn core. Met.
    * - R22
      - A psrr run without ripple measures nothing.
      - medium
@@ -257,7 +266,7 @@ from reading the revised plan. Each status names the run that shows it.
      - Both channels, both levels and the ramp in one transient per seed.
      - about 87 CPU-seconds a sample, over the planned minute, because the
        outputs need ten cycles of each channel after the CMFB reset
-       (design note 1.35). CI_STATUS
+       (design note 1.35). The fault phase of the CI run took FAULT_WALL.
    * - R24
      - A start-up test against a pure sine fails a circuit that meets its
        SFDR row.

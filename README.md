@@ -19,30 +19,38 @@ PD  --> [clock gate + synchroniser, kit cells] --> [wake-up sequencer] --> BIAS_
 
 ## 2 Results
 
-The table below gives every figure of the specification that has a bench, from the schematics with estimated wire loads. Figures of the fft, psrr, wake and powerdown benches come from `signoff sim signoff/twinhold.toml BENCH --corner CORNER` at commit 8e21b2a, settle at commit 8ce4203, and the loop, noise, startup and clockgen_phases benches from the same command on the same cell schematics. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis.
+The table below gives every figure of the specification that has a bench, from the CI run of commit f97b927 (`signoff run signoff/twinhold.toml` inside `.ci/run`, on a clean clone). Every bench simulates the sampling core from its extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis.
 
 | Figure | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Tone against input (dB) | -1.0 to 0.5 | 0.027 | -0.036 | -0.100 | met |
-| SFDR (dBc) | at least 60 | 53.0 | 43.8 | 59.2 | not met |
-| SNDR (dB) | | 50.6 | 37.4 | 56.2 | |
-| Image at fs/2 - fin, no mismatch (dBc) | | -77.9 | -51.9 | -77.3 | |
-| Offset spur at fs/2, no mismatch (dBc) | | -77.1 | -75.0 | -83.4 | |
-| Power at 80 MS/s (mW) | at most 5.0 at typical | 3.55 | 1.93 | 6.45 | met |
-| Held error 11 ns after a full-scale step (%) | at most 0.05 at slow | | 0.48 | | not met |
-| Output noise, differential (uVrms) | at most 250 | 328 | 338 | 319 | not met |
-| PSRR, 10 mVpp at 1.25 MHz (dB) | at least 45 | 33.4 | 19.4 | 42.0 | not met |
-| PD release to READY (ns) | at most 1000 | 565.4 | 565.6 | 565.3 | met |
-| Held error at READY (%) | at most 0.1 | 1.51 | 2.84 | 3.10 | not met |
-| Power-down current (uA) | at most 5 at typical | 1.50 | | 10.8 | met |
-| Differential loop phase margin (deg) | at least 60 | 85.0 | 72.1 | 94.7 | met |
-| Common-mode loop phase margin (deg) | at least 45 | 86.2 | 91.7 | 87.8 | met |
-| Loop gain at 0.30 / 0.55 / 0.80 V per side (dB) | plan: at least 60 | 57.6 / 59.2 / 57.6 | 62.4 / 63.1 / 62.4 | 35.0 / 46.6 / 35.0 | |
+| Tone against input (dB) | -1.0 to 0.5 | -0.021 | -0.028 | -0.035 | met |
+| SFDR (dBc) | at least 60 (stretch 66) | 83.3 | 68.3 | 62.8 | met, stretch missed at fast |
+| SNDR (dB) | | 80.9 | 67.6 | 62.4 | |
+| Image at fs/2 - fin, no mismatch (dBc) | | -87.2 | -83.3 | -89.2 | |
+| First samples after READY against the settled record (% of 0.5 V) | at most 0.1 (project row) | 0.0040 | 0.036 | 0.031 | met |
+| Image at fs/2 - fin, worst of 20 mismatch seeds, model (dBc) | at most -50 | -63.1 | | | met |
+| Offset spur at fs/2, worst of 20 mismatch seeds, model (dBc) | at most -40 | -43.6 | | | met |
+| Power at 80 MS/s (mW) | at most 5.0 at typical | 4.28 | 2.32 | 7.75 | met |
+| Held error 11 ns after a full-scale step (%) | at most 0.05 at slow | | 0.0085 | | met |
+| Largest held error from 11 ns to 13 ns (%) | at most 0.05 at slow (project row) | | 0.0143 | | met |
+| Output noise, differential (uVrms) | at most 250 | 285.0 | 287.8 | no figure | not met |
+| PSRR, 10 mVpp at 1.25 MHz (dB) | at least 45 | 34.1 | 22.3 | 41.7 | not met |
+| PD release to READY (ns) | at most 1000 | 815.4 | 815.6 | 815.3 | met |
+| Held error at READY (%) | at most 0.1 | 0.0002 | 0.0009 | 0.0002 | met |
+| Power-down current (uA) | at most 5 at typical (stretch 20 at fast) | 1.47 | | 15.8 | met |
+| Differential loop phase margin (deg) | at least 60 | 71.1 | 69.3 | 74.5 | met |
+| Common-mode loop phase margin (deg) | at least 45 | 96.9 | 98.4 | 97.5 | met |
+| Booster loop phase margin, NMOS / PMOS side (deg) | plan: at least 60 | 70.0 / 61.7 | 67.7 / 66.3 | 73.5 / 63.5 | |
+| Loop gain at 0.30 / 0.55 V per side (dB) | plan: at least 60 | 57.1 / 58.3 | 60.3 / 61.0 | 39.2 / 53.4 | |
 | Bias start-up (ns) | at most 300 | 122.5 | 176.1 | 80.1 | met |
-| Hold end to own bottom-plate rise (ps) | at least 150 | 6077 | 5988 | 6113 | met |
-| Hold length (ns) | at least 11 | 12.34 | 12.26 | 12.38 | met |
+| Hold end to own bottom-plate rise (ps) | at least 150 (project row) | 6077 | 5988 | 6113 | met |
+| Hold length (ns) | at least 11 (project row) | 12.34 | 12.26 | 12.38 | met |
 
-The rows that are not met, and the rows whose benches are not built yet (mismatch image and offset spur, model agreement, the sequencer's logic checks), stand in signoff/pending with their reasons. The spectrum at typical below is from the fft run at commit 8e21b2a.
+The noise bench gives no figure at fast, because ngspice 45 refuses .noise with the KLU solver and the default solver loses the operating point there. The rows that are not met, and the rows whose parts come later (model agreement, the sequencer's logic checks), stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match of 186 devices and 24 ports, and an extracted skew between PBA and PBB of 0.02 ps at every corner against the project's 2 ps (SIGNOFF PASS in the same CI run). Its layout is shown below, drawn by `make layout_view`.
+
+![Sampling core layout](doc/layout_sampling_core.png)
+
+The spectrum at typical below was drawn by `python3 scripts/plot_spectrum.py` from the record of the same CI run's fft bench at typical.
 
 ![Interleaved spectrum at typical](doc/spectrum_typical.png)
 
