@@ -546,3 +546,18 @@ The divider was restored and the row stays unmet. Runs: ``make
 psrr-trace``, ``signoff sim signoff/twinhold.toml psrr --corner slow`` and
 ``signoff sim signoff/twinhold.toml settle --corner slow`` on each version,
 all recorded with their figures in the project's supply rejection records.
+
+1.41 Planted bias fault no longer caught
+----------------------------------------
+
+Symptom: the fault phase of the CI run of commit f97b927 failed, because the
+exchanged VBP and VBPC pins on channel B's OTA left every one of the twenty
+image figures under -50 dBc (worst -58.7 dBc). Cause: with the OTA of design
+notes 1.38 and 1.39 the swapped PMOS bias still leaves channel B's gain within
+about 0.1 % of channel A's, so the fault moves the offset spur more than the
+image. Fix: none to the design. The fault stays as a listed miss, and a second
+planted fault exchanges VBN and VBNC on the same instance, which leaves
+channel B's gain at 0.44 to 0.98 and the image at -42.7 dBc and -8.1 dBc on
+two seeds. Runs: `.ci/run` on a clean clone of f97b927, and
+``signoff sim signoff/twinhold.toml mismatch --corner typical --samples 2``
+on a patched copy.

@@ -219,7 +219,7 @@ from reading the revised plan. Each status names the run that shows it.
        one fixture, chosen by a recorded comparison against 1e-4.
      - runtime record: every spur above -80 dBc within 0.075 dB. The fft
        record at slow takes 15.6 to 15.9 CPU-minutes on the drawn core and
-       psrr 31.6, over the plan's 12 and 24. A whole .ci/run took CI_WALL on 8 cores, led by the psrr bench (about 44 minutes of wall time a corner). Open.
+       psrr 31.6, over the plan's 12 and 24. A whole .ci/run took 59.6 minutes on 8 cores (commit f97b927), led by the psrr bench (about 44 minutes of wall time a corner). Open.
    * - R18
      - The noise was over its limit at every corner, led by the gain-boost
        amplifiers and level-shift followers.
@@ -252,8 +252,11 @@ from reading the revised plan. Each status names the run that shows it.
      - The mismatch bench simulates the product's signal path with the
        extracted core. The planted fault exchanges two bias pins on channel
        B's OTA.
-     - mismatch at 20 seeds (mismatch record); the fault is caught by the
-       image row at every seed on the schematic core. CI run of commit f97b927: image -63.1 dBc and offset spur -43.6 dBc at the worst of 20 seeds on the drawn core. Met.
+     - mismatch at 20 seeds (mismatch record): image -63.1 dBc at the worst
+       seed on the drawn core (CI run of commit f97b927). With the present
+       OTA the exchanged VBP and VBPC pins give -58.7 dBc and are no longer
+       caught by the image row (listed); a second fault exchanging VBN and
+       VBNC is caught at -8.1 dBc and -42.7 dBc on two seeds.
    * - R22
      - A psrr run without ripple measures nothing.
      - medium
@@ -266,7 +269,7 @@ from reading the revised plan. Each status names the run that shows it.
      - Both channels, both levels and the ramp in one transient per seed.
      - about 87 CPU-seconds a sample, over the planned minute, because the
        outputs need ten cycles of each channel after the CMFB reset
-       (design note 1.35). The fault phase of the CI run took FAULT_WALL.
+       (design note 1.35). The fault phase of the CI run took 555 s.
    * - R24
      - A start-up test against a pure sine fails a circuit that meets its
        SFDR row.
