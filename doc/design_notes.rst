@@ -553,9 +553,9 @@ all recorded with their figures in the project's supply rejection records.
 Symptom: the fault phase of the CI run of commit f97b927 failed, because the
 exchanged VBP and VBPC pins on channel B's OTA left every one of the twenty
 image figures under -50 dBc (worst -58.7 dBc). Cause: with the OTA of design
-notes 1.38 and 1.39 the swapped PMOS bias still leaves channel B's gain within
-about 0.1 % of channel A's, so the fault moves the offset spur more than the
-image. Fix: none to the design. The fault stays as a listed miss, and a second
+notes 1.38 and 1.39 the swapped PMOS bias leaves the channels' gains 0.02 % to
+0.13 % apart and their instants 0.9 ps to 16 ps apart, so the fault moves the
+offset spur more than the image. Fix: none to the design. The fault stays as a listed miss, and a second
 planted fault exchanges VBN and VBNC on the same instance, which leaves
 channel B's gain at 0.44 to 0.98 and the image at -42.7 dBc and -8.1 dBc on
 two seeds. Runs: `.ci/run` on a clean clone of f97b927, and
