@@ -97,6 +97,10 @@ test: netlist cosim layout
 # Recorded runs outside CI
 # ==============================================================================
 
+# A missed row makes signoff sim exit 1. Each run below writes its output and
+# then that exit status into its log, so every case of a list runs.
+LOG_STATUS = > $@ 2>&1 ; echo "signoff sim exit status $$?" >> $@
+
 # Each crossing is a configuration, a corner and the settings on top of it.
 CROSSING_fast_low_supply       := $(CONFIG) --corner fast --at vdd=1.08
 CROSSING_slow_hot              := $(CONFIG) --corner slow --at temp=125
@@ -106,8 +110,7 @@ CROSSINGS       := fast_low_supply slow_hot slow_mos_fast_passive fast_mos_slow_
 CROSSING_BENCHES := startup bootstrap_ron bootstrap_stress sample_gate_edge clockgen_phases \
                     ota_ac loop settle noise
 
-# One log a crossing and bench. A missed row is recorded in the log, not
-# stopped on, so every case of the list runs (make -j4 crossings).
+# One log a crossing and bench (make -j4 crossings)
 CROSSING_LOGS := $(foreach c,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/$(c)/%.log))
 crossings: $(CROSSING_LOGS)
 	@grep -H "^row\|error\|Error" $^ || true
@@ -118,7 +121,7 @@ crossings-fft: build/crossings/fast_low_supply/fft.log build/crossings/slow_hot/
 build/crossings/%.log: netlist cosim
 	@mkdir -p $(dir $@)
 	signoff sim $(CROSSING_$(patsubst %/,%,$(dir $*))) $(notdir $*) \
-	    --out build/crossings/$*.run > $@ 2>&1 ; echo "signoff sim exit status $$?" >> $@
+	    --out build/crossings/$*.run $(LOG_STATUS)
 
 # Supply rejection at 5 mV and 1.58 mV of ripple, slow corner (make -j2)
 RIPPLE_5m   :=
@@ -129,7 +132,7 @@ psrr-scaling: build/psrr_scaling/5m.log build/psrr_scaling/1m58.log
 build/psrr_scaling/%.log: netlist cosim
 	@mkdir -p $(dir $@)
 	signoff sim $(CONFIG) psrr --corner slow $(RIPPLE_$*) --out build/psrr_scaling/$*.run \
-	    > $@ 2>&1 ; echo "signoff sim exit status $$?" >> $@
+	    $(LOG_STATUS)
 
 # Supply rejection with the ripple on one block group at a time, slow corner
 # (make -j5 psrr-trace). The traced netlist is the product's signal path with
@@ -151,7 +154,7 @@ build/trace/signal_path_trace.spice: spice/signal_path.spice
 
 build/trace/%.log: build/trace/signal_path_trace.spice netlist cosim
 	signoff sim signoff/recorded/psrr_trace.toml psrr_trace --corner slow --at trace_$*=1 \
-	    --out build/trace/$*.run > $@ 2>&1 ; echo "signoff sim exit status $$?" >> $@
+	    --out build/trace/$*.run $(LOG_STATUS)
 
 # The fixture's tolerance line against the configuration's own (reltol 1e-4),
 # on a copy of the benches in build/compare. For example
@@ -172,8 +175,7 @@ build/compare/twinhold.toml: netlist cosim
 
 build/compare/$(COMPARE_BENCH)_%.log: build/compare/twinhold.toml
 	signoff sim $(COMPARE_$*) $(COMPARE_BENCH) --corner $(CORNER) \
-	    --out build/compare/$(COMPARE_BENCH)_$*.run > $@ 2>&1 ; \
-	    echo "signoff sim exit status $$?" >> $@
+	    --out build/compare/$(COMPARE_BENCH)_$*.run $(LOG_STATUS)
 
 clean:
 	rm -rf build
