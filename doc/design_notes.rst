@@ -561,3 +561,23 @@ channel B's gain at 0.44 to 0.98 and the image at -42.7 dBc and -8.1 dBc on
 two seeds. Runs: `.ci/run` on a clean clone of f97b927, and
 ``signoff sim signoff/twinhold.toml mismatch --corner typical --samples 2``
 on a patched copy.
+
+1.42 Mismatch bench stops on a channel with no tracking lag
+-----------------------------------------------------------
+
+Symptom: the fault phase of the CI run of commit 4f2a235 failed on the planted
+ota_b_sink_swap fault. At sample 7 the mismatch bench exited with an error,
+because channel B's effective sampling instant lay 41.6 ps after the fall of
+its bottom-plate gate, so the image item had a sample with no value and the
+fault did not count as caught. Cause: the bench split the effective instant
+into the gate's fall less a first-order tracking lag and refused a lag that
+is not positive. With the OTA's NMOS sinks and cascodes biased the wrong way
+round, the held value is far from settled and the instant read from the ramp
+lands after the gate's fall. Fix: the measured instant is kept, and such a
+channel is modelled as sampling at that instant with a tracking time constant
+of 1 ps; the three held values it is measured from are unchanged by this. The
+measured lag is printed on its own. Runs: the mismatch bench tests
+(synthetic channel sampling 40 ps after its gate's fall, in both channel
+orders, and a known pair with one channel at the floor), and
+``signoff sim signoff/twinhold.toml mismatch --corner typical --samples 8``
+on a patched copy: image -43.1 dBc to -7.3 dBc.

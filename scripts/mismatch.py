@@ -127,7 +127,20 @@ class Channel:
     gain: float
     offset: float
     delay: float
-    tau: float
+    tau: float           # the model's tracking time constant
+    lag: float = None    # measured fall of the bottom-plate gate less the effective instant
+
+    def gate_fall(self):
+        """Delay from the CLK edge to the bottom-plate gate's fall."""
+        return self.delay + (self.tau if self.lag is None else self.lag)
+
+
+# A channel whose effective instant lies at or after its bottom-plate gate's
+# fall shows no first-order tracking lag (a channel with a broken hold
+# amplifier does). The model then samples it at its measured effective
+# instant with this small tau, which leaves the three held values it is
+# measured from unchanged.
+TAU_FLOOR = 1e-12
 
 
 def source_difference(table):
@@ -174,7 +187,8 @@ def measure_channel(table, channel, vdd, level):
     between the effective instant and the instant of the +level sample. The
     delay runs from the CLK edge to the effective sampling instant. The held
     ramp lags the input by the tracking time constant tau, so the effective
-    instant lies tau before the fall of the bottom-plate gate.
+    instant lies tau before the fall of the bottom-plate gate; a channel with
+    no such lag is given TAU_FLOOR.
     """
     time = table["time"]
     source = source_difference(table)
@@ -198,11 +212,9 @@ def measure_channel(table, channel, vdd, level):
     if len(gate) != 1:
         raise RecordError(f"channel {channel.upper()} has no single bottom-plate gate "
                           f"fall within 1 ns of its ramp edge")
-    tau = float(gate[0]) - instant
-    if not tau > 0:
-        raise RecordError(f"channel {channel.upper()} samples {-tau:.4e} s after its "
-                          f"bottom-plate gate falls, so it has no tracking lag")
-    return Channel(gain=gain, offset=offset, delay=instant - edges[2], tau=tau)
+    lag = float(gate[0]) - instant
+    return Channel(gain=gain, offset=offset, delay=instant - edges[2],
+                   tau=max(lag, TAU_FLOOR), lag=lag)
 
 
 def measure(table, vdd, level):
@@ -295,7 +307,7 @@ def main():
         ("gain_diff_pct", 200 * (b.gain - a.gain) / (a.gain + b.gain)),
         ("offset_diff_mv", 1e3 * (b.offset - a.offset)),
         ("skew_ps", 1e12 * (b.delay - a.delay)),
-        ("gate_skew_ps", 1e12 * ((b.delay + b.tau) - (a.delay + a.tau))),
+        ("gate_skew_ps", 1e12 * (b.gate_fall() - a.gate_fall())),
         ("gain_a", a.gain),
         ("gain_b", b.gain),
         ("offset_a_mv", 1e3 * a.offset),
@@ -304,6 +316,8 @@ def main():
         ("delay_b_ps", 1e12 * b.delay),
         ("tau_a_ps", 1e12 * a.tau),
         ("tau_b_ps", 1e12 * b.tau),
+        ("lag_a_ps", 1e12 * a.lag),
+        ("lag_b_ps", 1e12 * b.lag),
         ("spice_cpu_s", cpu),
     ])
 

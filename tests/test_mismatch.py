@@ -118,6 +118,22 @@ def test_each_channel_gets_its_own_figures(first, second):
         assert result.tau == pytest.approx(expected.tau, abs=0.2e-12)
 
 
+@pytest.mark.parametrize("late", ["a", "b"])
+def test_a_channel_sampling_after_its_gate_fall_keeps_its_instant(late):
+    # One channel's effective instant lies 40 ps after its bottom-plate fall,
+    # as with a broken hold amplifier: its instant is kept, tau is the floor.
+    channels = dict(PAIR)
+    channels[late] = mismatch.Channel(gain=0.93, offset=4e-3, delay=100e-12, tau=-40e-12)
+    table = synthetic_table(channels)
+    for channel in "ab":
+        result = mismatch.measure_channel(table, channel, VDD, LEVEL)
+        expected = channels[channel]
+        assert result.delay == pytest.approx(expected.delay, abs=0.05e-12)
+        assert result.lag == pytest.approx(expected.tau, abs=0.2e-12)
+        assert result.tau == pytest.approx(max(expected.tau, mismatch.TAU_FLOOR), abs=0.2e-12)
+        assert result.gate_fall() == pytest.approx(expected.delay + expected.tau, abs=0.2e-12)
+
+
 @pytest.mark.parametrize("square, memory", [(5e-3, 0.0), (0.0, 3e-3), (-5e-3, -3e-3)])
 def test_nonlinearity_and_memory_leave_the_instant(square, memory):
     # Read at zero input against the two-level offset, these terms would move
@@ -254,6 +270,9 @@ KNOWN_PAIRS = [
      "b": mismatch.Channel(gain=1.002, offset=-3e-3, delay=-320e-12, tau=390e-12)},
     {"a": mismatch.Channel(gain=1.004, offset=-2e-3, delay=-300e-12, tau=400e-12),
      "b": mismatch.Channel(gain=1.0, offset=-8e-3, delay=-302e-12, tau=400e-12)},
+    # channel B with no tracking lag, sampled at its instant with the floor
+    {"a": mismatch.Channel(gain=1.0, offset=1e-3, delay=-340e-12, tau=410e-12),
+     "b": mismatch.Channel(gain=0.97, offset=5e-3, delay=40e-12, tau=mismatch.TAU_FLOOR)},
 ]
 
 
