@@ -7,9 +7,9 @@
 .include ../spice/twinhold.spice
 .include bench_conditions.inc
 
-* Whole-circuit records run at reltol 1e-3 with the KLU solver. The recorded
-* tolerance comparison against 1e-4 sets this line.
-.options reltol=1e-3 klu
+* Whole-circuit records run at reltol 1e-3 with the KLU solver and trapezoidal
+* integration. The recorded comparisons of tolerance and method set this line.
+.options reltol=1e-3 klu method=trap
 
 * supply ramps up with PD high, as at power-up
 vsup  vdd_dc 0 pwl(0 0 10n {vdd})

@@ -581,3 +581,26 @@ measured lag is printed on its own. Runs: the mismatch bench tests
 orders, and a known pair with one channel at the floor), and
 ``signoff sim signoff/twinhold.toml mismatch --corner typical --samples 8``
 on a patched copy: image -43.1 dBc to -7.3 dBc.
+
+1.43 Wider bottom-plate switches and a lower VCMI
+-------------------------------------------------
+
+Symptom: psrr at slow stayed near 22 dB after the VCMI of design note 1.40
+was withdrawn. Cause: the bottom-plate switches' overdrive, PB high less
+VCMI less the threshold, is small at slow, so their resistance and the
+tracking lag move with the supply (design note 1.40). Fix tried, not kept:
+switches of 24 um and 48 um instead of 8 um, with VCMI lowered from about
+VDD / 4 to VDD / 7 or VDD / 10 by a shorter lower divider resistor. The
+instant's supply sensitivity at typical fell from 0.49 ps/mV to 0.013 ps/mV,
+and psrr at slow rose from 23.9 dB to at most 42.8 dB (48 um, VDD / 7,
+schematic core); on the drawn core the 48 um versions met the row at
+typical (48.2 and 48.8 dB) and fast (54.1 and 54.2 dB) but gave only 35.9
+and 36.8 dB at slow. The
+costs: the settle error at fast rose from 0.030 % to 0.046 % and 0.063 %,
+as the OTA input nodes dip below ground during the flip, and on the drawn
+core with 48 um and VDD / 7 the offset spur reached -39.95 dBc on one of
+the twenty mismatch seeds, over its -40 dBc limit. The circuit stays as it
+was and the psrr row stays unmet after four recorded attempts. Runs: the
+mismatch bench at 1.20 V and 1.21 V, and psrr, settle, fft, loop, noise,
+wake and mismatch on each version, all listed with their commands in the
+project's supply rejection records, section 5.

@@ -46,7 +46,7 @@ The table below gives every figure of the specification that has a bench, from t
 | Hold end to own bottom-plate rise (ps) | at least 150 (project row) | 6077 | 5988 | 6113 | met |
 | Hold length (ns) | at least 11 (project row) | 12.34 | 12.26 | 12.38 | met |
 
-The noise bench gives no figure at fast, because ngspice 45 refuses .noise with the KLU solver and the default solver loses the operating point there. The rows that are not met, and the rows whose parts come later (model agreement, the sequencer's logic checks), stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match of 186 devices and 24 ports, and an extracted skew between PBA and PBB of 0.02 ps at every corner against the project's 2 ps (SIGNOFF PASS in the same CI run). Its layout is shown below, drawn by `make layout_view`.
+Since that run the four whole-circuit decks use trapezoidal integration instead of gear, chosen by the recorded comparison in doc/records/runtime.txt (section 6); the figures above are those of the named run. The noise bench gives no figure at fast, because ngspice 45 refuses .noise with the KLU solver and the default solver loses the operating point there. The rows that are not met, and the rows whose parts come later (model agreement, the sequencer's logic checks), stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match of 186 devices and 24 ports, and an extracted skew between PBA and PBB of 0.02 ps at every corner against the project's 2 ps (SIGNOFF PASS in the same CI run). Its layout is shown below, drawn by `make layout_view`.
 
 ![Sampling core layout](doc/layout_sampling_core.png)
 
