@@ -595,9 +595,10 @@ instant's supply sensitivity at typical fell from 0.49 ps/mV to 0.013 ps/mV,
 and psrr at slow rose from 23.9 dB to at most 42.8 dB (48 um, VDD / 7,
 schematic core); on the drawn core the 48 um versions met the row at
 typical (48.2 and 48.8 dB) and fast (54.1 and 54.2 dB) but gave only 35.9
-and 36.8 dB at slow. The
-costs: the settle error at fast rose from 0.030 % to 0.046 % and 0.063 %,
-as the OTA input nodes dip below ground during the flip, and on the drawn
+and 36.8 dB at slow. The costs: the settle error at fast rose from 0.030 %
+to 0.046 % and 0.063 %, while the OTA input nodes dipped to -0.06 V and
+-0.12 V during the flip (the link between the two was not traced), and on
+the drawn
 core with 48 um and VDD / 7 the offset spur reached -39.95 dBc on one of
 the twenty mismatch seeds, over its -40 dBc limit. The circuit stays as it
 was and the psrr row stays unmet after four recorded attempts. Runs: the

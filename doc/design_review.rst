@@ -211,7 +211,7 @@ from reading the revised plan. Each status names the run that shows it.
      - medium
      - The ripple is put on one block group's supply at a time by
        ``make psrr-trace`` (signoff/recorded/psrr_trace.toml).
-     - make psrr-trace at slow on commit 32ec01e names the sampling core's supply (20.2 dB alone, a 16 ps sampling-time modulation through the bottom-plate switch's gate drive against VCMI), then the bias (33.4 dB) and the OTAs (41.8 dB); psrr record and design note 1.40. A VCMI that follows VDD gave 27.9 dB but slowed the settling and was not kept. Three more attempts widened the bottom-plate switches to 24 um and 48 um and lowered VCMI to a seventh or a tenth of VDD: at best 42.8 dB at slow on the schematic core and 36.8 dB on the drawn core, where the 48 um versions reach 48.2 to 48.8 dB at typical and 54.1 to 54.2 dB at fast, at the cost of the offset spur on one mismatch seed (-39.95 dBc) and half the settling margin at fast, so none was kept (supply rejection record, section 5; design note 1.43). psrr in the CI run of commit 522f1c4: 34.0, 22.4 and 41.7 dB. Open, after four recorded attempts.
+     - make psrr-trace at slow on commit 32ec01e names the sampling core's supply (20.2 dB alone, a 16 ps sampling-time modulation through the bottom-plate switch's gate drive against VCMI), then the bias (33.4 dB) and the OTAs (41.8 dB); psrr record and design note 1.40. A VCMI that follows VDD gave 27.9 dB but slowed the settling and was not kept. Three more attempts widened the bottom-plate switches to 24 um and 48 um and lowered VCMI to a seventh or a tenth of VDD: at best 42.8 dB at slow on the schematic core and 36.8 dB on the drawn core, where the 48 um versions reach 48.2 to 48.8 dB at typical and 54.1 to 54.2 dB at fast, at the cost of the offset spur on one mismatch seed (-39.95 dBc) and a settle error at fast up to twice that of the kept circuit, so none was kept (supply rejection record, section 5; design note 1.43). psrr in the CI run of commit 522f1c4: 34.0, 22.4 and 41.7 dB. Open, after four recorded attempts.
    * - R17
      - CI was near its limit before the layout, mismatch and model existed.
      - medium
@@ -219,7 +219,7 @@ from reading the revised plan. Each status names the run that shows it.
        one fixture, chosen by a recorded comparison against 1e-4.
      - runtime record: every spur above -80 dBc within 0.075 dB. The fft
        record at slow takes 15.6 to 15.9 CPU-minutes on the drawn core and
-       psrr 31.6, over the plan's 12 and 24. A whole .ci/run took 59.6 minutes on 8 cores (commit f97b927), led by the psrr bench (about 44 minutes of wall time a corner). Trapezoidal integration, chosen by a recorded comparison on commit 0794a7d (every spur above -80 dBc within 0.15 dB, psrr within 0.16 dB), cut the fft record at slow from 1116 to 831 CPU-seconds and psrr from 1898 to 1572 under the same load, still over budget; the longest benches are now listed first. The CI run of commit 522f1c4 took 43.3 minutes on 8 cores (runtime record, section 7), within the plan's 45. Open for the fft and psrr CPU budgets.
+       psrr 31.6, over the plan's 12 and 24. A whole .ci/run took 59.6 minutes on 8 cores (commit f97b927), led by the psrr bench (about 44 minutes of wall time a corner). Trapezoidal integration, chosen by a recorded comparison on commit 0794a7d (every spur above -80 dBc within 0.15 dB, psrr within 0.16 dB), cut the fft record at slow from 1116 to 831 CPU-seconds and psrr from 1898 to 1572 under the same load, still over budget. The CI run of commit 522f1c4 took 43.3 minutes on 8 cores (runtime record, section 7), within the plan's 45. Open for the fft and psrr CPU budgets.
    * - R18
      - The noise was over its limit at every corner, led by the gain-boost
        amplifiers and level-shift followers.
