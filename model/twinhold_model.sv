@@ -15,7 +15,15 @@ module twinhold_model #(
     parameter real GainB   = 1.0,    // mismatch bench, two levels
     parameter real OffsetB = 0.0,    // mismatch bench, two levels (V, at the output)
     parameter real DelayB  = 0.0,    // mismatch bench, ramp (s, CLK edge to effective instant)
-    parameter real TauB    = 1e-12   // mismatch bench, ramp lag behind the bottom-plate fall (s)
+    parameter real TauB    = 1e-12,  // mismatch bench, ramp lag behind the bottom-plate fall (s)
+
+    // Both channels
+    parameter real Settle  = 0.0,    // settle bench, held value at 11 ns over its final value, less 1
+    parameter real Second  = 0.0,    // harmonics run, second-order coefficient (1/V)
+    parameter real Third   = 0.0,    // harmonics run, third-order coefficient (1/V^2)
+    parameter real Noise   = 0.0,    // noise bench, output noise (V rms, estimate from .noise)
+    parameter bit  NoiseOn = 1'b1,
+    parameter int  Seed    = 1
 ) (
     input  logic clk,
     input  logic sample_en,
@@ -72,7 +80,7 @@ module twinhold_model #(
     end
 
     // ==========================================================================
-    // Aperture and hold
+    // Aperture
     // ==========================================================================
 
     // The switch opens tau after the effective instant, because the tracked
@@ -85,16 +93,36 @@ module twinhold_model #(
         if (sample_en &&  channel_b) aperture_b <= #((DelayB + TauB) / Picosecond) ~aperture_b;
     end
 
-    always @(aperture_a) begin
-        out_a  = GainA * tracked(track_a, TauA, input_last, slope,
-                                 $realtime * Picosecond - time_last) + OffsetA;
+    // ==========================================================================
+    // Held value
+    // ==========================================================================
+
+    // The sampled value x passes the static nonlinearity, the channel gain
+    // and the settling at 11 ns, then gets the channel offset and one draw
+    // of output noise.
+    function automatic real transfer(real x);
+        return x + Second * x ** 2 + Third * x ** 3;
+    endfunction
+
+    int noise_state = Seed;
+
+    function automatic real noise_draw();
+        if (!NoiseOn || Noise == 0.0) return 0.0;
+        return Noise * $dist_normal(noise_state, 0, 1_000_000) / 1.0e6;
+    endfunction
+
+    always @(aperture_a) begin : held_a
+        real x;
+        x      = tracked(track_a, TauA, input_last, slope, $realtime * Picosecond - time_last);
+        out_a  = GainA * (1.0 + Settle) * transfer(x) + OffsetA + noise_draw();
         hold_a = 1'b1;
         hold_b = 1'b0;
     end
 
-    always @(aperture_b) begin
-        out_b  = GainB * tracked(track_b, TauB, input_last, slope,
-                                 $realtime * Picosecond - time_last) + OffsetB;
+    always @(aperture_b) begin : held_b
+        real x;
+        x      = tracked(track_b, TauB, input_last, slope, $realtime * Picosecond - time_last);
+        out_b  = GainB * (1.0 + Settle) * transfer(x) + OffsetB + noise_draw();
         hold_b = 1'b1;
         hold_a = 1'b0;
     end

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// twinhold_model_tb.sv : coherent 128-point record of the channel model
+// twinhold_model_tb.sv : coherent record of the channel model
 // ------------------------------------------------------------------------------
 
 `timescale 1ps / 1fs
@@ -9,13 +9,10 @@
 module twinhold_model_tb;
 
     localparam real Period    = 12500.0;    // ps, 80 MS/s
-    localparam real Tone      = 19.375e6;   // Hz, bin 31 of 128
-    localparam real Amplitude = 0.5;        // V, 1.0 Vppd
     localparam real Phase     = 0.3;        // rad
     localparam real Step      = 5.0;        // ps between input updates
     localparam real ReadDelay = 11000.0;    // ps after the sampling edge
     localparam int  Warmup    = 8;          // edges before the record
-    localparam int  Samples   = 128;
 
     localparam real Pi = 3.14159265358979323846;
 
@@ -27,6 +24,12 @@ module twinhold_model_tb;
     logic hold_a;
     logic hold_b;
 
+    // Record length, tone bin and amplitude (V, differential peak)
+    int  samples   = 128;
+    int  tone_bin  = 31;
+    real amplitude = 0.5;
+    real tone;
+
     twinhold_model #(
         .GainA  (`TWINHOLD_GAIN_A),
         .OffsetA(`TWINHOLD_OFFSET_A),
@@ -35,7 +38,13 @@ module twinhold_model_tb;
         .GainB  (`TWINHOLD_GAIN_B),
         .OffsetB(`TWINHOLD_OFFSET_B),
         .DelayB (`TWINHOLD_DELAY_B),
-        .TauB   (`TWINHOLD_TAU_B)
+        .TauB   (`TWINHOLD_TAU_B),
+        .Settle (`TWINHOLD_SETTLE),
+        .Second (`TWINHOLD_SECOND),
+        .Third  (`TWINHOLD_THIRD),
+        .Noise  (`TWINHOLD_NOISE),
+        .NoiseOn(`TWINHOLD_NOISE_ON),
+        .Seed   (`TWINHOLD_SEED)
     ) dut (
         .clk      (clk),
         .sample_en(sample_en),
@@ -60,9 +69,18 @@ module twinhold_model_tb;
 
     always #(Period / 2) clk = ~clk;
 
-    initial forever begin
-        vin = Amplitude * $sin(2.0 * Pi * Tone * $realtime * 1e-12 + Phase);
-        #(Step);
+    initial begin
+        void'($value$plusargs("samples=%d", samples));
+        void'($value$plusargs("bin=%d", tone_bin));
+        void'($value$plusargs("amplitude=%f", amplitude));
+        if (samples < 8 || tone_bin < 1 || 2 * tone_bin >= samples || amplitude <= 0.0)
+            $fatal(1, "record of %0d samples with a tone at bin %0d and %f V is not valid",
+                   samples, tone_bin, amplitude);
+        tone = tone_bin / (samples * Period * 1e-12);
+        forever begin
+            vin = amplitude * $sin(2.0 * Pi * tone * $realtime * 1e-12 + Phase);
+            #(Step);
+        end
     end
 
     // ==========================================================================
@@ -87,8 +105,8 @@ module twinhold_model_tb;
         if (sample_en) begin
             index = edge_count - Warmup;
             edge_count++;
-            if (index >= 0 && index < Samples) read_held(index, $realtime);
-            if (index > Samples) $fatal(1, "only %0d of %0d samples written", written, Samples);
+            if (index >= 0 && index < samples) read_held(index, $realtime);
+            if (index > samples) $fatal(1, "only %0d of %0d samples written", written, samples);
         end
     end
 
@@ -101,7 +119,7 @@ module twinhold_model_tb;
         $fwrite(file, "%0d,%.12e,%s,%.15e\n", index, edge_time * 1e-12,
                 channel, hold_b ? out_b : out_a);
         written++;
-        if (written == Samples) begin
+        if (written == samples) begin
             $fclose(file);
             $finish;
         end

@@ -2,13 +2,11 @@
 # mismatch.py : channel gain, offset and skew, then the model's spurs
 # ------------------------------------------------------------------------------
 
-import math
 import os
 import re
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass
 
 import numpy as np
 
@@ -16,22 +14,19 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import records  # noqa: E402
 import spectrum  # noqa: E402
+from channel_model import (PARAMETERS, Channel, read_model_record,  # noqa: E402, F401
+                           run_model, write_parameters)
 from records import RecordError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "mismatch.sp")
-MODEL = os.path.join(ROOT, "model", "twinhold_model.sv")
-MODEL_BENCH = os.path.join(ROOT, "model", "twinhold_model_tb.sv")
 
 HOLD_DELAY = records.HOLD_DELAY
 RAMP_BEFORE = 4e-9
 RAMP_AFTER = 0.9e-9
 LEVEL_TOLERANCE = 0.01
-RECORD_LENGTH = 128
 
 TABLE = "mismatch.dat"
-PARAMETERS = "twinhold_params.svh"
-MODEL_RECORD = "model_record.csv"
 COLUMNS = ["time", "v(clk)", "v(holda)", "v(holdb)", "v(outap)", "v(outan)",
            "v(outbp)", "v(outbn)", "v(inp_src)", "v(inn_src)",
            "v(xdut.pba)", "v(xdut.pbb)"]
@@ -121,19 +116,6 @@ def run_ngspice(folder, deck):
 # ==============================================================================
 # Channel figures from the transient
 # ==============================================================================
-
-@dataclass
-class Channel:
-    gain: float
-    offset: float
-    delay: float
-    tau: float           # the model's tracking time constant
-    lag: float = None    # measured fall of the bottom-plate gate less the effective instant
-
-    def gate_fall(self):
-        """Delay from the CLK edge to the bottom-plate gate's fall."""
-        return self.delay + (self.tau if self.lag is None else self.lag)
-
 
 # A channel whose effective instant lies at or after its bottom-plate gate's
 # fall shows no first-order tracking lag (a channel with a broken hold
@@ -226,59 +208,6 @@ def measure(table, vdd, level):
         raise RecordError(f"channel B's ramp edge is {spacing:.4e} s after channel A's, "
                           f"not one period after it")
     return {channel: measure_channel(table, channel, vdd, level) for channel in "ab"}
-
-
-# ==============================================================================
-# Model
-# ==============================================================================
-
-PARAMETER_NAMES = ("gain", "offset", "delay", "tau")
-
-
-def write_parameters(path, channels):
-    lines = ["// twinhold_params.svh : channel parameters, written by scripts/mismatch.py\n"]
-    for channel in "ab":
-        for name in PARAMETER_NAMES:
-            value = getattr(channels[channel], name)
-            if not math.isfinite(value):
-                raise RecordError(f"channel {channel.upper()} {name} is not finite")
-            lines.append(f"`define TWINHOLD_{name.upper()}_{channel.upper()} {value:.15e}\n")
-    with open(path, "w") as handle:
-        handle.writelines(lines)
-
-
-def run_model(folder):
-    """Compiles and runs the model with folder's parameter file, returns the record."""
-    folder = os.path.abspath(folder)
-    if not os.path.isfile(os.path.join(folder, PARAMETERS)):
-        raise RecordError(f"{PARAMETERS} does not exist in {folder}")
-    program = os.path.join(folder, "model.vvp")
-    record = os.path.join(folder, MODEL_RECORD)
-    for stale in (program, record):
-        if os.path.exists(stale):
-            os.remove(stale)
-    steps = (["iverilog", "-g2012", "-I", folder, "-o", program, MODEL, MODEL_BENCH],
-             ["vvp", "-n", program, f"+record={record}"])
-    with open(os.path.join(folder, "model.log"), "w") as log:
-        for command in steps:
-            result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-            if result.returncode != 0:
-                raise RecordError(f"{command[0]} exited with {result.returncode}, see model.log")
-    with open(os.path.join(folder, "model.log")) as log:
-        text = log.read()
-    if re.search(r"error|fatal|warning", text, re.IGNORECASE):
-        raise RecordError("the model run printed an error or a warning, see model.log")
-    return read_model_record(record)
-
-
-def read_model_record(path, samples=RECORD_LENGTH):
-    edges, channels, values = records.read_record(path)
-    if len(values) != samples:
-        raise RecordError(f"{path} holds {len(values)} samples, not {samples}")
-    expected = np.array(["a" if index % 2 == 0 else "b" for index in range(samples)])
-    if np.any(channels != expected):
-        raise RecordError(f"{path}: the channels do not alternate from A")
-    return values
 
 
 # ==============================================================================
