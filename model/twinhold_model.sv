@@ -15,7 +15,12 @@ module twinhold_model #(
     parameter real GainB   = 1.0,    // mismatch bench, two levels
     parameter real OffsetB = 0.0,    // mismatch bench, two levels (V, at the output)
     parameter real DelayB  = 0.0,    // mismatch bench, ramp (s, CLK edge to effective instant)
-    parameter real TauB    = 1e-12   // mismatch bench, ramp lag behind the bottom-plate fall (s)
+    parameter real TauB    = 1e-12,  // mismatch bench, ramp lag behind the bottom-plate fall (s)
+
+    // Wake-up response
+    parameter real BiasStart       = 122.5e-9,  // startup bench, typical (s, BIAS_EN rise to bias up)
+    parameter int  CmfbResetCycles = 25,        // wake bench, slow (CLK cycles of reset, bias up)
+    parameter int  SettleSamples   = 10         // mismatch bench warm-up (samples of each channel)
 ) (
     input  logic clk,
     input  logic sample_en,
@@ -23,7 +28,10 @@ module twinhold_model #(
     output real  out_a,        // held differential output (V)
     output real  out_b,
     output logic hold_a,
-    output logic hold_b
+    output logic hold_b,
+    input  logic bias_en,
+    input  logic cmfb_rst,
+    output logic held_valid    // held output at its operating state
 );
 
     localparam real Picosecond = 1e-12;
@@ -98,5 +106,56 @@ module twinhold_model #(
         hold_b = 1'b1;
         hold_a = 1'b0;
     end
+
+    // ==========================================================================
+    // Wake-up response
+    // ==========================================================================
+
+    // Bias up BiasStart after BIAS_EN rises, down at once when it falls. The
+    // continuous assignment's delay is inertial, so a BIAS_EN pulse shorter
+    // than the start-up never raises the bias.
+    logic bias_up;
+
+    assign #(BiasStart / Picosecond, 0) bias_up = bias_en === 1'b1;
+
+    // The CMFB is primed by CmfbResetCycles of reset with the bias up. At
+    // slow, the 40 cycles from BIAS_EN to the end of the reset leave 25 whole
+    // periods after the startup bench's 176.1 ns, the fewest with which the
+    // wake bench has shown the held error at READY within 0.1 %. The cycles
+    // are counted on CLK falls, because the sequencer moves CMFB_RST on rises.
+    int   reset_cycles = 0;
+    logic primed       = 1'b0;
+
+    always @(posedge cmfb_rst or negedge bias_up) begin
+        reset_cycles = 0;
+        primed       = 1'b0;
+    end
+
+    always @(negedge clk) begin
+        if (bias_up && cmfb_rst === 1'b1) begin
+            reset_cycles = reset_cycles + 1;
+            primed       = reset_cycles >= CmfbResetCycles;
+        end
+    end
+
+    // Samples of each channel since the reset ended. The mismatch bench
+    // reads the outputs after ten cycles of each (design note 1.35).
+    int samples_a = 0;
+    int samples_b = 0;
+
+    always @(aperture_a or posedge cmfb_rst or negedge primed) begin
+        if (cmfb_rst !== 1'b0 || !primed)   samples_a = 0;
+        else if (samples_a <= SettleSamples) samples_a = samples_a + 1;
+    end
+
+    always @(aperture_b or posedge cmfb_rst or negedge primed) begin
+        if (cmfb_rst !== 1'b0 || !primed)   samples_b = 0;
+        else if (samples_b <= SettleSamples) samples_b = samples_b + 1;
+    end
+
+    // Valid from each channel's sample after SettleSamples
+    assign held_valid = bias_up && primed && cmfb_rst === 1'b0 &&
+                        ((hold_a === 1'b1 && samples_a > SettleSamples) ||
+                         (hold_b === 1'b1 && samples_b > SettleSamples));
 
 endmodule
