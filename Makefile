@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/twinhold.toml
 CORNER   ?= typical
 
-.PHONY: all netlist cosim layout layout_view test fft sim clean crossings crossings-fft \
+.PHONY: all netlist cosim layout layout_view test fft sim sequencer clean crossings crossings-fft \
         psrr-scaling psrr-trace reltol-compare
 .DELETE_ON_ERROR:
 
@@ -74,6 +74,14 @@ layout_view: build/layout/sampling_core.gds
 
 cosim:
 	$(MAKE) -C rtl cosim
+
+# ==============================================================================
+# Sequencer logic benches in Icarus
+# ==============================================================================
+
+sequencer:
+	signoff sim $(CONFIG) sequencer --out build/sequencer/bench
+	signoff sim $(CONFIG) sequencer_reset --out build/sequencer/reset
 
 # ==============================================================================
 # One bench at one corner

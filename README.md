@@ -46,7 +46,7 @@ The table below gives every figure of the specification that has a bench, from t
 | Hold end to own bottom-plate rise (ps) | at least 150 (project row) | 6077 | 5988 | 6113 | met |
 | Hold length (ns) | at least 11 (project row) | 12.34 | 12.26 | 12.38 | met |
 
-The four whole-circuit decks (fft, psrr, wake, powerdown) use trapezoidal integration at reltol 1e-3, chosen by the recorded comparisons in doc/records/runtime.txt. The loop gain at 0.55 V and the booster margins come from the same run's loop bench. The noise bench gives no figure at fast, because ngspice 45 refuses .noise with the KLU solver and the default solver loses the operating point there. The rows that are not met, and the rows whose parts come later (model agreement, the sequencer's logic checks), stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match of 186 devices and 24 ports, and an extracted skew between PBA and PBB of 0.02 ps at every corner against the project's 2 ps (SIGNOFF PASS in the same CI run). Its layout is shown below, drawn by `make layout_view`.
+The four whole-circuit decks (fft, psrr, wake, powerdown) use trapezoidal integration at reltol 1e-3, chosen by the recorded comparisons in doc/records/runtime.txt. The loop gain at 0.55 V and the booster margins come from the same run's loop bench. The noise bench gives no figure at fast, because ngspice 45 refuses .noise with the KLU solver and the default solver loses the operating point there. The rows that are not met, and the rows whose parts come later (model agreement, the sequencer's stock-flow rows), stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match of 186 devices and 24 ports, and an extracted skew between PBA and PBB of 0.02 ps at every corner against the project's 2 ps (SIGNOFF PASS in the same CI run). Its layout is shown below, drawn by `make layout_view`.
 
 ![Sampling core layout](doc/layout_sampling_core.png)
 
@@ -64,7 +64,11 @@ The tests build the leaf netlists, the sequencer's co-simulation library and the
 
     make test
 
-Both need the project's sign-off tool, `signoff`, on the PATH, together with xschem, ngspice 45 with its vlnggen script, Verilator, Icarus Verilog (iverilog and vvp, for the model), Magic, Netgen and KLayout, Python 3.11 with numpy, scipy, pytest and matplotlib, and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+Both need the project's sign-off tool, `signoff`, on the PATH, together with xschem, ngspice 45 with its vlnggen script, Verilator, Icarus Verilog (iverilog and vvp, for the model and the sequencer benches), Magic, Netgen and KLayout, Python 3.11 with numpy, scipy, pytest and matplotlib, and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+
+The sequencer's two logic benches run in Icarus on its RTL and the kit's cell models, in a few seconds. The self-checking bench drives PD and CLK around the sequencer and the channel model, and prints its failures. The reset test starts the sequencer from an unknown state and counts unknown outputs:
+
+    make sequencer
 
 The runs that are too long or too special for CI are make targets, and their results are kept in doc/records:
 
@@ -91,8 +95,8 @@ The files are arranged by view, as listed in the table below.
 | layout/ | Magic Tcl script of the sampling core |
 | rtl/ | wake-up sequencer in SystemVerilog and its d_cosim build |
 | model/ | real-number SystemVerilog model of the two channels and its record bench |
-| benches/ | ngspice testbenches, the whole-circuit fixture, and the block benches |
-| scripts/ | measurement scripts run after the benches, and the mismatch bench's command |
+| benches/ | ngspice testbenches, the whole-circuit fixture, the block benches, and the sequencer's Icarus benches in benches/sequencer/ |
+| scripts/ | measurement scripts run after the benches, and the commands of the mismatch and sequencer benches |
 | tests/ | unit tests of the scripts, and planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list; recorded/ holds the configurations of the recorded runs outside CI |
 | doc/ | design review, design notes and recorded runs |
