@@ -94,6 +94,17 @@ def write_run_deck(folder, header, netlist, deck=DECK):
     return path
 
 
+def check_log(path):
+    """Fails on an ngspice log that reports an error or an aborted run."""
+    with open(path) as log:
+        text = log.read()
+    for pattern in (r"^\s*error", r"timestep too small", r"simulation interrupted",
+                    r"doAnalyses:", r"run simulation\(s\) aborted"):
+        found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+        if found:
+            raise RecordError(f"ngspice reported '{found.group(0).strip()}', see {path}")
+
+
 def run_ngspice(folder, deck):
     """Runs one deck and returns its CPU time in seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -101,15 +112,9 @@ def run_ngspice(folder, deck):
         result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(os.path.join(folder, "run.log")) as log:
-        text = log.read()
     if result.returncode != 0:
         raise RecordError(f"ngspice exited with {result.returncode}, see run.log")
-    for pattern in (r"^\s*error", r"timestep too small", r"simulation interrupted",
-                    r"doAnalyses:", r"run simulation\(s\) aborted"):
-        found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
-        if found:
-            raise RecordError(f"ngspice reported '{found.group(0).strip()}', see run.log")
+    check_log(os.path.join(folder, "run.log"))
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 

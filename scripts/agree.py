@@ -1,0 +1,326 @@
+# ------------------------------------------------------------------------------
+# agree.py : model parameters from block runs, model against transistors
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import channel_model  # noqa: E402
+import mismatch  # noqa: E402
+import records  # noqa: E402
+import spectrum  # noqa: E402
+from records import RecordError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
+STANDARD_CELLS = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+                              "sg13g2_stdcell.spice")
+
+
+
+# ==============================================================================
+# Block runs
+# ==============================================================================
+
+def block_folder(folder, name):
+    path = os.path.join(folder, name)
+    os.makedirs(path, exist_ok=True)
+    return path
+
+
+def run_deck(folder, name, header, netlist, extra=()):
+    """Writes the bench deck with the supplied cells and starts ngspice on it."""
+    path = block_folder(folder, name)
+    deck = mismatch.write_run_deck(path, header, netlist, os.path.join(BENCHES, f"{name}.sp"))
+    if extra:
+        with open(deck) as handle:
+            lines = handle.readlines()
+        lines[1:1] = [f"{line}\n" for line in extra]
+        text = "".join(lines).replace("$ROOT", ROOT)
+        with open(deck, "w") as handle:
+            handle.write(text)
+    return path, deck
+
+
+PRINTED = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def printed_values(path, names):
+    """Values that an ngspice deck printed as name = value."""
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            match = PRINTED.match(line)
+            if match and match.group(1) in names:
+                values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RecordError(f"{path} printed no {', '.join(missing)}")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise RecordError(f"{path}: {name} is not finite")
+    return values
+
+
+def settle_ratio(values):
+    """Held value at 11 ns over the value after a long hold, less 1."""
+    if not abs(values["final"]) > 0.1:
+        raise RecordError(f"the settle run's final value {values['final']:.4g} V is not "
+                          f"a full-scale hold")
+    return values["held"] / values["final"] - 1
+
+
+# ==============================================================================
+# Channel tone
+# ==============================================================================
+
+TONE_COLUMNS = ["time", "v(clk)", "v(holda)", "v(holdb)", "v(outap)", "v(outan)",
+                "v(outbp)", "v(outbn)", "v(inp_src)", "v(inn_src)"]
+TONE_FREQUENCY = 19.375e6
+TONE_AMPLITUDE = 0.5
+TONE_SAMPLES = 64
+
+
+@dataclass
+class ToneFit:
+    gain: float          # held tone over the input tone
+    delay: float         # phase delay of the held tone, CLK edge to instant (s)
+    offset: float        # DC of the held record (V)
+    second: complex      # second harmonic against the tone, phase of its instant
+    third: complex       # third harmonic against the tone, phase of its instant
+
+
+def tone_samples(table, channel, vdd, count=TONE_SAMPLES):
+    """CLK edges and held outputs of the channel's last count samples."""
+    time = table["time"]
+    clock = records.crossings(time, table["v(clk)"], vdd / 2)
+    holds = records.crossings(time, table[f"v(hold{channel})"], vdd / 2)
+    edges = records.sampling_edges(clock, holds)
+    edges = edges[edges + records.HOLD_DELAY <= time[-1]]
+    if len(edges) < count:
+        raise RecordError(f"channel {channel.upper()} has {len(edges)} held samples, "
+                          f"not {count}")
+    edges = edges[-count:]
+    reads = edges + records.HOLD_DELAY
+    held = (records.value_at(time, table[f"v(out{channel}p)"], reads) -
+            records.value_at(time, table[f"v(out{channel}n)"], reads))
+    return edges, held
+
+
+def tone_fit(edges, held, frequency=TONE_FREQUENCY, amplitude=TONE_AMPLITUDE):
+    """Fit of DC, the tone and its second and third harmonic at the edges.
+
+    The input is amplitude * sin(w t). Each harmonic k is written as
+    Im(C_k exp(j k w t)), so the tone is C_1 = gain * amplitude * exp(j w d)
+    for a channel that samples d after its edge. The harmonics are returned
+    against the tone and turned back by k w d, so a memoryless polynomial
+    gives a real number.
+    """
+    edges = np.asarray(edges, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if len(edges) != len(held) or len(edges) < 16:
+        raise RecordError("the tone record is too short to fit")
+    if not np.all(np.isfinite(held)):
+        raise RecordError("a held sample of the tone record is not finite")
+    omega = 2 * math.pi * frequency
+    columns = [np.ones_like(edges)]
+    for order in (1, 2, 3):
+        columns += [np.sin(order * omega * edges), np.cos(order * omega * edges)]
+    weights, _, rank, _ = np.linalg.lstsq(np.column_stack(columns), held, rcond=None)
+    if rank < len(columns):
+        raise RecordError("the tone fit is singular")
+    phasor = {order: complex(weights[2 * order - 1], weights[2 * order]) for order in (1, 2, 3)}
+    tone = abs(phasor[1])
+    if not tone > 0.1 * amplitude:
+        raise RecordError(f"the held tone of {tone:.4g} V is far below the input")
+    delay = math.atan2(phasor[1].imag, phasor[1].real) / omega
+    turn = {order: phasor[order] / tone * complex(math.cos(order * omega * delay),
+                                                  -math.sin(order * omega * delay))
+            for order in (2, 3)}
+    return ToneFit(gain=tone / amplitude, delay=delay, offset=float(weights[0]),
+                   second=turn[2], third=turn[3])
+
+
+def polynomial_terms(fits, amplitude=TONE_AMPLITUDE):
+    """Second- and third-order coefficients of x + a2 x^2 + a3 x^3.
+
+    With x = A sin(theta) the polynomial gives -(a2 A / 2) cos(2 theta) and
+    -(a3 A^2 / 4) sin(3 theta) against the tone. Each coefficient keeps the
+    size of the measured harmonic, averaged over both channels, and the sign
+    of its part in the polynomial's phase.
+    """
+    second = np.mean([abs(fit.second) * math.copysign(1, (1j * fit.second).real)
+                      for fit in fits])
+    third = np.mean([abs(fit.third) * math.copysign(1, -fit.third.real) for fit in fits])
+    return 2 * second / amplitude, 4 * third / amplitude ** 2
+
+
+def model_channel(fit, tau, settle, second, third,
+                  frequency=TONE_FREQUENCY, amplitude=TONE_AMPLITUDE):
+    """Model parameters that give the fitted tone through first-order tracking."""
+    omega = 2 * math.pi * frequency
+    tracking = 1 / math.sqrt(1 + (omega * tau) ** 2)
+    swing = tracking * amplitude
+    gain = fit.gain / ((1 + settle) * tracking * (1 + 0.75 * third * swing ** 2))
+    delay = fit.delay - tau + math.atan(omega * tau) / omega
+    offset = fit.offset - gain * (1 + settle) * second * swing ** 2 / 2
+    return channel_model.Channel(gain=gain, offset=offset, delay=delay, tau=tau)
+
+
+def harmonic_dbc(coefficient, order, amplitude=TONE_AMPLITUDE):
+    """Harmonic of a tone of the given amplitude made by one power term."""
+    level = abs(coefficient) * amplitude ** (order - 1) / 2 ** (order - 1)
+    return 20 * math.log10(level) if level > 0 else -math.inf
+
+
+# ==============================================================================
+# Bench
+# ==============================================================================
+
+def standard_cells():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RecordError("PDK_ROOT is not set, so the kit's standard cells cannot be read")
+    path = os.path.join(pdk, STANDARD_CELLS)
+    if not os.path.isfile(path):
+        raise RecordError(f"the kit's standard-cell netlist {path} does not exist")
+    return path
+
+
+def block_parameters(folder, vdd, header, netlist, noise=True):
+    """Model parameters from the block runs at the corner of the run."""
+
+    # Tracking time constant of each channel
+    path, deck = run_deck(folder, "mismatch", header, netlist)
+    mismatch.run_ngspice(path, deck)
+    table = records.read_table(os.path.join(path, mismatch.TABLE), mismatch.COLUMNS)
+    ramps = mismatch.measure(table, vdd, mismatch.LEVEL)
+
+    # Held value at 11 ns after a full-scale step
+    path, deck = run_deck(folder, "settle", header, netlist)
+    mismatch.run_ngspice(path, deck)
+    settle = settle_ratio(printed_values(os.path.join(path, "run.log"), ("held", "final")))
+
+    # Gain, instant, offset and harmonics of each channel on the tone
+    path, deck = run_deck(folder, "channel_tone", header, netlist)
+    mismatch.run_ngspice(path, deck)
+    table = records.read_table(os.path.join(path, "channel_tone.dat"), TONE_COLUMNS)
+    fits = {channel: tone_fit(*tone_samples(table, channel, vdd)) for channel in "ab"}
+
+    # Output noise, an estimate from .noise
+    output_noise = 0.0
+    if noise:
+        path, deck = run_deck(folder, "noise", header, netlist)
+        mismatch.run_ngspice(path, deck)
+        output_noise = 1e-6 * printed_values(os.path.join(path, "run.log"),
+                                             ("output_uvrms",))["output_uvrms"]
+
+    second, third = polynomial_terms([fits["a"], fits["b"]])
+    shared = channel_model.Shared(settle=settle, second=second, third=third, noise=output_noise)
+    channels = {channel: model_channel(fits[channel], ramps[channel].tau, settle, second, third)
+                for channel in "ab"}
+    return channels, shared
+
+
+def parameter_figures(channels, shared):
+    a, b = channels["a"], channels["b"]
+    return [
+        ("gain_a",        a.gain),
+        ("gain_b",        b.gain),
+        ("offset_a_mv",   1e3 * a.offset),
+        ("offset_b_mv",   1e3 * b.offset),
+        ("delay_a_ps",    1e12 * a.delay),
+        ("delay_b_ps",    1e12 * b.delay),
+        ("tau_a_ps",      1e12 * a.tau),
+        ("tau_b_ps",      1e12 * b.tau),
+        ("skew_ps",       1e12 * (b.delay - a.delay)),
+        ("settle_ppm",    1e6 * shared.settle),
+        ("second_per_v",  shared.second),
+        ("third_per_v2",  shared.third),
+        ("noise_uvrms",   1e6 * shared.noise),
+    ]
+
+
+def run_parameters():
+    """The block runs alone, for the model's long records at any corner."""
+    folder = records.run_folder()
+    vdd = records.supply_voltage()
+    channels, shared = block_parameters(folder, vdd, os.environ.get("SIGNOFF_HEADER"),
+                                        os.environ.get("SIGNOFF_NETLIST"))
+    channel_model.write_parameters(os.path.join(folder, channel_model.PARAMETERS),
+                                   channels, shared)
+    records.print_figures(parameter_figures(channels, shared))
+
+
+def run_agreement():
+    folder = records.run_folder()
+    vdd = records.supply_voltage()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+
+    # Whole circuit, started first because it runs longest
+    whole_folder, whole_deck = run_deck(folder, "fft", header, netlist,
+                                        extra=[f".include {standard_cells()}"])
+    whole_log = open(os.path.join(whole_folder, "run.log"), "w")
+    whole = subprocess.Popen(["ngspice", "-b", os.path.basename(whole_deck)], cwd=whole_folder,
+                             stdout=whole_log, stderr=subprocess.STDOUT)
+    try:
+        channels, shared = block_parameters(folder, vdd, header, netlist, noise=False)
+    except BaseException:
+        whole.kill()
+        raise
+    finally:
+        status = whole.wait()
+        whole_log.close()
+    if status != 0:
+        raise RecordError(f"ngspice exited with {status} on the whole circuit, see fft/run.log")
+    mismatch.check_log(os.path.join(whole_folder, "run.log"))
+
+    # Transistor record
+    table = records.read_table(os.path.join(whole_folder, "fft.dat"),
+                               records.FFT_COLUMNS + ["isupply"])
+    record = records.interleaved_record(table, vdd, channel_model.RECORD_LENGTH)
+    records.write_record(os.path.join(whole_folder, "record.csv"), record)
+    transistor = spectrum.figures(record.values)
+
+    # Model, noise off, on the same record
+    channel_model.write_parameters(os.path.join(folder, channel_model.PARAMETERS),
+                                   channels, shared)
+    model = spectrum.figures(channel_model.run_model(folder, noise=False))
+
+    records.print_figures([
+        ("sndr_delta_db",        abs(model.sndr_db - transistor.sndr_db)),
+        ("sndr_transistor_db",   transistor.sndr_db),
+        ("sndr_model_db",        model.sndr_db),
+        ("sfdr_transistor_dbc",  transistor.sfdr_dbc),
+        ("sfdr_model_dbc",       model.sfdr_dbc),
+        ("image_transistor_dbc", transistor.image_dbc),
+        ("image_model_dbc",      model.image_dbc),
+        ("hd3_transistor_dbc",   transistor.hd3_dbc),
+        ("hd3_model_dbc",        model.hd3_dbc),
+        ("hd2_transistor_dbc",   transistor.hd2_dbc),
+        ("hd2_model_dbc",        model.hd2_dbc),
+    ] + parameter_figures(channels, shared))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="model against transistors")
+    parser.add_argument("--parameters", action="store_true",
+                        help="run the block runs alone and write the parameter file")
+    if parser.parse_args().parameters:
+        run_parameters()
+    else:
+        run_agreement()
+
+
+if __name__ == "__main__":
+    records.main_guard("agree", main)
