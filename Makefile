@@ -13,7 +13,7 @@ CONFIG   := signoff/twinhold.toml
 CORNER   ?= typical
 
 .PHONY: all netlist cosim layout layout_view test fft sim clean crossings crossings-fft \
-        psrr-scaling psrr-trace reltol-compare
+        psrr-scaling psrr-trace reltol-compare sequencer-flow
 .DELETE_ON_ERROR:
 
 # ==============================================================================
@@ -74,6 +74,14 @@ layout_view: build/layout/sampling_core.gds
 
 cosim:
 	$(MAKE) -C rtl cosim
+
+# ==============================================================================
+# Sequencer layout, stock OpenROAD flow
+# ==============================================================================
+
+sequencer-flow:
+	flow/sequencer/run.sh
+	python3 scripts/sequencer_flow.py
 
 # ==============================================================================
 # One bench at one corner
