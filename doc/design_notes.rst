@@ -605,3 +605,15 @@ was and the psrr row stays unmet after four recorded attempts. Runs: the
 mismatch bench at 1.20 V and 1.21 V, and psrr, settle, fft, loop, noise,
 wake and mismatch on each version, all listed with their commands in the
 project's supply rejection records, section 5.
+
+1.44 Sequencer core too small for the power grid
+------------------------------------------------
+
+Symptom: the stock OpenROAD flow on the sequencer stopped in its power grid
+step with PDN-0185, at 40 % core utilisation (core 43.68 um wide) and again
+at 25 % (core 52.92 um tall). Cause: the platform's grid places TopMetal1 and
+TopMetal2 straps 13.6 um into the core and needs about 54 um in each
+direction for them, while the sequencer's 37 cells take only 780 square
+micrometres. Fix: the flow's core utilisation was lowered to 20 %, which
+gives a core of 61.2 um and a die of 97.5 um square. Run:
+``make sequencer-flow``.
