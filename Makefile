@@ -13,7 +13,7 @@ CONFIG   := signoff/twinhold.toml
 CORNER   ?= typical
 
 .PHONY: all netlist cosim layout layout_view test fft sim sequencer clean crossings crossings-fft \
-        psrr-scaling psrr-trace reltol-compare
+        psrr-scaling psrr-trace reltol-compare sequencer-flow
 .DELETE_ON_ERROR:
 
 # ==============================================================================
@@ -82,6 +82,14 @@ cosim:
 sequencer:
 	signoff sim $(CONFIG) sequencer --out build/sequencer/bench
 	signoff sim $(CONFIG) sequencer_reset --out build/sequencer/reset
+
+# ==============================================================================
+# Sequencer layout, stock OpenROAD flow
+# ==============================================================================
+
+sequencer-flow:
+	flow/sequencer/run.sh
+	python3 scripts/sequencer_flow.py
 
 # ==============================================================================
 # One bench at one corner
