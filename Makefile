@@ -12,8 +12,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/twinhold.toml
 CORNER   ?= typical
 
-.PHONY: all netlist cosim layout layout_view test fft sim sequencer clean crossings crossings-fft \
-        psrr-scaling psrr-trace reltol-compare sequencer-flow
+.PHONY: all python-packages netlist cosim layout layout_view test fft sim sequencer clean \
+        crossings crossings-fft psrr-scaling psrr-trace reltol-compare sequencer-flow
 .DELETE_ON_ERROR:
 
 # ==============================================================================
@@ -22,10 +22,18 @@ CORNER   ?= typical
 
 all: fft
 
+# The Python packages that the scripts and tests import
+PYTHON_PACKAGES := numpy scipy pytest matplotlib
+
+python-packages:
+	python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+
 # signoff sim exits 1 when a row is missed, which is printed above and is not a
 # failure of this job. A run that made no record still stops at the plot, since
 # signoff empties its run folder first.
-fft: netlist cosim
+fft: python-packages netlist cosim
+	@echo "fft: the whole circuit at the typical corner, from PD release through READY and"
+	@echo "     128 samples (2.51 us), on one core; about 10 to 15 minutes"
 	signoff sim $(CONFIG) fft --corner typical || echo "fft: a row is missed at typical, as printed above"
 	python3 scripts/plot_spectrum.py build/signoff/twinhold.sim.fft/spec/fft/typical/record.csv doc/spectrum_typical.png
 
@@ -102,7 +110,9 @@ sim: netlist cosim
 # Tests
 # ==============================================================================
 
-test: netlist cosim layout
+test: python-packages netlist cosim layout
+	@echo "test: the scripts' unit tests, then signoff run on each configuration in signoff/;"
+	@echo "      the whole-circuit benches at three corners take about 45 to 50 minutes on 8 cores"
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac ; \

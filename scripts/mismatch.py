@@ -98,7 +98,7 @@ def check_log(path):
     """Fails on an ngspice log that reports an error or an aborted run."""
     with open(path) as log:
         text = log.read()
-    for pattern in (r"^\s*error", r"timestep too small", r"simulation interrupted",
+    for pattern in (r"^\s*error\b", r"timestep too small", r"simulation interrupted",
                     r"doAnalyses:", r"run simulation\(s\) aborted"):
         found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
         if found:

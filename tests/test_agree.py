@@ -200,3 +200,14 @@ def test_standard_cells_need_the_kit(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(RecordError, match="PDK_ROOT"):
         agree.standard_cells()
+
+
+def test_log_check_tells_figures_from_errors(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("error_pct           =  2.234790e-03\nerror_pct = 2.2e-03\n")
+    agree.mismatch.check_log(str(log))
+    for text in ("Error: no such vector held\n", "  error on line 12\n",
+                 "doAnalyses: TRAN:  Timestep too small\n"):
+        log.write_text("held = 1\n" + text)
+        with pytest.raises(RecordError):
+            agree.mismatch.check_log(str(log))
