@@ -6,21 +6,21 @@
 
 module twinhold_model #(
     // Channel A
-    parameter real GainA   = 1.0,    // mismatch bench, two levels
-    parameter real OffsetA = 0.0,    // mismatch bench, two levels (V, at the output)
-    parameter real DelayA  = 0.0,    // mismatch bench, ramp (s, CLK edge to effective instant)
+    parameter real GainA   = 1.0,    // mismatch bench levels, or agree bench tone run
+    parameter real OffsetA = 0.0,    // the same (V, at the output)
+    parameter real DelayA  = 0.0,    // mismatch bench ramp, or tone phase (s, CLK edge to instant)
     parameter real TauA    = 1e-12,  // mismatch bench, ramp lag behind the bottom-plate fall (s)
 
     // Channel B
-    parameter real GainB   = 1.0,    // mismatch bench, two levels
-    parameter real OffsetB = 0.0,    // mismatch bench, two levels (V, at the output)
-    parameter real DelayB  = 0.0,    // mismatch bench, ramp (s, CLK edge to effective instant)
+    parameter real GainB   = 1.0,    // mismatch bench levels, or agree bench tone run
+    parameter real OffsetB = 0.0,    // the same (V, at the output)
+    parameter real DelayB  = 0.0,    // mismatch bench ramp, or tone phase (s, CLK edge to instant)
     parameter real TauB    = 1e-12,  // mismatch bench, ramp lag behind the bottom-plate fall (s)
 
     // Both channels
     parameter real Settle  = 0.0,    // settle bench, held value at 11 ns over its final value, less 1
-    parameter real Second  = 0.0,    // harmonics run, second-order coefficient (1/V)
-    parameter real Third   = 0.0,    // harmonics run, third-order coefficient (1/V^2)
+    parameter real Second  = 0.0,    // agree bench tone run, second harmonic (1/V)
+    parameter real Third   = 0.0,    // agree bench tone run, third harmonic (1/V^2)
     parameter real Noise   = 0.0,    // noise bench, output noise (V rms, estimate from .noise)
     parameter bit  NoiseOn = 1'b1,
     parameter int  Seed    = 1,
