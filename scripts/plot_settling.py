@@ -32,8 +32,8 @@ def settling_curves(table, vdd, samples=128, holds=HOLDS, channel="a"):
     largest = edges[np.argsort(-np.abs(record.values[mask]))[:holds]]
     offsets = np.linspace(WINDOW_START, WINDOW_STOP, 400)
     time = table["time"]
-    if largest.max() + WINDOW_STOP > time[-1]:
-        raise RecordError("the record ends before the last hold window")
+    if edges.max() + WINDOW_STOP > time[-1]:
+        raise RecordError("the run ends before the last hold window of the record")
     curves = []
     for edge in np.sort(largest):
         held = (records.value_at(time, table[f"v(out{channel}p)"], edge + offsets) -

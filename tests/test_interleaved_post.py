@@ -568,3 +568,51 @@ def test_plot_of_a_garbled_record_fails(tmp_path, content):
                             cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert not (tmp_path / "out.png").exists()
+
+
+# ==============================================================================
+# plot_settling
+# ==============================================================================
+
+def settling_table(bump=0.5e-3, at=(5e-9, 6e-9)):
+    """The synthetic run with a bump on OUTAP at a known time in every hold."""
+    table = Run(edges=200).table()
+    time = table["time"]
+    extra = np.zeros_like(time)
+    for index in range(0, 200, 2):
+        edge = FIRST_EDGE + index * PERIOD
+        extra[(time >= edge + at[0]) & (time <= edge + at[1])] = bump
+    # the bump needs its own points, so the table is resampled finely
+    fine = np.arange(0.0, time[-1], 10e-12)
+    columns = {name: np.interp(fine, time, values) for name, values in table.items()}
+    for index in range(0, 200, 2):
+        edge = FIRST_EDGE + index * PERIOD
+        inside = (fine > edge + at[0]) & (fine < edge + at[1])
+        columns["v(outap)"][inside] += bump
+    return columns
+
+
+def test_settling_curves_known_answer():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import plot_settling
+    offsets, curves = plot_settling.settling_curves(settling_table(), VDD)
+    assert len(curves) == plot_settling.HOLDS
+    inside = (offsets > 5.2e-9) & (offsets < 5.8e-9)
+    late = offsets > 6.2e-9
+    for curve in curves:
+        # 0.5 mV on the positive output is 0.1 % of 0.5 V, positive
+        assert np.allclose(curve[inside], 0.1, atol=1e-6)
+        assert np.allclose(curve[late], 0.0, atol=1e-9)
+
+
+def test_settling_plot_of_a_short_record_fails(tmp_path):
+    table = Run(edges=200).table()
+    stop = FIRST_EDGE + 176 * PERIOD + 11.5e-9
+    short = {name: values[table["time"] < stop] for name, values in table.items()}
+    write_table(tmp_path / "fft.dat", short)
+    output = tmp_path / "settling.png"
+    result = subprocess.run([sys.executable, "scripts/plot_settling.py",
+                             str(tmp_path / "fft.dat"), str(output)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert not output.exists()
