@@ -210,3 +210,32 @@ psrr-worst-seed: netlist cosim
 	seed=$$(python3 scripts/mismatch_table.py $(MISMATCH_RUN) --worst image_dbc) && \
 	signoff sim $(CONFIG) psrr --corner typical --samples $$seed -j 2 \
 	    --out build/signoff/psrr_seeds || echo "psrr-worst-seed: a row is missed, as printed above"
+
+# ==============================================================================
+# Model records outside CI
+# ==============================================================================
+
+# The parameter files of the three corners and the run that made them, for
+# example make model-records MODEL_SOURCE="signoff sim ... at commit 1234567".
+# The text goes through the environment, so it may hold any quoting.
+MODEL_CORNERS        := typical slow fast
+MODEL_PARAMS         ?= build/model
+MODEL_PARAMS_typical ?= $(MODEL_PARAMS)/typical/twinhold_params.svh
+MODEL_PARAMS_slow    ?= $(MODEL_PARAMS)/slow/twinhold_params.svh
+MODEL_PARAMS_fast    ?= $(MODEL_PARAMS)/fast/twinhold_params.svh
+MODEL_SOURCE         ?=
+MODEL_SEED           ?= 1
+MODEL_JOBS           ?= 2
+MODEL_RECORDS        := build/model/records
+MODEL_PLOTS          := model_spectrum_4096.png model_sfdr_level.png model_sfdr_frequency.png
+
+.PHONY: model-records
+
+model-records: export MODEL_SOURCE := $(MODEL_SOURCE)
+model-records:
+	python3 scripts/model_records.py \
+	    $(foreach corner,$(MODEL_CORNERS),--params $(corner)=$(MODEL_PARAMS_$(corner))) \
+	    --out $(MODEL_RECORDS) --seed $(MODEL_SEED) --jobs $(MODEL_JOBS) --source "$$MODEL_SOURCE"
+	cp $(MODEL_PLOTS:%=$(MODEL_RECORDS)/%) doc/
+	@mkdir -p doc/records
+	cp $(MODEL_RECORDS)/summary.txt doc/records/model.txt
