@@ -367,7 +367,7 @@ def plot_frequency(path, results, seed):
     axes.set_xlabel("Input frequency (MHz)")
     axes.set_ylabel("SFDR (dBc)")
     axes.grid(True, linewidth=0.4, alpha=0.6)
-    axes.legend(fontsize=7, ncol=3)
+    axes.legend(fontsize=7, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.2))
     axes.set_title(f"Model, {run.points} points at {SAMPLE_RATE / 1e6:.0f} MS/s, "
                    f"{run.level_dbfs:.0f} dBFS (1.0 Vppd), noise seed {seed}", fontsize=8)
     figure.tight_layout()
