@@ -247,7 +247,19 @@ MODEL_JOBS           ?= 2
 MODEL_RECORDS        := build/model/records
 MODEL_PLOTS          := model_spectrum_4096.png model_sfdr_level.png model_sfdr_frequency.png
 
-.PHONY: model-records
+.PHONY: model-parameters model-records
+
+# The model's parameters at each corner from the block runs of the
+# model_parameters bench (make -j3 model-parameters)
+model-parameters: $(MODEL_CORNERS:%=$(MODEL_PARAMS)/%/twinhold_params.svh)
+
+$(MODEL_PARAMS)/%/twinhold_params.svh: netlist cosim layout
+	@mkdir -p $(dir $@)
+	signoff sim $(CONFIG) model_parameters --corner $* --out $(MODEL_PARAMS)/$*.run \
+	    > $(MODEL_PARAMS)/$*.log 2>&1 || { cat $(MODEL_PARAMS)/$*.log ; exit 1 ; }
+	cp $(MODEL_PARAMS)/$*.run/spec/model_parameters/$*/twinhold_params.svh $@
+	@cat $(MODEL_PARAMS)/$*.log
+
 
 model-records: export MODEL_SOURCE := $(MODEL_SOURCE)
 model-records:
