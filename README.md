@@ -56,7 +56,7 @@ The spectrum at typical below was drawn by `python3 scripts/plot_spectrum.py` fr
 
 ## 3 Use
 
-The main job runs the whole circuit at the typical corner and prints the interleaved tone, SFDR, SNDR and power, then writes the spectrum plot doc/spectrum_typical.png:
+The main job runs the whole circuit at the typical corner and prints the interleaved tone, SFDR, SNDR and power, then writes the spectrum plot doc/spectrum_typical.png. It takes about 10 to 15 minutes on one core, and says so before the run starts:
 
     make
 
@@ -64,7 +64,12 @@ The tests build the leaf netlists, the sequencer's co-simulation library and the
 
     make test
 
-Both need the project's sign-off tool, `signoff`, on the PATH, together with xschem, ngspice 45 with its vlnggen script, Verilator, Icarus Verilog (iverilog and vvp, for the model and the sequencer benches), Magic, Netgen and KLayout, Python 3.11 with numpy, scipy, pytest and matplotlib, and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+Both install the Python packages that the scripts and tests import (numpy, scipy, pytest and matplotlib, by pip) before anything else. They need the project's sign-off tool, `signoff`, on the PATH, together with xschem, ngspice 45 with its vlnggen script, Verilator, Icarus Verilog (iverilog and vvp, for the model and the sequencer benches), Magic, Netgen, KLayout, OpenROAD with OpenSTA and Yosys (for the sequencer's stock flow, OpenROAD-flow-scripts under $FLOW_HOME), Python 3.11, and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+
+The real-number model (model/twinhold_model.sv) holds each channel's gain, offset, sampling instant and tracking lag, the held value's settling at 11 ns, a second- and third-order term and the output noise. The agree bench takes those terms from block runs of the signal path at the typical corner (a 19.375 MHz tone of 64 samples a channel, the mismatch bench's ramp, the settle bench), runs the whole circuit's 128-point record in the same command, and compares the model's SNDR, noise off, with the transistors'. The records too long for CI come from the model at each corner's parameters, made by the same block runs:
+
+    make -j3 model-parameters
+    make model-records MODEL_SOURCE="the run that made the parameter files"
 
 The sequencer's two logic benches run in Icarus on its RTL and the kit's cell models, in a few seconds. The self-checking bench drives PD and CLK around the sequencer and the channel model, and prints its failures. The reset test starts the sequencer from an unknown state and counts unknown outputs:
 
@@ -83,6 +88,10 @@ The runs that are too long or too special for CI are make targets, and their res
 | `make -j2 reltol-compare CORNER=slow` | the fft record with the fixture's tolerance against reltol 1e-4 |
 | `make mismatch` | the 20 mismatch samples and their table |
 | `make psrr-worst-seed` | psrr at typical up to the worst mismatch seed |
+| `make sequencer` | the sequencer's self-checking bench and reset test |
+| `make sequencer-flow` | the stock OpenROAD flow on the sequencer, under build/flow/sequencer |
+| `make -j3 model-parameters` | the model's parameter file at each corner, under build/model |
+| `make model-records` | the model's 4096-point spectra and its SFDR against input level and frequency, doc/records/model.txt and three plots in doc/ |
 
 ## 4 Layout of the repository
 
