@@ -216,19 +216,26 @@ def block_parameters(folder, vdd, header, netlist, noise=True):
     table = records.read_table(os.path.join(path, "channel_tone.dat"), TONE_COLUMNS)
     fits = {channel: tone_fit(*tone_samples(table, channel, vdd)) for channel in "ab"}
 
-    # Output noise, an estimate from .noise
-    output_noise = 0.0
+    # Output noise, an estimate from .noise. The noise bench finds no
+    # operating point at the fast corner, so the parameter run may go on
+    # without it and say so.
+    output_noise, notes = 0.0, []
     if noise:
-        path, deck = run_deck(folder, "noise", header, netlist)
-        mismatch.run_ngspice(path, deck)
-        output_noise = 1e-6 * printed_values(os.path.join(path, "run.log"),
-                                             ("output_uvrms",))["output_uvrms"]
+        try:
+            path, deck = run_deck(folder, "noise", header, netlist)
+            mismatch.run_ngspice(path, deck)
+            output_noise = 1e-6 * printed_values(os.path.join(path, "run.log"),
+                                                 ("output_uvrms",))["output_uvrms"]
+        except RecordError as error:
+            if noise != "optional":
+                raise
+            notes.append(f"output noise not measured, so the noise term is 0: {error}")
 
     second, third = polynomial_terms([fits["a"], fits["b"]])
     shared = channel_model.Shared(settle=settle, second=second, third=third, noise=output_noise)
     channels = {channel: model_channel(fits[channel], ramps[channel].tau, settle, second, third)
                 for channel in "ab"}
-    return channels, shared
+    return channels, shared, notes
 
 
 def parameter_figures(channels, shared):
@@ -254,11 +261,15 @@ def run_parameters():
     """The block runs alone, for the model's long records at any corner."""
     folder = records.run_folder()
     vdd = records.supply_voltage()
-    channels, shared = block_parameters(folder, vdd, os.environ.get("SIGNOFF_HEADER"),
-                                        os.environ.get("SIGNOFF_NETLIST"))
+    channels, shared, notes = block_parameters(folder, vdd, os.environ.get("SIGNOFF_HEADER"),
+                                               os.environ.get("SIGNOFF_NETLIST"),
+                                               noise="optional")
     channel_model.write_parameters(os.path.join(folder, channel_model.PARAMETERS),
-                                   channels, shared)
-    records.print_figures(parameter_figures(channels, shared))
+                                   channels, shared, notes)
+    for note in notes:
+        print(f"agree: {note}", file=sys.stderr)
+    records.print_figures(parameter_figures(channels, shared) +
+                          [("noise_measured", 0.0 if notes else 1.0)])
 
 
 def run_agreement():
@@ -274,7 +285,7 @@ def run_agreement():
     whole = subprocess.Popen(["ngspice", "-b", os.path.basename(whole_deck)], cwd=whole_folder,
                              stdout=whole_log, stderr=subprocess.STDOUT)
     try:
-        channels, shared = block_parameters(folder, vdd, header, netlist, noise=False)
+        channels, shared, _ = block_parameters(folder, vdd, header, netlist, noise=False)
     except BaseException:
         whole.kill()
         raise

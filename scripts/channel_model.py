@@ -58,9 +58,10 @@ CHANNEL_NAMES = ("gain", "offset", "delay", "tau")
 SHARED_NAMES = ("settle", "second", "third", "noise")
 
 
-def write_parameters(path, channels, shared=None):
+def write_parameters(path, channels, shared=None, notes=()):
     shared = shared or Shared()
     lines = [f"// {PARAMETERS} : model parameters, written by scripts/channel_model.py\n"]
+    lines += [f"// {note}\n" for note in notes]
     values = []
     for channel in "ab":
         for name in CHANNEL_NAMES:
