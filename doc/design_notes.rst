@@ -617,3 +617,23 @@ direction for them, while the sequencer's 37 cells take only 780 square
 micrometres. Fix: the flow's core utilisation was lowered to 20 %, which
 gives a core of 61.2 um and a die of 97.5 um square. Run:
 ``make sequencer-flow``.
+
+1.46 Model terms that a DC run and the ramp do not show
+-------------------------------------------------------
+
+Symptom: fed with the mismatch bench's channel figures at typical with no
+mismatch, the model gave an image of -70.2 dBc, and a static transfer of
+nine DC levels on the signal path gave a third harmonic of -92.8 dBc
+(channel A) and -96.6 dBc (channel B). The whole circuit's record at
+typical shows -87.4 dBc and -83.4 dBc. Cause: the ramp and the two levels
+carry the stimulus-order term of note 1.45, and the third harmonic is made
+while the channel tracks the tone, which a DC level does not exercise (the
+same tone on the signal path gives -83.5 dBc on both channels). Fix: the
+agree bench takes each channel's gain, instant, offset and both harmonics
+from a 19.375 MHz tone of 64 samples a channel on the signal path
+(benches/channel_tone.sp), and only the tracking lag from the ramp. The
+model then gives an SNDR of 81.40 dB against 80.84 dB on transistors. The
+third-order term is taken at this one frequency, so the model's sweep over
+frequency holds it constant. Runs: ``signoff sim signoff/twinhold.toml
+mismatch --corner typical --samples 0``, the static transfer deck (not
+kept), and ``signoff sim signoff/twinhold.toml agree --corner typical``.
