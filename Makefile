@@ -197,7 +197,8 @@ build/compare/twinhold.toml: netlist cosim
 	rm -rf build/compare/benches build/compare/spice && mkdir -p build/compare
 	cp -r benches spice build/compare/
 	sed -i '/^\.options reltol=1e-3/d' build/compare/benches/whole_circuit.inc
-	sed 's#^deck = "benches/#deck = "build/compare/benches/#' $(CONFIG) > $@
+	sed -e 's#^deck = "benches/#deck = "build/compare/benches/#' \
+	    -e 's#--deck benches/#--deck build/compare/benches/#' $(CONFIG) > $@
 
 build/compare/$(COMPARE_BENCH)_%.log: build/compare/twinhold.toml
 	signoff sim $(COMPARE_$*) $(COMPARE_BENCH) --corner $(CORNER) \

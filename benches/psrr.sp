@@ -1,7 +1,9 @@
-LUF-TWINHOLD supply rejection, whole circuit with and without ripple
+LUF-TWINHOLD supply rejection, whole circuit with a tone and supply ripple
 * ------------------------------------------------------------------------------
-* psrr.sp : 10 mVpp at 1.25 MHz on VDD, tone on, two records
+* psrr.sp : 10 mVpp at 1.25 MHz on VDD, tone on, one record
 * ------------------------------------------------------------------------------
+* scripts/psrr.py runs this record twice at once, as written and with
+* ripple=0, and takes the difference of the two spectra.
 
 .param fin=19.375meg amp=0.25 vcm=0.55 tclk=12.5n tpd=25n ripple=5m frip=1.25meg
 
@@ -17,15 +19,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* record with ripple
 tran 100p 2.51u uic
-wrdata psrr_ripple.dat v(clk) v(ready) v(holda) v(holdb) v(outap) v(outan) v(outbp) v(outbn)
-
-* same record without it
-alterparam ripple=0
-reset
-tran 100p 2.51u uic
-wrdata psrr_clean.dat v(clk) v(ready) v(holda) v(holdb) v(outap) v(outan) v(outbp) v(outbn)
+wrdata psrr.dat v(clk) v(ready) v(holda) v(holdb) v(outap) v(outan) v(outbp) v(outbn)
 .endc
 
 .end

@@ -4,7 +4,9 @@
 
 import cmath
 import math
+import os
 import pathlib
+import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -16,6 +18,11 @@ import post_runner
 from post_runner import write_table
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import psrr  # noqa: E402
+from records import RecordError  # noqa: E402
+
 VDD = 1.2
 PERIOD = 12.5e-9
 COUNT = 128
@@ -543,6 +550,133 @@ def test_psrr_garbled_file_fails(tmp_path, name, how):
     result, figures = run_script("psrr_post.py", tmp_path)
     assert result.returncode != 0 and not figures
     assert "psrr_post: error:" in result.stderr
+
+
+# ==============================================================================
+# psrr command
+# ==============================================================================
+
+FAKE_NGSPICE = """#!{python}
+import os, shutil, sys, time
+
+record = os.path.basename(os.getcwd())
+started = time.time()
+time.sleep(1.0)
+with open("fake.txt", "w") as handle:
+    handle.write(f"{{started}} {{time.time()}} {{os.environ.get('OMP_NUM_THREADS')}}\\n")
+fault, _, where = os.environ.get("FAKE_FAULT", "").partition(":")
+if where == record and fault == "exit":
+    sys.exit(1)
+if not (where == record and fault == "nodata"):
+    shutil.copy(os.path.join(os.environ["FAKE_DATA"], record + ".dat"), "psrr.dat")
+if where == record and fault == "error":
+    print("Error: no such vector v(outap)")
+print("No. of Data Rows : 45526")
+"""
+
+
+def psrr_command(tmp_path, clean, ripple, environment=None):
+    """Runs scripts/psrr.py with a fake ngspice that copies prepared records."""
+    data = tmp_path / "data"
+    data.mkdir()
+    write_table(data / "clean.dat", clean.table(), PSRR_COLUMNS)
+    write_table(data / "ripple.dat", ripple.table(), PSRR_COLUMNS)
+    binaries = tmp_path / "bin"
+    binaries.mkdir()
+    (binaries / "ngspice").write_text(FAKE_NGSPICE.format(python=sys.executable))
+    (binaries / "ngspice").chmod(0o755)
+    cells = tmp_path / "kit" / psrr.agree.STANDARD_CELLS
+    cells.parent.mkdir(parents=True)
+    cells.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    (tmp_path / "header.spice").write_text(".param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text(".subckt ota A\n.ends\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    settings = {"PATH": f"{binaries}:{os.environ['PATH']}", "FAKE_DATA": str(data),
+                "PDK_ROOT": str(tmp_path / "kit"),
+                "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    settings.update(environment or {})
+    return run_script("psrr.py", folder, environment=settings)
+
+
+def psrr_pair():
+    return mismatched(), mismatched(tones=[(UPPER, 1e-3)], common_tones=[(RIPPLE, 2e-3)])
+
+
+def test_psrr_command_runs_both_records_at_once(tmp_path):
+    result, figures = psrr_command(tmp_path, *psrr_pair())
+    assert result.returncode == 0, result.stderr
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10(5e-3 / 1e-3), abs=0.02)
+    assert figures["psrr_bin"] == 33
+    assert figures["cm_psrr_db"] == pytest.approx(20 * math.log10(5e-3 / 2e-3), abs=0.02)
+    times = {name: (tmp_path / "run" / name / "fake.txt").read_text().split()
+             for name in ("ripple", "clean")}
+    assert float(times["ripple"][0]) < float(times["clean"][1])
+    assert float(times["clean"][0]) < float(times["ripple"][1])
+    assert times["ripple"][2] == times["clean"][2] == "1"
+
+
+def test_psrr_command_ripple_parameter_reaches_deck_and_figure(tmp_path):
+    result, figures = psrr_command(tmp_path, *psrr_pair(),
+                                   environment={"SIGNOFF_RIPPLE": "1.58m"})
+    assert result.returncode == 0, result.stderr
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10(1.58e-3 / 1e-3), abs=0.02)
+    deck = (tmp_path / "run" / "ripple" / "run.sp").read_text()
+    assert re.search(r"^\.param .* ripple=0\.00158 ", deck, re.MULTILINE)
+
+
+@pytest.mark.parametrize("ripple", [None, "1.58m"])
+def test_psrr_decks_differ_only_in_ripple(tmp_path, monkeypatch, ripple):
+    cells = tmp_path / "kit" / psrr.agree.STANDARD_CELLS
+    cells.parent.mkdir(parents=True)
+    cells.write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    if ripple:
+        monkeypatch.setenv("SIGNOFF_RIPPLE", ripple)
+    else:
+        monkeypatch.delenv("SIGNOFF_RIPPLE", raising=False)
+    (tmp_path / "header.spice").write_text("")
+    (tmp_path / "cells.spice").write_text(".subckt ota A\n.ends\n")
+    decks, amplitude = psrr.write_decks(str(tmp_path), str(tmp_path / "header.spice"),
+                                        str(tmp_path / "cells.spice"))
+    assert amplitude == (1.58e-3 if ripple else 5e-3)
+
+    texts = {name: pathlib.Path(deck).read_text().splitlines() for name, deck in decks.items()}
+    assert len(texts["ripple"]) == len(texts["clean"])
+    differ = [(a, b) for a, b in zip(texts["ripple"], texts["clean"]) if a != b]
+    assert len(differ) == 1
+    with_ripple, without = differ[0]
+    assert with_ripple.replace("ripple=0.00158 " if ripple else "ripple=0.005 ",
+                               "ripple=0 ") == without
+    for lines in texts.values():
+        assert lines[1] == f".include {cells}"
+        assert not any("$ROOT" in line for line in lines)
+        assert not any(line.lower().startswith(".subckt ota ") for line in lines)
+
+
+@pytest.mark.parametrize("lines", [["t\n", "* ripple=5m\n"],
+                                   ["t\n", ".param ripple=5m\n", ".param x=1 ripple=1m\n"],
+                                   ["t\n", ".param ripple=abc\n"]])
+def test_psrr_deck_needs_one_ripple_value(lines):
+    with pytest.raises(RecordError):
+        psrr.deck_ripple(lines)
+
+
+@pytest.mark.parametrize("record", ["ripple", "clean"])
+@pytest.mark.parametrize("fault", ["exit", "error", "nodata"])
+def test_psrr_command_fails_on_either_record(tmp_path, record, fault):
+    result, figures = psrr_command(tmp_path, *psrr_pair(),
+                                   environment={"FAKE_FAULT": f"{fault}:{record}"})
+    assert result.returncode != 0 and not figures
+    assert "psrr: error:" in result.stderr
+    assert (record if fault != "nodata" else f"{record}/psrr.dat") in result.stderr
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_psrr_command_needs_header_and_netlist(tmp_path, name):
+    result, figures = psrr_command(tmp_path, *psrr_pair(), environment={name: ""})
+    assert result.returncode != 0 and not figures
 
 
 # ==============================================================================

@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# psrr.py : supply rejection, both records simulated at once
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import signal
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import agree  # noqa: E402
+import mismatch  # noqa: E402
+import psrr_post  # noqa: E402
+import records  # noqa: E402
+from records import RecordError  # noqa: E402
+
+ROOT = agree.ROOT
+DECK = os.path.join(ROOT, "benches", "psrr.sp")
+TABLE = "psrr.dat"
+RECORDS = ("ripple", "clean")
+
+RIPPLE_PARAMETER = re.compile(r"^(\s*\.param\b.*?\bripple\s*=\s*)([^\s{}]+)", re.IGNORECASE)
+
+
+# ==============================================================================
+# Run decks
+# ==============================================================================
+
+def deck_ripple(lines):
+    """Index and value of the one .param line that sets the ripple."""
+    found = [(index, match) for index, match in
+             ((index, RIPPLE_PARAMETER.match(line)) for index, line in enumerate(lines))
+             if match]
+    if len(found) != 1:
+        raise RecordError(f"the deck sets the ripple parameter on {len(found)} .param "
+                          f"lines, not one")
+    index, match = found[0]
+    return index, records.spice_number(match.group(2), "the deck's ripple")
+
+
+def set_ripple(lines, index, value):
+    lines[index] = RIPPLE_PARAMETER.sub(lambda match: f"{match.group(1)}{value}",
+                                        lines[index], count=1)
+
+
+def write_decks(folder, header, netlist, deck=DECK):
+    """One run deck a record, and the ripple amplitude of the ripple record.
+
+    The run decks include the kit's standard cells for the wake-up sequencer,
+    which signoff does not supply to a command bench, and name the sequencer's
+    d_cosim library by its full path.
+    """
+    cells = agree.standard_cells()
+    decks = {}
+    for name in RECORDS:
+        path = os.path.join(folder, name)
+        os.makedirs(path, exist_ok=True)
+        run_deck = mismatch.write_run_deck(path, header, netlist, deck)
+        with open(run_deck) as handle:
+            lines = handle.read().replace("$ROOT", ROOT).splitlines(keepends=True)
+        lines.insert(1, f".include {cells}\n")
+
+        index, value = deck_ripple(lines)
+        amplitude = psrr_post.ripple_amplitude(value)
+        set_ripple(lines, index, f"{amplitude:.12g}" if name == "ripple" else "0")
+        with open(run_deck, "w") as handle:
+            handle.writelines(lines)
+        decks[name] = run_deck
+    return decks, amplitude
+
+
+# ==============================================================================
+# Simulation
+# ==============================================================================
+
+def stop(number, frame):
+    raise SystemExit(128 + number)
+
+
+def run_records(decks):
+    """Runs every deck in its own ngspice process, all at once, and checks each log."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    running = {}
+    statuses = {}
+    try:
+        for name, deck in decks.items():
+            folder = os.path.dirname(deck)
+            log = open(os.path.join(folder, "run.log"), "w")
+            try:
+                process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)],
+                                           cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                           env=environment)
+            except OSError as error:
+                log.close()
+                raise RecordError(f"ngspice cannot start: {error}") from None
+            running[name] = (process, log)
+        for name, (process, _) in running.items():
+            statuses[name] = process.wait()
+    finally:
+        for process, log in running.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+
+    problems = []
+    for name, deck in decks.items():
+        if statuses[name] != 0:
+            problems.append(f"ngspice exited with {statuses[name]} on the {name} record, "
+                            f"see {name}/run.log")
+            continue
+        try:
+            mismatch.check_log(os.path.join(os.path.dirname(deck), "run.log"))
+        except RecordError as error:
+            problems.append(f"{name} record: {error}")
+    if problems:
+        raise RecordError("; ".join(problems))
+
+
+# ==============================================================================
+# Bench
+# ==============================================================================
+
+def main():
+    parser = argparse.ArgumentParser(description="psrr bench, both records at once")
+    parser.add_argument("--deck", default=DECK, help="bench deck (default benches/psrr.sp)")
+    arguments = parser.parse_args()
+
+    # A time-out's SIGTERM must also end both ngspice processes.
+    signal.signal(signal.SIGTERM, stop)
+
+    folder = records.run_folder()
+    vdd = records.supply_voltage()
+    header, netlist = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    decks, amplitude = write_decks(folder, header and os.path.abspath(header),
+                                   netlist and os.path.abspath(netlist),
+                                   os.path.abspath(arguments.deck))
+    run_records(decks)
+
+    built = {name: psrr_post.read_record(os.path.join(os.path.dirname(deck), TABLE), vdd)
+             for name, deck in decks.items()}
+    records.print_figures(psrr_post.supply_figures(built["ripple"], built["clean"],
+                                                   amplitude))
+
+
+if __name__ == "__main__":
+    records.main_guard("psrr", main)
