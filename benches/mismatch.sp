@@ -5,9 +5,10 @@ LUF-TWINHOLD channel gain, offset and sampling instant, both channels
 
 .include ../spice/signal_path.spice
 
-* Looser than the configuration's 1e-4 to save CPU time. The comparison of the
-* two is recorded with the mismatch runs.
-.option reltol=1e-3
+* Looser than the configuration's 1e-4, and trapezoidal with KLU in place of
+* its gear, to save CPU time. The recorded mismatch runs compare each change
+* with the setting before it.
+.options reltol=1e-3 klu method=trap
 
 .param vcm=0.55 tclk=12.5n ten=1n tclk0=2n
 * 0.433 V is sqrt(3)/2 of the 0.5 V tone amplitude, where a cubic channel's
@@ -18,6 +19,10 @@ LUF-TWINHOLD channel gain, offset and sampling instant, both channels
 * state, and the channel figures move until then.
 .param tmeas={tclk0+tclk+25n*10}
 .param ta={tmeas+50n} tb={tmeas+62.5n}
+* The same sequence again from a channel B edge, after three samples of
+* -level, so that channel B samples it first.
+.param tlate={tmeas+112.5n}
+.param tb2={tlate+50n} ta2={tlate+62.5n}
 
 * ==============================================================================
 * Supply, references and enables
@@ -43,7 +48,7 @@ vclk  clk_src 0 pulse(0 {vdd} {tclk0} 50p 50p {tclk/2-50p} {tclk})
 rclk  clk_src clk 50
 
 * ==============================================================================
-* Input: -level, then +level, -level and a ramp through +level
+* Input: -level, then +level, -level and a ramp through +level, twice
 * ==============================================================================
 
 * Each channel samples -level while warming up, then +level, -level and the
@@ -54,16 +59,32 @@ rclk  clk_src clk 50
 * slope of the full-scale tone, from 6.5 ns before the edge, so it already
 * moves when the track phase starts. Both channels see the same input
 * throughout their track phases. Steps fall 1 ns after the last edge.
+* The channel that samples first and the one that samples second see
+* different neighbours (the other channel's previous sample, and the input
+* while they hold), which reads as about 4 ps of skew and 0.014 % of gain at
+* typical, with the sign of the order. The sequence therefore runs once from
+* a channel A edge and once from a channel B edge, and the bench takes the
+* mean of the two.
 .param slope=60meg
 .param xstart={level-6.5n*slope} xend={level+1n*slope}
-vinp inp_src 0 pwl(0 {vcm-level/2} {tmeas-11.5n} {vcm-level/2} {tmeas-10.5n} {vcm+level/2}
-+ {tmeas+13.5n} {vcm+level/2} {tmeas+14.5n} {vcm-level/2} {ta-11.5n} {vcm-level/2}
-+ {ta-10.5n} {vcm+xstart/2} {ta-6.5n} {vcm+xstart/2} {ta+1n} {vcm+xend/2}
-+ {ta+2n} {vcm+xstart/2} {tb-6.5n} {vcm+xstart/2} {tb+1n} {vcm+xend/2})
-vinn inn_src 0 pwl(0 {vcm+level/2} {tmeas-11.5n} {vcm+level/2} {tmeas-10.5n} {vcm-level/2}
-+ {tmeas+13.5n} {vcm-level/2} {tmeas+14.5n} {vcm+level/2} {ta-11.5n} {vcm+level/2}
-+ {ta-10.5n} {vcm-xstart/2} {ta-6.5n} {vcm-xstart/2} {ta+1n} {vcm-xend/2}
-+ {ta+2n} {vcm-xstart/2} {tb-6.5n} {vcm-xstart/2} {tb+1n} {vcm-xend/2})
+vinp inp_src 0 pwl(0 {vcm-level/2}
++ {tmeas-11.5n} {vcm-level/2} {tmeas-10.5n} {vcm+level/2} {tmeas+13.5n} {vcm+level/2}
++ {tmeas+14.5n} {vcm-level/2} {ta-11.5n} {vcm-level/2} {ta-10.5n} {vcm+xstart/2}
++ {ta-6.5n} {vcm+xstart/2} {ta+1n} {vcm+xend/2} {ta+2n} {vcm+xstart/2}
++ {tb-6.5n} {vcm+xstart/2} {tb+1n} {vcm+xend/2} {tb+2n} {vcm-level/2}
++ {tlate-11.5n} {vcm-level/2} {tlate-10.5n} {vcm+level/2} {tlate+13.5n} {vcm+level/2}
++ {tlate+14.5n} {vcm-level/2} {tb2-11.5n} {vcm-level/2} {tb2-10.5n} {vcm+xstart/2}
++ {tb2-6.5n} {vcm+xstart/2} {tb2+1n} {vcm+xend/2} {tb2+2n} {vcm+xstart/2}
++ {ta2-6.5n} {vcm+xstart/2} {ta2+1n} {vcm+xend/2} {ta2+2n} {vcm-level/2})
+vinn inn_src 0 pwl(0 {vcm+level/2}
++ {tmeas-11.5n} {vcm+level/2} {tmeas-10.5n} {vcm-level/2} {tmeas+13.5n} {vcm-level/2}
++ {tmeas+14.5n} {vcm+level/2} {ta-11.5n} {vcm+level/2} {ta-10.5n} {vcm-xstart/2}
++ {ta-6.5n} {vcm-xstart/2} {ta+1n} {vcm-xend/2} {ta+2n} {vcm-xstart/2}
++ {tb-6.5n} {vcm-xstart/2} {tb+1n} {vcm-xend/2} {tb+2n} {vcm+level/2}
++ {tlate-11.5n} {vcm+level/2} {tlate-10.5n} {vcm-level/2} {tlate+13.5n} {vcm-level/2}
++ {tlate+14.5n} {vcm+level/2} {tb2-11.5n} {vcm+level/2} {tb2-10.5n} {vcm-xstart/2}
++ {tb2-6.5n} {vcm-xstart/2} {tb2+1n} {vcm-xend/2} {tb2+2n} {vcm-xstart/2}
++ {ta2-6.5n} {vcm-xstart/2} {ta2+1n} {vcm-xend/2} {ta2+2n} {vcm+level/2})
 rinp  inp_src inp 50
 rinn  inn_src inn 50
 
@@ -82,7 +103,7 @@ xlhb holdb vss cap_cmim w=7u l=7u
 
 .control
 save clk holda holdb outap outan outbp outbn inp_src inn_src xdut.pba xdut.pbb
-tran 100p 339.5n
+tran 100p 452n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -130,19 +130,55 @@ def run_ngspice(folder, deck):
 TAU_FLOOR = 1e-12
 
 
+# The transient ends with two sequences of six samples, +level of both
+# channels, -level of both and the ramps, the first from a channel A edge and
+# the second from a channel B edge, with -level samples between them.
+ORDERS = ("ab", "ba")
+SEQUENCE = 6
+GAP = 3
+
+
 def source_difference(table):
     return table["v(inp_src)"] - table["v(inn_src)"]
 
 
-def channel_edges(table, channel, vdd):
+def sampling_events(table, vdd):
+    """Edge and channel of every sample held by the end of the run, in time order."""
     time = table["time"]
     clock = records.crossings(time, table["v(clk)"], vdd / 2)
-    holds = records.crossings(time, table[f"v(hold{channel})"], vdd / 2)
-    edges = records.sampling_edges(clock, holds)
-    edges = edges[edges + HOLD_DELAY <= time[-1]]
-    if len(edges) < 3:
-        raise RecordError(f"channel {channel.upper()} has fewer than three held samples")
-    return edges[-3:]
+    events = []
+    for channel in "ab":
+        holds = records.crossings(time, table[f"v(hold{channel})"], vdd / 2)
+        for edge in records.sampling_edges(clock, holds):
+            if edge + HOLD_DELAY <= time[-1]:
+                events.append((float(edge), channel))
+    return sorted(events), records.clock_period(clock)
+
+
+def order_edges(table, vdd):
+    """+level, -level and ramp edges of each channel in each order."""
+    events, period = sampling_events(table, vdd)
+    count = 2 * SEQUENCE + GAP
+    if len(events) < count:
+        raise RecordError(f"the run holds {len(events)} samples, fewer than the {count} "
+                          f"of the two sequences")
+    events = events[-count:]
+    channels = [channel for _, channel in events]
+    if any(this == after for this, after in zip(channels, channels[1:])):
+        raise RecordError("the channels do not alternate in the two sequences")
+
+    orders = {}
+    for order, part in zip(ORDERS, (events[:SEQUENCE], events[-SEQUENCE:])):
+        edges = {channel: np.array([edge for edge, name in part if name == channel])
+                 for channel in "ab"}
+        first, second = order
+        spacing = edges[second][2] - edges[first][2]
+        if abs(spacing - period) > records.PERIOD_TOLERANCE * period:
+            raise RecordError(f"in the {first.upper()}-first sequence, channel "
+                              f"{second.upper()}'s ramp edge is {spacing:.4e} s after "
+                              f"channel {first.upper()}'s, not one period after it")
+        orders[order] = edges
+    return orders
 
 
 def held(table, channel, edge):
@@ -165,11 +201,11 @@ def ramp_instant(time, source, edge, value):
     return float(np.interp(value, segment, segment_time))
 
 
-def measure_channel(table, channel, vdd, level):
+def measure_channel(table, channel, edges, vdd, level):
     """Gain and offset from the two levels, effective instant from the ramp.
 
-    The last three samples of the channel are +level, -level and the ramp,
-    which passes +level at the edge. The first and the last follow a -level
+    The three edges are those of the +level, -level and ramp samples, and the
+    ramp passes +level at its edge. The first and the last follow a -level
     sample, so the ramp's held value less the +level one is the input moved
     between the effective instant and the instant of the +level sample. The
     delay runs from the CLK edge to the effective sampling instant. The held
@@ -179,12 +215,11 @@ def measure_channel(table, channel, vdd, level):
     """
     time = table["time"]
     source = source_difference(table)
-    edges = channel_edges(table, channel, vdd)
     inputs = records.value_at(time, source, edges)
     for index, expected in enumerate((level, -level, level)):
         if abs(inputs[index] - expected) > LEVEL_TOLERANCE * level:
-            raise RecordError(f"channel {channel.upper()} sample {index + 1} saw "
-                              f"{inputs[index]:.4f} V, not {expected:.4f} V")
+            raise RecordError(f"channel {channel.upper()} sample at {edges[index]:.4e} s "
+                              f"saw {inputs[index]:.4f} V, not {expected:.4f} V")
 
     outputs = [held(table, channel, edge) for edge in edges]
     gain = (outputs[0] - outputs[1]) / (inputs[0] - inputs[1])
@@ -198,21 +233,45 @@ def measure_channel(table, channel, vdd, level):
     gate = gate[(gate > edges[2]) & (gate < edges[2] + 1e-9)]
     if len(gate) != 1:
         raise RecordError(f"channel {channel.upper()} has no single bottom-plate gate "
-                          f"fall within 1 ns of its ramp edge")
+                          f"fall within 1 ns of its ramp edge at {edges[2]:.4e} s")
     lag = float(gate[0]) - instant
     return Channel(gain=gain, offset=offset, delay=instant - edges[2],
                    tau=max(lag, TAU_FLOOR), lag=lag)
 
 
+def measure_orders(table, vdd, level):
+    """Both channels in the A-first and in the B-first sequence."""
+    return {order: {channel: measure_channel(table, channel, edges[channel], vdd, level)
+                    for channel in "ab"}
+            for order, edges in order_edges(table, vdd).items()}
+
+
+def mean_channel(measured):
+    """Mean of one channel's figures over the orders.
+
+    tau follows from the mean lag as in a single order, so a channel whose
+    mean instant lies at or after its mean gate fall is given TAU_FLOOR.
+    """
+    mean = {name: float(np.mean([getattr(channel, name) for channel in measured]))
+            for name in ("gain", "offset", "delay", "lag")}
+    return Channel(tau=max(mean["lag"], TAU_FLOOR), **mean)
+
+
+def average_orders(orders):
+    return {channel: mean_channel([orders[order][channel] for order in ORDERS])
+            for channel in "ab"}
+
+
 def measure(table, vdd, level):
-    """Both channels, channel B sampling the ramp one period after channel A."""
-    ramp_edges = {channel: channel_edges(table, channel, vdd)[2] for channel in "ab"}
-    period = records.clock_period(records.crossings(table["time"], table["v(clk)"], vdd / 2))
-    spacing = ramp_edges["b"] - ramp_edges["a"]
-    if abs(spacing - period) > records.PERIOD_TOLERANCE * period:
-        raise RecordError(f"channel B's ramp edge is {spacing:.4e} s after channel A's, "
-                          f"not one period after it")
-    return {channel: measure_channel(table, channel, vdd, level) for channel in "ab"}
+    """Both channels, each the mean of its figures in the two orders."""
+    return average_orders(measure_orders(table, vdd, level))
+
+
+def differences(channels):
+    """Gain, offset and instant of channel B less channel A."""
+    a, b = channels["a"], channels["b"]
+    return (200 * (b.gain - a.gain) / (a.gain + b.gain), 1e3 * (b.offset - a.offset),
+            1e12 * (b.delay - a.delay))
 
 
 # ==============================================================================
@@ -230,17 +289,21 @@ def main():
     cpu = run_ngspice(folder, deck)
     table = records.read_table(os.path.join(folder, TABLE), COLUMNS)
 
-    channels = measure(table, vdd, LEVEL)
+    orders = measure_orders(table, vdd, LEVEL)
+    channels = average_orders(orders)
     write_parameters(os.path.join(folder, PARAMETERS), channels)
     result = spectrum.figures(run_model(folder))
 
     a, b = channels["a"], channels["b"]
+    gain_diff, offset_diff, skew = differences(channels)
+    gain_a_first, offset_a_first, skew_a_first = differences(orders["ab"])
+    gain_b_first, offset_b_first, skew_b_first = differences(orders["ba"])
     records.print_figures([
         ("image_dbc", result.image_dbc),
         ("offset_dbc", result.offset_dbc),
-        ("gain_diff_pct", 200 * (b.gain - a.gain) / (a.gain + b.gain)),
-        ("offset_diff_mv", 1e3 * (b.offset - a.offset)),
-        ("skew_ps", 1e12 * (b.delay - a.delay)),
+        ("gain_diff_pct", gain_diff),
+        ("offset_diff_mv", offset_diff),
+        ("skew_ps", skew),
         ("gate_skew_ps", 1e12 * (b.gate_fall() - a.gate_fall())),
         ("gain_a", a.gain),
         ("gain_b", b.gain),
@@ -252,6 +315,12 @@ def main():
         ("tau_b_ps", 1e12 * b.tau),
         ("lag_a_ps", 1e12 * a.lag),
         ("lag_b_ps", 1e12 * b.lag),
+        ("gain_diff_a_first_pct", gain_a_first),
+        ("gain_diff_b_first_pct", gain_b_first),
+        ("offset_diff_a_first_mv", offset_a_first),
+        ("offset_diff_b_first_mv", offset_b_first),
+        ("skew_a_first_ps", skew_a_first),
+        ("skew_b_first_ps", skew_b_first),
         ("spice_cpu_s", cpu),
     ])
 

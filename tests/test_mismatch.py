@@ -22,6 +22,8 @@ LEVEL = 0.433
 PERIOD = 12.5e-9
 FIRST_EDGE = 2e-9
 MEASURED = FIRST_EDGE + PERIOD + 10 * 25e-9
+LATE = MEASURED + 112.5e-9
+END = LATE + 75e-9
 TONE = 2 * math.pi * 19.375e6
 
 
@@ -29,31 +31,40 @@ TONE = 2 * math.pi * 19.375e6
 # Synthetic transient of the mismatch deck
 # ==============================================================================
 
-def ramp_source(time, falling=False):
-    """Source difference of the deck: -level, +level, -level, then the ramps."""
+def sequence(start, slope):
+    """Corners of +level, -level and the two ramps from the edge at start."""
+    first_ramp = start + 50e-9
+    second_ramp = start + 62.5e-9
+    low = LEVEL - 6.5e-9 * slope
+    high = LEVEL + 1e-9 * slope
+    return [(start - 11.5e-9, -LEVEL), (start - 10.5e-9, LEVEL), (start + 13.5e-9, LEVEL),
+            (start + 14.5e-9, -LEVEL), (first_ramp - 11.5e-9, -LEVEL),
+            (first_ramp - 10.5e-9, low), (first_ramp - 6.5e-9, low), (first_ramp + 1e-9, high),
+            (first_ramp + 2e-9, low), (second_ramp - 6.5e-9, low), (second_ramp + 1e-9, high),
+            (second_ramp + 2e-9, -LEVEL)]
+
+
+def ramp_source(time, falling=False, shift=0.0):
+    """Source difference of the deck: -level, then the sequence from an A and a B edge."""
     slope = -60e6 if falling else 60e6
-    ramp_a = MEASURED + 50e-9
-    ramp_b = MEASURED + 62.5e-9
-    start = LEVEL - 6.5e-9 * slope
-    end = LEVEL + 1e-9 * slope
-    corners = [(0, -LEVEL), (MEASURED - 11.5e-9, -LEVEL), (MEASURED - 10.5e-9, LEVEL),
-               (MEASURED + 13.5e-9, LEVEL), (MEASURED + 14.5e-9, -LEVEL),
-               (ramp_a - 11.5e-9, -LEVEL), (ramp_a - 10.5e-9, start), (ramp_a - 6.5e-9, start),
-               (ramp_a + 1e-9, end), (ramp_a + 2e-9, start), (ramp_b - 6.5e-9, start),
-               (ramp_b + 1e-9, end), (1, end)]
+    corners = [(0, -LEVEL)] + sequence(MEASURED + shift, slope) \
+        + sequence(LATE + shift, slope) + [(1, -LEVEL)]
     return np.interp(time, *zip(*corners))
 
 
 def synthetic_table(channels, swap_holds=False, swap_outputs=False, falling_ramp=False,
-                    square=0.0, memory=0.0):
+                    square=0.0, memory=0.0, kick=0.0, shift=0.0, end=END):
     """Deck-like waveforms whose held values follow gain, offset, delay and tau.
 
     square adds square * x^2 to every held value, and memory adds memory times
-    the channel's previous sampled input.
+    the channel's previous sampled input. kick adds kick times the input 6.25 ns
+    after the edge, where the other channel starts tracking while this one
+    holds, so it differs between the channel that samples a sequence first and
+    the one that samples it second.
     """
-    time = np.arange(0, MEASURED + 75e-9, 10e-12)
-    source = ramp_source(time, falling=falling_ramp)
-    edges = FIRST_EDGE + PERIOD * np.arange(0, 30)
+    time = np.arange(0, end, 10e-12)
+    source = ramp_source(time, falling=falling_ramp, shift=shift)
+    edges = FIRST_EDGE + PERIOD * np.arange(0, 45)
     edges = edges[edges < time[-1]]
 
     clock = np.zeros_like(time)
@@ -73,11 +84,11 @@ def synthetic_table(channels, swap_holds=False, swap_outputs=False, falling_ramp
         previous = 0.0
         for edge in own:
             after = [e for e in other if e > edge]
-            end = after[0] + 0.5e-9 if after else time[-1] + 1
-            hold[(time >= edge + 0.3e-9) & (time < end)] = VDD
+            end_of_hold = after[0] + 0.5e-9 if after else time[-1] + 1
+            hold[(time >= edge + 0.3e-9) & (time < end_of_hold)] = VDD
             sampled = np.interp(edge + parameters.delay, time, source)
             value = parameters.gain * sampled + parameters.offset + square * sampled ** 2 \
-                + memory * previous
+                + memory * previous + kick * np.interp(edge + PERIOD / 2, time, source)
             previous = sampled
             difference[(time >= edge + 1e-9) & (time < edge + 2 * PERIOD)] = value
             fall = edge + parameters.delay + parameters.tau
@@ -101,6 +112,19 @@ PAIR = {
 }
 
 
+def true_differences(channels):
+    a, b = channels["a"], channels["b"]
+    return (200 * (b.gain - a.gain) / (a.gain + b.gain), 1e3 * (b.offset - a.offset),
+            1e12 * (b.delay - a.delay))
+
+
+def assert_channel(result, expected):
+    assert result.gain == pytest.approx(expected.gain, rel=1e-9)
+    assert result.offset == pytest.approx(expected.offset, abs=1e-9)
+    assert result.delay == pytest.approx(expected.delay, abs=0.05e-12)
+    assert result.tau == pytest.approx(expected.tau, abs=0.2e-12)
+
+
 # ==============================================================================
 # Gain, offset and instant from the transient
 # ==============================================================================
@@ -109,13 +133,55 @@ PAIR = {
 def test_each_channel_gets_its_own_figures(first, second):
     channels = {first: PAIR["a"], second: PAIR["b"]}
     table = synthetic_table(channels)
+    orders = mismatch.measure_orders(table, VDD, LEVEL)
+    assert sorted(orders) == ["ab", "ba"]
+    for order in orders.values():
+        for channel in "ab":
+            assert_channel(order[channel], channels[channel])
+    result = mismatch.measure(table, VDD, LEVEL)
     for channel in "ab":
-        result = mismatch.measure_channel(table, channel, VDD, LEVEL)
-        expected = channels[channel]
-        assert result.gain == pytest.approx(expected.gain, rel=1e-9)
-        assert result.offset == pytest.approx(expected.offset, abs=1e-9)
-        assert result.delay == pytest.approx(expected.delay, abs=0.05e-12)
-        assert result.tau == pytest.approx(expected.tau, abs=0.2e-12)
+        assert_channel(result[channel], channels[channel])
+
+
+def test_each_order_reads_its_own_edges():
+    edges = mismatch.order_edges(synthetic_table(PAIR), VDD)
+    assert edges["ab"]["a"] == pytest.approx(MEASURED + np.array([0, 25e-9, 50e-9]), abs=1e-12)
+    assert edges["ab"]["b"] == pytest.approx(MEASURED + np.array([12.5e-9, 37.5e-9, 62.5e-9]),
+                                             abs=1e-12)
+    assert edges["ba"]["b"] == pytest.approx(LATE + np.array([0, 25e-9, 50e-9]), abs=1e-12)
+    assert edges["ba"]["a"] == pytest.approx(LATE + np.array([12.5e-9, 37.5e-9, 62.5e-9]),
+                                             abs=1e-12)
+
+
+@pytest.mark.parametrize("kick", [2e-3, -2e-3])
+def test_order_artefact_is_averaged_out(kick):
+    # The first channel of a sequence holds +level and -level on a flat input,
+    # and its ramp while the other channel's ramp starts; the second channel
+    # holds each sample while the input steps. With 2e-3 of the input 6.25 ns
+    # after the edge, each order reads about 11.3 ps of skew, 0.31 % of gain
+    # and 0.38 mV of offset difference, with the sign of the order.
+    table = synthetic_table(PAIR, kick=kick)
+    orders = mismatch.measure_orders(table, VDD, LEVEL)
+    true = np.array(true_differences(PAIR))
+    sign = math.copysign(1, kick)
+    for order, flip in (("ab", sign), ("ba", -sign)):
+        error = np.array(mismatch.differences(orders[order])) - true
+        expected = flip * np.array([-0.31, -0.375, 11.3])
+        assert np.all(np.abs(error - expected) < [0.01, 0.01, 0.2])
+
+    averaged = mismatch.differences(mismatch.measure(table, VDD, LEVEL))
+    assert np.all(np.abs(np.array(averaged) - true) < [1e-3, 1e-6, 0.05])
+
+
+@pytest.mark.parametrize("scale", [1, 2])
+def test_skew_and_gain_difference_scale(scale):
+    pair = {"a": PAIR["a"],
+            "b": mismatch.Channel(gain=PAIR["a"].gain * (1 + scale * 2e-3), offset=PAIR["b"].offset,
+                                  delay=PAIR["a"].delay + scale * 9e-12, tau=PAIR["b"].tau)}
+    gain, offset, skew = mismatch.differences(mismatch.measure(synthetic_table(pair), VDD, LEVEL))
+    assert skew == pytest.approx(scale * 9, abs=0.05)
+    assert gain == pytest.approx(200 * scale * 2e-3 / (2 + scale * 2e-3), abs=1e-6)
+    assert offset == pytest.approx(-3, abs=1e-6)
 
 
 @pytest.mark.parametrize("late", ["a", "b"])
@@ -125,13 +191,33 @@ def test_a_channel_sampling_after_its_gate_fall_keeps_its_instant(late):
     channels = dict(PAIR)
     channels[late] = mismatch.Channel(gain=0.93, offset=4e-3, delay=100e-12, tau=-40e-12)
     table = synthetic_table(channels)
-    for channel in "ab":
-        result = mismatch.measure_channel(table, channel, VDD, LEVEL)
-        expected = channels[channel]
-        assert result.delay == pytest.approx(expected.delay, abs=0.05e-12)
-        assert result.lag == pytest.approx(expected.tau, abs=0.2e-12)
-        assert result.tau == pytest.approx(max(expected.tau, mismatch.TAU_FLOOR), abs=0.2e-12)
-        assert result.gate_fall() == pytest.approx(expected.delay + expected.tau, abs=0.2e-12)
+    orders = mismatch.measure_orders(table, VDD, LEVEL)
+    results = [order for order in orders.values()] + [mismatch.measure(table, VDD, LEVEL)]
+    for result in results:
+        for channel in "ab":
+            expected = channels[channel]
+            assert result[channel].delay == pytest.approx(expected.delay, abs=0.05e-12)
+            assert result[channel].lag == pytest.approx(expected.tau, abs=0.2e-12)
+            assert result[channel].tau == pytest.approx(max(expected.tau, mismatch.TAU_FLOOR),
+                                                        abs=0.2e-12)
+            assert result[channel].gate_fall() == pytest.approx(expected.delay + expected.tau,
+                                                                abs=0.2e-12)
+
+
+@pytest.mark.parametrize("lags, tau", [((10e-12, -2e-12), 4e-12),
+                                       ((-2e-12, 10e-12), 4e-12),
+                                       ((2e-12, -10e-12), mismatch.TAU_FLOOR),
+                                       ((-10e-12, 2e-12), mismatch.TAU_FLOOR)])
+def test_mean_tau_follows_the_mean_lag(lags, tau):
+    measured = [mismatch.Channel(gain=1.0 + index, offset=1e-3 * index, delay=-1e-12 * index,
+                                 tau=max(lag, mismatch.TAU_FLOOR), lag=lag)
+                for index, lag in enumerate(lags)]
+    result = mismatch.mean_channel(measured)
+    assert result.gain == pytest.approx(1.5)
+    assert result.offset == pytest.approx(0.5e-3)
+    assert result.delay == pytest.approx(-0.5e-12)
+    assert result.lag == pytest.approx(sum(lags) / 2)
+    assert result.tau == pytest.approx(tau)
 
 
 @pytest.mark.parametrize("square, memory", [(5e-3, 0.0), (0.0, 3e-3), (-5e-3, -3e-3)])
@@ -140,22 +226,18 @@ def test_nonlinearity_and_memory_leave_the_instant(square, memory):
     # the instant by 15 ps and 43 ps. At +level they only scale the small input
     # step between the two instants, by the local gain over the two-level one.
     table = synthetic_table(PAIR, square=square, memory=memory)
-    for channel in "ab":
-        result = mismatch.measure_channel(table, channel, VDD, LEVEL)
-        expected = PAIR[channel]
-        assert result.gain == pytest.approx(expected.gain - memory, rel=1e-6)
-        scale = (2 * square * LEVEL + memory) / (expected.gain - memory)
-        assert result.delay == pytest.approx(expected.delay * (1 + scale), abs=0.05e-12)
+    for order in mismatch.measure_orders(table, VDD, LEVEL).values():
+        for channel in "ab":
+            expected = PAIR[channel]
+            assert order[channel].gain == pytest.approx(expected.gain - memory, rel=1e-6)
+            scale = (2 * square * LEVEL + memory) / (expected.gain - memory)
+            assert order[channel].delay == pytest.approx(expected.delay * (1 + scale),
+                                                         abs=0.05e-12)
 
 
 def test_exchanged_output_pins_fail():
     with pytest.raises(RecordError, match="not positive"):
-        mismatch.measure_channel(synthetic_table(PAIR, swap_outputs=True), "b", VDD, LEVEL)
-
-
-def test_both_channels_in_order():
-    result = mismatch.measure(synthetic_table(PAIR), VDD, LEVEL)
-    assert result["b"].delay - result["a"].delay == pytest.approx(18e-12, abs=0.05e-12)
+        mismatch.measure(synthetic_table(PAIR, swap_outputs=True), VDD, LEVEL)
 
 
 def test_exchanged_channels_fail():
@@ -163,14 +245,30 @@ def test_exchanged_channels_fail():
         mismatch.measure(synthetic_table(PAIR, swap_holds=True), VDD, LEVEL)
 
 
-def test_falling_ramp_fails():
+def test_sequences_in_the_other_order_fail():
+    # The whole stimulus one period later: channel B samples the first sequence.
+    table = synthetic_table(PAIR, shift=PERIOD, end=END + PERIOD)
+    with pytest.raises(RecordError, match="A-first sequence, channel B's ramp edge"):
+        mismatch.measure(table, VDD, LEVEL)
+
+
+def test_run_without_the_second_sequence_fails():
+    table = synthetic_table(PAIR, end=LATE + 40e-9)
     with pytest.raises(RecordError):
-        mismatch.measure_channel(synthetic_table(PAIR, falling_ramp=True), "a", VDD, LEVEL)
+        mismatch.measure(table, VDD, LEVEL)
+    table = synthetic_table(PAIR, end=FIRST_EDGE + 10 * PERIOD)
+    with pytest.raises(RecordError, match="fewer than"):
+        mismatch.measure(table, VDD, LEVEL)
+
+
+def test_falling_ramp_fails():
+    with pytest.raises(RecordError, match="rise steadily"):
+        mismatch.measure(synthetic_table(PAIR, falling_ramp=True), VDD, LEVEL)
 
 
 def test_other_level_fails():
     with pytest.raises(RecordError, match="not"):
-        mismatch.measure_channel(synthetic_table(PAIR), "a", VDD, 2 * LEVEL)
+        mismatch.measure(synthetic_table(PAIR), VDD, 2 * LEVEL)
 
 
 def test_missing_and_garbled_transient_fail(tmp_path):
