@@ -617,3 +617,35 @@ direction for them, while the sequencer's 37 cells take only 780 square
 micrometres. Fix: the flow's core utilisation was lowered to 20 %, which
 gives a core of 61.2 um and a die of 97.5 um square. Run:
 ``make sequencer-flow``.
+
+1.45 Mismatch bench skew from the order of the channels
+-------------------------------------------------------
+
+Symptom: without mismatch, the mismatch bench read a skew of -5.0 ps and a
+gain difference of 0.014 % at typical, while the whole circuit's 128-point
+fft record at typical gave +0.7 ps and 0.0007 % (image -87.4 dBc). Over the
+twenty seeds on the drawn core the bench's skew averaged -7.0 ps, which was
+listed as a deterministic skew of the drawn core not yet traced to a net.
+Cause: the stimulus. Channel A always sampled the +level, -level and ramp
+sequence one period before channel B, so the two channels saw different
+neighbours, namely the other channel's previous sample and the input while
+each one holds. The held output is kicked when the other channel's track
+phase starts, about 6.25 ns after the edge. With trapezoidal integration and
+KLU, the bench read -4.66 ps, +0.0139 % and +0.121 mV of offset difference,
+and the same deck with the whole stimulus one period later, so that channel
+B sampled first, read +3.59 ps, -0.0145 % and -0.086 mV. Twenty cycles of
+warm-up, a ramp 300 ps earlier, a ramp starting 10 ns before the edge, a
+falling ramp and a ramp through -level all left the skew between -5.75 ps
+and -4.17 ps. A 19.375 MHz tone on the signal path, 45 samples a channel,
+gave -1.0 ps and 0.002 %. Fix: after three samples of -level the
+sequence runs again from a channel B edge, and each channel's gain, offset,
+instant and lag are the means over the two orders. Without mismatch the
+bench now reads -0.11 ps (-3.50 ps with channel A first and +3.28 ps with
+channel B first) and -0.0001 %. At seeds 1 to 3, with the same gear
+integration as the CI run of commit 5f3db67, the skew moved by +4.6 ps to
++5.4 ps and the gain difference by about -0.014 %. The longer transient is
+paid for in part by trapezoidal integration with KLU (mismatch record,
+section 8). Runs: ``signoff sim signoff/twinhold.toml mismatch --corner
+typical --samples 0`` on scratch copies of the bench with each change above,
+and on the new bench the same command and ``--samples 3 -j 1``. The commands
+of the tone and whole-circuit runs quoted above are not recorded here.
