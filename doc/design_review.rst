@@ -133,8 +133,10 @@ bench has been run on the circuit as built.
      - Sigmas stated as channel differences at 3 sigma, image planned at
        -55 dBc.
      - mismatch bench at 20 seeds on the drawn core: image -63.1 dBc at
-       the worst seed (CI run of commit f97b927). The effective instants
-       differ by 7 ps on average, over the 5 ps planned, listed.
+       the worst seed (CI run of commit f97b927). The 7 ps mean difference
+       of the effective instants read then was the bench's stimulus order
+       (design note 1.45); with both orders the bench reads -0.11 ps
+       without mismatch.
    * - R11
      - A 24-cycle bias window equals the 300 ns start-up limit.
      - low
