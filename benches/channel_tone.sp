@@ -8,6 +8,11 @@ LUF-TWINHOLD both channels on the fft bench's tone, 64 samples each
 * Tolerance, solver and integration of the whole-circuit records
 .options reltol=1e-3 klu method=trap
 
+* The operating point is not found at slow without a path to ground from the
+* nodes that have none while the CMFB is in reset. With 1e12 ohm the mismatch
+* bench at typical moved by 0.02 ps of skew and 0.04 uV of offset difference.
+.options rshunt=1e12
+
 .param vcm=0.55 tclk=12.5n ten=1n tclk0=2n fin=19.375meg amp=0.25
 * First measured channel A edge, the eleventh after release, as in the
 * mismatch bench, so the outputs have left the reset state

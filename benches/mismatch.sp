@@ -10,6 +10,11 @@ LUF-TWINHOLD channel gain, offset and sampling instant, both channels
 * with the setting before it.
 .options reltol=1e-3 klu method=trap
 
+* The operating point is not found at slow without a path to ground from the
+* nodes that have none while the CMFB is in reset. With 1e12 ohm the mismatch
+* bench at typical moved by 0.02 ps of skew and 0.04 uV of offset difference.
+.options rshunt=1e12
+
 .param vcm=0.55 tclk=12.5n ten=1n tclk0=2n
 * 0.433 V is sqrt(3)/2 of the 0.5 V tone amplitude, where a cubic channel's
 * two-level gain equals its gain for the full-scale tone
