@@ -254,7 +254,7 @@ MODEL_PLOTS          := model_spectrum_4096.png model_sfdr_level.png model_sfdr_
 # model_parameters bench (make -j3 model-parameters)
 model-parameters: $(MODEL_CORNERS:%=$(MODEL_PARAMS)/%/twinhold_params.svh)
 
-$(MODEL_PARAMS)/%/twinhold_params.svh: netlist cosim layout
+$(MODEL_PARAMS)/%/twinhold_params.svh: | netlist cosim layout
 	@mkdir -p $(dir $@)
 	signoff sim $(CONFIG) model_parameters --corner $* --out $(MODEL_PARAMS)/$*.run \
 	    > $(MODEL_PARAMS)/$*.log 2>&1 || { cat $(MODEL_PARAMS)/$*.log ; exit 1 ; }
