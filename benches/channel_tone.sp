@@ -67,7 +67,7 @@ xlhb holdb vss cap_cmim w=7u l=7u
 
 .control
 save clk holda holdb outap outan outbp outbn inp_src inn_src
-tran 100p 2064n
+tran 100p 1864n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
