@@ -14,9 +14,11 @@ LUF-TWINHOLD both channels on the fft bench's tone, 64 samples each
 .options rshunt=1e12
 
 .param vcm=0.55 tclk=12.5n ten=1n tclk0=2n fin=19.375meg amp=0.25
-* First measured channel A edge, the eleventh after release, as in the
-* mismatch bench, so the outputs have left the reset state
-.param tmeas={tclk0+tclk+25n*10}
+* First measured channel A edge, the 31st after release. At slow the
+* channels' figures still drift after the mismatch bench's ten cycles, and
+* differ between the first and second half of the record by up to 0.09 %
+* of gain and 11 ps.
+.param tmeas={tclk0+tclk+25n*30}
 
 * ==============================================================================
 * Supply, references and enables
@@ -67,7 +69,7 @@ xlhb holdb vss cap_cmim w=7u l=7u
 
 .control
 save clk holda holdb outap outan outbp outbn inp_src inn_src
-tran 100p 1864n
+tran 100p 2364n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

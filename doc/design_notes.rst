@@ -670,6 +670,9 @@ from a 19.375 MHz tone of 64 samples a channel on the signal path
 (benches/channel_tone.sp), and only the tracking lag from the ramp. The
 model then gives an SNDR of 81.40 dB against 80.84 dB on transistors. The
 third-order term is taken at this one frequency, so the model's sweep over
-frequency holds it constant. Runs: ``signoff sim signoff/twinhold.toml
+frequency holds it constant. At slow the tone record first began after ten
+cycles, as the mismatch bench's does, and its two halves fitted 0.09 % of
+gain and 11 ps apart on channel A, so the record now begins after thirty.
+Runs: ``signoff sim signoff/twinhold.toml
 mismatch --corner typical --samples 0``, the static transfer deck (not
 kept), and ``signoff sim signoff/twinhold.toml agree --corner typical``.
