@@ -5,14 +5,15 @@ LUF-TWINHOLD channel gain, offset and sampling instant, both channels
 
 .include ../spice/signal_path.spice
 
-* Looser than the configuration's 1e-4, and trapezoidal with KLU in place of
-* its gear, to save CPU time. The recorded mismatch runs compare each change
-* with the setting before it.
-.options reltol=1e-3 klu method=trap
+* Looser than the configuration's 1e-4, and trapezoidal in place of its gear,
+* to save CPU time. The recorded mismatch runs compare each change with the
+* setting before it. KLU is not used, because it loses the operating point of
+* some mismatch samples (seed 19 at typical) that the default solver finds.
+.options reltol=1e-3 method=trap
 
 * The operating point is not found at slow without a path to ground from the
-* nodes that have none while the CMFB is in reset. With 1e12 ohm the mismatch
-* bench at typical moved by 0.02 ps of skew and 0.04 uV of offset difference.
+* nodes that have none while the CMFB is in reset. With 1e12 ohm, under KLU, the
+* mismatch bench at typical moved by 0.02 ps and 0.04 uV (mismatch record, 9).
 .options rshunt=1e12
 
 .param vcm=0.55 tclk=12.5n ten=1n tclk0=2n

@@ -676,3 +676,17 @@ gain and 11 ps apart on channel A, so the record now begins after thirty.
 Runs: ``signoff sim signoff/twinhold.toml
 mismatch --corner typical --samples 0``, the static transfer deck (not
 kept), and ``signoff sim signoff/twinhold.toml agree --corner typical``.
+
+1.47 Mismatch sample without an operating point under KLU
+---------------------------------------------------------
+
+Symptom: in the CI run of commit 8e8387f the mismatch bench's sample 19
+stopped at the transient's operating point ("Transient op failed, timestep
+too small"), so the image and offset spur rows had no value there. Cause:
+the KLU solver, which the bench had taken up with trapezoidal integration
+(note 1.45). The default solver finds that sample's operating point with and
+without the shunt resistance, and KLU finds it in neither case; at slow the
+default solver needs the shunt. Fix: the bench keeps trapezoidal integration
+and the shunt and leaves KLU out. Runs: the operating point of sample 19 on
+its own deck from the CI run folder with each solver and shunt setting, and
+the bench's twenty samples at typical afterwards (mismatch record, section 9).

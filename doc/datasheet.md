@@ -63,7 +63,7 @@ PD resets the sequencer at once, which drops READY, BIAS_EN and SAMPLE_EN and ra
 | CMFB reset | 8 | CMFB_RST falls, SAMPLE_EN rises |
 | sampling before READY | 24 | READY rises |
 
-READY rises 815.4 ns after PD falls at typical (815.3 ns to 815.6 ns over the corners), 0.3 ns to 0.6 ns after the CLK rise on which channel A takes its 23rd sample. The held output of that sample is valid within 0.1 %. The first sampling edge after READY is channel B's, and the channels then alternate.
+READY rises {{ready}} after PD falls, 0.3 ns to 0.6 ns after the CLK rise on which channel A takes its twelfth sample (the 23rd of both channels since SAMPLE_EN). The held output of that sample is valid within 0.1 % from 11 ns after that edge. The first sampling edge after READY is channel B's, and the channels then alternate. The fft bench's record starts at the first channel A edge after READY, one period later.
 
 ## 5 Performance
 
@@ -71,11 +71,57 @@ RESULTS_TABLE
 
 ## 6 Curves
 
-CURVES
+The curves below were drawn by committed scripts from the runs that their captions name.
+
+![Interleaved spectrum at typical](spectrum_typical.png)
+
+Figure 1. Interleaved spectrum of the whole circuit at typical, 19.375 MHz at 1.0 Vppd, 80 MS/s, 128 samples from the first channel A edge after READY, extracted sampling core ({{run}}, fft bench, drawn by scripts/plot_spectrum.py).
+
+![Held-output settling at typical](settling_typical.png)
+
+Figure 2. Held output of channel A at typical for the eight largest samples of the same record, as the error against its value 12.2 ns after the sampling edge, in % of 0.5 V. The band is the settle row's 0.05 %, and the dashed line marks 11 ns. The kick near 7 ns comes when the other channel's track phase starts. ({{run}}, fft bench, drawn by scripts/plot_settling.py.)
+
+![Model spectrum, 4096 points](model_spectrum_4096.png)
+
+Figure 3. Spectrum of the real-number model at the typical corner's parameters, 4096 points, tone at bin 991 (19.36 MHz), noise on and off ({{model_run}}).
+
+![Model SFDR against input level](model_sfdr_level.png)
+
+Figure 4. SFDR and SNDR of the model against input level at typical, 1024 points, tone at bin 247 (19.30 MHz) ({{model_run}}).
+
+![Model SFDR against input frequency](model_sfdr_frequency.png)
+
+Figure 5. SFDR of the model against input frequency over the IF band at each corner's parameters, 1024 points, 1.0 Vppd. The harmonic terms are fitted at 19.375 MHz and held constant over frequency, so the curve shows how the tracking lag and the channel mismatch terms move with frequency and not how the harmonics do ({{model_run}}).
+
+![Sampling core layout](layout_sampling_core.png)
+
+Figure 6. Layout of the sampling core, drawn by layout/sampling_core.tcl in Magic and rendered by scripts/render_layout.py.
 
 ## 7 Real-number model
 
-MODEL
+The real-number model (model/twinhold_model.sv) computes each channel's held sample as
+
+    held = gain * (1 + settle) * (x + second * x^2 + third * x^3) + offset + noise
+
+where x is the differential input tracked through a first-order lag tau and taken tau after the channel's effective instant, delay after its CLK edge. Each term comes from a block run of the signal path at the same corner, made by the agree bench (and by the model_parameters bench, which runs the same block runs alone), as listed below.
+
+| Term | Block run |
+|---|---|
+| gain, offset, delay of each channel | a 19.375 MHz tone at 1.0 Vppd on the signal path, 64 samples a channel after 30 cycles (benches/channel_tone.sp), fitted for DC, the tone and its second and third harmonic |
+| tau of each channel | the mismatch bench's ramp in both channel orders, as the lag of the effective instant behind the bottom-plate gate's fall |
+| settle | the settle bench, held value 11 ns after a full-scale step over its value after a long hold |
+| second, third | the same tone run, averaged over both channels |
+| noise | the noise bench (.noise at the track and hold operating points), at the corner's own temperature |
+
+Noise is drawn from a seeded Gaussian source and can be switched off. The third-order term is fitted at 19.375 MHz only and held constant over frequency. The parameters at each corner are given below, from MODEL_PARAMETER_RUN.
+
+MODEL_TABLE
+
+With its noise off the model agrees with the transistors on SNDR as shown below, from the agree bench of RUN_NAME, which runs the whole circuit's 128-point record at typical in the same command.
+
+AGREE_TABLE
+
+The mismatch rows use the same model with each seed's gain, offset, instant and lag from the mismatch bench (both channel orders, averaged), at typical.
 
 ## 8 Open items
 
