@@ -5,12 +5,13 @@ LUF-TWINHOLD both channels on the fft bench's tone, 64 samples each
 
 .include ../spice/signal_path.spice
 
-* Tolerance, solver and integration of the whole-circuit records
-.options reltol=1e-3 klu method=trap
+* Tolerance of the whole-circuit records. Trapezoidal integration with KLU
+* stopped this run at slow 2.05 us in with a timestep too small, so the run
+* keeps gear and the default solver.
+.options reltol=1e-3 method=gear
 
 * The operating point is not found at slow without a path to ground from the
-* nodes that have none while the CMFB is in reset. With 1e12 ohm the mismatch
-* bench at typical moved by 0.02 ps of skew and 0.04 uV of offset difference.
+* nodes that have none while the CMFB is in reset (mismatch record, 9).
 .options rshunt=1e12
 
 .param vcm=0.55 tclk=12.5n ten=1n tclk0=2n fin=19.375meg amp=0.25
