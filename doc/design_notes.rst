@@ -673,7 +673,11 @@ third-order term is taken at this one frequency, so the model's sweep over
 frequency holds it constant. At slow the tone record first began after ten
 cycles, as the mismatch bench's does, and its two halves fitted 0.09 % of
 gain and 11 ps apart on channel A, so the record now begins after thirty.
-Runs: ``signoff sim signoff/twinhold.toml
+With trapezoidal integration and KLU the tone run at slow also stopped
+2.05 us in with a timestep too small, at the same instant in two runs, so it
+runs on gear and the default solver. With gear the two halves at slow agree
+within 0.0001 % of gain and 0.1 ps; which of the two changes removed the
+drift was not separated. Runs: ``signoff sim signoff/twinhold.toml
 mismatch --corner typical --samples 0``, the static transfer deck (not
 kept), and ``signoff sim signoff/twinhold.toml agree --corner typical``.
 
