@@ -221,7 +221,7 @@ from reading the revised plan. Each status names the run that shows it.
        one fixture, chosen by a recorded comparison against 1e-4.
      - runtime record: every spur above -80 dBc within 0.075 dB. The fft
        record at slow takes 15.6 to 15.9 CPU-minutes on the drawn core and
-       psrr 31.6, over the plan's 12 and 24. A whole .ci/run took 59.6 minutes on 8 cores (commit f97b927), led by the psrr bench (about 44 minutes of wall time a corner). Trapezoidal integration, chosen by a recorded comparison on commit 0794a7d (every spur above -80 dBc within 0.15 dB, psrr within 0.16 dB), cut the fft record at slow from 1116 to 831 CPU-seconds and psrr from 1898 to 1572 under the same load, still over budget. The CI runs of commits 522f1c4 and 5f3db67 took 43.3 and 51.8 minutes on 8 cores (runtime record, section 7), so the plan's 45 minutes is not reliably met. Open for the CI time and the fft and psrr CPU budgets.
+       psrr 31.6, over the plan's 12 and 24. A whole .ci/run took 59.6 minutes on 8 cores (commit f97b927), led by the psrr bench (about 44 minutes of wall time a corner). Trapezoidal integration, chosen by a recorded comparison on commit 0794a7d (every spur above -80 dBc within 0.15 dB, psrr within 0.16 dB), cut the fft record at slow from 1116 to 831 CPU-seconds and psrr from 1898 to 1572 under the same load, still over budget. The CI runs of commits 522f1c4 and 5f3db67 took 43.3 and 51.8 minutes on 8 cores (runtime record, section 7), so the plan's 45 minutes is not reliably met. The psrr bench now runs its two records at once; with the agree bench, the sequencer's flow and the mismatch bench in both channel orders added, the CI run of commit 0c02e85 took 57.4 minutes (part of it shared with a nice 19 model run). Open for the CI time and the fft and psrr CPU budgets.
    * - R18
      - The noise was over its limit at every corner, led by the gain-boost
        amplifiers and level-shift followers.

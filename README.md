@@ -19,34 +19,39 @@ PD  --> [clock gate + synchroniser, kit cells] --> [wake-up sequencer] --> BIAS_
 
 ## 2 Results
 
-The table below gives every figure of the specification that has a bench, from the CI run of commit 522f1c4 (`signoff run signoff/twinhold.toml` inside `.ci/run`, on a clean clone with an empty HOME; 43.3 minutes of wall time on 8 cores). Every bench simulates the sampling core from its extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis.
+The table below gives every row of the specification and the project's own rows, from the CI run of commit 0c02e85 (`signoff run` on each configuration inside `.ci/run`, on a clean clone with an empty HOME; 57.4 minutes of wall time on 8 cores). Source E is transistors with the sampling core from its extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, S block schematics, M the real-number model and L the logic. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures with the ports, timing, model parameters and curves.
 
-| Figure | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| Tone against input (dB) | -1.0 to 0.5 | -0.021 | -0.028 | -0.035 | met |
-| SFDR (dBc) | at least 60 (stretch 66) | 83.4 | 68.4 | 62.8 | met, stretch missed at fast |
-| SNDR (dB) | | 80.8 | 67.7 | 62.4 | |
-| Image at fs/2 - fin, no mismatch (dBc) | | -87.4 | -81.2 | -89.3 | |
-| First samples after READY against the settled record (% of 0.5 V) | at most 0.1 (project row) | 0.0037 | 0.037 | 0.031 | met |
-| Image at fs/2 - fin, worst of 20 mismatch seeds, model (dBc) | at most -50 | -63.1 | | | met |
-| Offset spur at fs/2, worst of 20 mismatch seeds, model (dBc) | at most -40 | -43.6 | | | met |
-| Power at 80 MS/s (mW) | at most 5.0 at typical | 4.28 | 2.32 | 7.75 | met |
-| Held error 11 ns after a full-scale step (%) | at most 0.05 at slow | | 0.0085 | | met |
-| Largest held error from 11 ns to 13 ns (%) | at most 0.05 at slow (project row) | | 0.0143 | | met |
-| Output noise, differential (uVrms) | at most 250 | 285.0 | 287.8 | no figure | not met, three recorded attempts |
-| PSRR, 10 mVpp at 1.25 MHz (dB) | at least 45 | 34.0 | 22.4 | 41.7 | not met, four recorded attempts |
-| PD release to READY (ns) | at most 1000 | 815.4 | 815.6 | 815.3 | met |
-| Held error at READY (%) | at most 0.1 | 0.00016 | 0.00090 | 0.00017 | met |
-| Power-down current (uA) | at most 5 at typical (stretch 20 at fast) | 1.49 | | 15.8 | met |
-| Differential loop phase margin (deg) | at least 60 | 71.1 | 69.3 | 74.5 | met |
-| Common-mode loop phase margin (deg) | at least 45 | 96.9 | 98.4 | 97.5 | met |
-| Booster loop phase margin, NMOS / PMOS side (deg) | plan: at least 60 | 70.0 / 61.7 | 67.7 / 66.3 | 73.5 / 63.5 | |
-| Loop gain at 0.30 / 0.55 V per side (dB) | plan: at least 60 | 57.1 / 58.3 | 60.3 / 61.0 | 39.2 / 53.4 | |
-| Bias start-up (ns) | at most 300 | 122.5 | 176.1 | 80.1 | met |
-| Hold end to own bottom-plate rise (ps) | at least 150 (project row) | 6077 | 5988 | 6113 | met |
-| Hold length (ns) | at least 11 (project row) | 12.34 | 12.26 | 12.38 | met |
+| Figure | Conditions | Limit | Typical | Slow | Fast | Source |
+|---|---|---|---|---|---|---|
+| Tone against input (dB) | 19.375 MHz, 1.0 Vppd, 80 MS/s, 128 points | -1.0 to 0.5 | -0.021 | -0.028 | -0.035 | E |
+| SFDR (dBc) | same | at least 60 (stretch 66) | 83.4 | 68.4 | 62.8 | E |
+| SNDR (dB) | same |  | 80.8 | 67.7 | 62.4 | E |
+| Third / second harmonic (dBc) | same |  | -83.4 / -90.0 | -68.4 / -89.3 | -62.8 / -97.7 | E |
+| Image at fs/2 - fin, no mismatch (dBc) | same |  | -87.4 | -81.2 | -89.3 | E |
+| Power (mW) | 80 MS/s | at most 5.0 at typical | 4.28 | 2.32 | 7.75 | E |
+| First 8 samples after READY against the settled record (% of 0.5 V) | same | at most 0.1 (project) | 0.0037 | 0.0370 | 0.0309 | E |
+| Held error 11 ns after a -FS to +FS step (%) |  | at most 0.05 at slow |  | 0.0085 |  | E |
+| Largest held error from 11 ns to the hold's end (%) |  | at most 0.05 at slow (project) |  | 0.0143 |  | E |
+| Image at fs/2 - fin, worst of 20 mismatch seeds (dBc) | model fed by the mismatch bench | at most -50 | -63.2 (seed 20) |  |  | M from E |
+| Offset spur at fs/2, worst of 20 mismatch seeds (dBc) | same | at most -40 | -43.5 (seed 12) |  |  | M from E |
+| Output noise, differential (uVrms) | 125 C, estimate from .noise | at most 250 | 285.0 | 287.8 |  | S |
+| PSRR (dB) | 10 mVpp at 1.25 MHz on VDD, tone on | at least 45 | 34.0 | 22.4 | 41.7 | E |
+| PD release to READY (ns) |  | at most 1000 | 815.4 | 815.6 | 815.3 | E |
+| Held error at READY (%) |  | at most 0.1 | 0.00016 | 0.00090 | 0.00017 | E |
+| Power-down current (uA) | PD high, CLK running | at most 5 at typical (stretch 20 at fast) | 1.49 |  | 15.82 | E |
+| Differential / common-mode loop phase margin (deg) | hold phase, outputs at 0.55 V | at least 60 / 45 | 71.1 / 96.9 | 69.3 / 98.4 | 74.5 / 97.5 | S |
+| Booster loop phase margin, NMOS / PMOS side (deg) |  | plan: at least 60 | 70.0 / 61.7 | 67.7 / 66.3 | 73.5 / 63.5 | S |
+| Loop gain at 0.30 / 0.55 V per side (dB) |  | plan: at least 60 | 57.1 / 58.3 | 60.3 / 61.0 | 39.2 / 53.4 | S |
+| Bias start-up (ns) | supply ramp and PD release, worst | at most 300 | 122.5 | 176.1 | 80.1 | S |
+| Hold length (ns) | each channel | at least 11 (project) | 12.34 | 12.26 | 12.38 | S |
+| Hold end to own bottom-plate rise (ps) |  | at least 150 (project) | 6077 | 5988 | 6113 | S |
+| Model SNDR against transistors (dB) | noise off; model 81.63, transistors 80.84 | at most 1.5 | 0.79 |  |  | M against E |
+| Sequencer bench failures | Icarus, RTL and kit cell models with the model | 0 | 0 |  |  | L |
+| Unknown outputs after reset | Icarus | 0 | 0 |  |  | L |
+| Routing and DRC violations | stock OpenROAD flow | 0 | 0 |  |  | L |
+| Worst setup / hold slack (ns) | slow and fast Liberty, 5 % derate | at least 0 | 9.189 / 0.118 |  |  | L |
 
-The four whole-circuit decks (fft, psrr, wake, powerdown) use trapezoidal integration at reltol 1e-3, chosen by the recorded comparisons in doc/records/runtime.txt. The loop gain at 0.55 V and the booster margins come from the same run's loop bench. The noise bench gives no figure at fast, because ngspice 45 refuses .noise with the KLU solver and the default solver loses the operating point there. The rows that are not met, and the rows whose parts come later (model agreement, the sequencer's stock-flow rows), stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match of 186 devices and 24 ports, and an extracted skew between PBA and PBB of 0.02 ps at every corner against the project's 2 ps (SIGNOFF PASS in the same CI run). Its layout is shown below, drawn by `make layout_view`.
+The four whole-circuit decks (fft, psrr, wake, powerdown) use trapezoidal integration at reltol 1e-3, chosen by the recorded comparisons in doc/records/runtime.txt. The loop gain at 0.55 V and the booster margins come from the same run's loop bench. The noise bench gives no figure at fast, because ngspice 45 refuses .noise with the KLU solver and the default solver loses the operating point there. The rows that are not met (noise and PSRR) and the planted fault that is no longer caught stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match of 186 devices and 24 ports, and an extracted skew between PBA and PBB of 0.02 ps at every corner against the project's 2 ps (SIGNOFF PASS in the same CI run). Its layout is shown below, drawn by `make layout_view`.
 
 ![Sampling core layout](doc/layout_sampling_core.png)
 

@@ -63,11 +63,43 @@ PD resets the sequencer at once, which drops READY, BIAS_EN and SAMPLE_EN and ra
 | CMFB reset | 8 | CMFB_RST falls, SAMPLE_EN rises |
 | sampling before READY | 24 | READY rises |
 
-READY rises {{ready}} after PD falls, 0.3 ns to 0.6 ns after the CLK rise on which channel A takes its twelfth sample (the 23rd of both channels since SAMPLE_EN). The held output of that sample is valid within 0.1 % from 11 ns after that edge. The first sampling edge after READY is channel B's, and the channels then alternate. The fft bench's record starts at the first channel A edge after READY, one period later.
+READY rises 815.4 ns at typical (815.3 ns to 815.6 ns over the corners) after PD falls, 0.3 ns to 0.6 ns after the CLK rise on which channel A takes its twelfth sample (the 23rd of both channels since SAMPLE_EN). The held output of that sample is valid within 0.1 % from 11 ns after that edge. The first sampling edge after READY is channel B's, and the channels then alternate. The fft bench's record starts at the first channel A edge after READY, one period later.
 
 ## 5 Performance
 
-RESULTS_TABLE
+The table below gives every row of the specification and the project's own rows, from the CI run of commit 0c02e85 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on each configuration). The source column says what made each figure: E is transistors, the whole circuit or the signal path with the sampling core from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads; S is block schematics alone; M is the real-number model; L is the logic in Icarus or through the stock OpenROAD flow. The sign-off's own table labels the E figures "on the schematic", because the configuration judges the macro's schematic with the extracted core supplied as one of its cells. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+| Figure | Conditions | Limit | Typical | Slow | Fast | Source |
+|---|---|---|---|---|---|---|
+| Tone against input (dB) | 19.375 MHz, 1.0 Vppd, 80 MS/s, 128 points | -1.0 to 0.5 | -0.021 | -0.028 | -0.035 | E |
+| SFDR (dBc) | same | at least 60 (stretch 66) | 83.4 | 68.4 | 62.8 | E |
+| SNDR (dB) | same |  | 80.8 | 67.7 | 62.4 | E |
+| Third / second harmonic (dBc) | same |  | -83.4 / -90.0 | -68.4 / -89.3 | -62.8 / -97.7 | E |
+| Image at fs/2 - fin, no mismatch (dBc) | same |  | -87.4 | -81.2 | -89.3 | E |
+| Power (mW) | 80 MS/s | at most 5.0 at typical | 4.28 | 2.32 | 7.75 | E |
+| First 8 samples after READY against the settled record (% of 0.5 V) | same | at most 0.1 (project) | 0.0037 | 0.0370 | 0.0309 | E |
+| Held error 11 ns after a -FS to +FS step (%) |  | at most 0.05 at slow |  | 0.0085 |  | E |
+| Largest held error from 11 ns to the hold's end (%) |  | at most 0.05 at slow (project) |  | 0.0143 |  | E |
+| Image at fs/2 - fin, worst of 20 mismatch seeds (dBc) | model fed by the mismatch bench | at most -50 | -63.2 (seed 20) |  |  | M from E |
+| Offset spur at fs/2, worst of 20 mismatch seeds (dBc) | same | at most -40 | -43.5 (seed 12) |  |  | M from E |
+| Output noise, differential (uVrms) | 125 C, estimate from .noise | at most 250 | 285.0 | 287.8 |  | S |
+| PSRR (dB) | 10 mVpp at 1.25 MHz on VDD, tone on | at least 45 | 34.0 | 22.4 | 41.7 | E |
+| PD release to READY (ns) |  | at most 1000 | 815.4 | 815.6 | 815.3 | E |
+| Held error at READY (%) |  | at most 0.1 | 0.00016 | 0.00090 | 0.00017 | E |
+| Power-down current (uA) | PD high, CLK running | at most 5 at typical (stretch 20 at fast) | 1.49 |  | 15.82 | E |
+| Differential / common-mode loop phase margin (deg) | hold phase, outputs at 0.55 V | at least 60 / 45 | 71.1 / 96.9 | 69.3 / 98.4 | 74.5 / 97.5 | S |
+| Booster loop phase margin, NMOS / PMOS side (deg) |  | plan: at least 60 | 70.0 / 61.7 | 67.7 / 66.3 | 73.5 / 63.5 | S |
+| Loop gain at 0.30 / 0.55 V per side (dB) |  | plan: at least 60 | 57.1 / 58.3 | 60.3 / 61.0 | 39.2 / 53.4 | S |
+| Bias start-up (ns) | supply ramp and PD release, worst | at most 300 | 122.5 | 176.1 | 80.1 | S |
+| Hold length (ns) | each channel | at least 11 (project) | 12.34 | 12.26 | 12.38 | S |
+| Hold end to own bottom-plate rise (ps) |  | at least 150 (project) | 6077 | 5988 | 6113 | S |
+| Model SNDR against transistors (dB) | noise off; model 81.63, transistors 80.84 | at most 1.5 | 0.79 |  |  | M against E |
+| Sequencer bench failures | Icarus, RTL and kit cell models with the model | 0 | 0 |  |  | L |
+| Unknown outputs after reset | Icarus | 0 | 0 |  |  | L |
+| Routing and DRC violations | stock OpenROAD flow | 0 | 0 |  |  | L |
+| Worst setup / hold slack (ns) | slow and fast Liberty, 5 % derate | at least 0 | 9.189 / 0.118 |  |  | L |
+
+The noise bench gives no figure at fast, because ngspice 45 refuses .noise with KLU and the default solver loses the operating point there. Over the twenty mismatch seeds the skew between the channels' effective instants is -0.19 ps on average (sigma 3.5 ps), the gain difference -0.0003 % (sigma 0.0032 %) and the offset difference -0.17 mV (sigma 3.6 mV). The drawn sampling core has its own configuration: zero DRC errors, an LVS match of 186 devices and 24 ports and 0.02 ps of extracted skew between PBA and PBB (SIGNOFF PASS in the same run).
 
 ## 6 Curves
 
@@ -75,23 +107,23 @@ The curves below were drawn by committed scripts from the runs that their captio
 
 ![Interleaved spectrum at typical](spectrum_typical.png)
 
-Figure 1. Interleaved spectrum of the whole circuit at typical, 19.375 MHz at 1.0 Vppd, 80 MS/s, 128 samples from the first channel A edge after READY, extracted sampling core ({{run}}, fft bench, drawn by scripts/plot_spectrum.py).
+Figure 1. Interleaved spectrum of the whole circuit at typical, 19.375 MHz at 1.0 Vppd, 80 MS/s, 128 samples from the first channel A edge after READY, extracted sampling core (CI run of commit 0c02e85, fft bench, drawn by scripts/plot_spectrum.py).
 
 ![Held-output settling at typical](settling_typical.png)
 
-Figure 2. Held output of channel A at typical for the eight largest samples of the same record, as the error against its value 12.2 ns after the sampling edge, in % of 0.5 V. The band is the settle row's 0.05 %, and the dashed line marks 11 ns. The kick near 7 ns comes when the other channel's track phase starts. ({{run}}, fft bench, drawn by scripts/plot_settling.py.)
+Figure 2. Held output of channel A at typical for the eight largest samples of the same record, as the error against its value 12.2 ns after the sampling edge, in % of 0.5 V. The band is the settle row's 0.05 %, and the dashed line marks 11 ns. The kick between 6.5 ns and 7.5 ns coincides with the start of the other channel's track phase (CLK falls 6.25 ns after the edge). (CI run of commit 0c02e85, fft bench, drawn by scripts/plot_settling.py.)
 
 ![Model spectrum, 4096 points](model_spectrum_4096.png)
 
-Figure 3. Spectrum of the real-number model at the typical corner's parameters, 4096 points, tone at bin 991 (19.36 MHz), noise on and off ({{model_run}}).
+Figure 3. Spectrum of the real-number model at the typical corner's parameters, 4096 points, tone at bin 991 (19.36 MHz), noise on and off (make model-records on the parameter files of make -j3 model-parameters at commit 0c02e85, doc/records/model.txt).
 
 ![Model SFDR against input level](model_sfdr_level.png)
 
-Figure 4. SFDR and SNDR of the model against input level at typical, 1024 points, tone at bin 247 (19.30 MHz) ({{model_run}}).
+Figure 4. SFDR and SNDR of the model against input level at typical, 1024 points, tone at bin 247 (19.30 MHz) (make model-records on the parameter files of make -j3 model-parameters at commit 0c02e85, doc/records/model.txt).
 
 ![Model SFDR against input frequency](model_sfdr_frequency.png)
 
-Figure 5. SFDR of the model against input frequency over the IF band at each corner's parameters, 1024 points, 1.0 Vppd. The harmonic terms are fitted at 19.375 MHz and held constant over frequency, so the curve shows how the tracking lag and the channel mismatch terms move with frequency and not how the harmonics do ({{model_run}}).
+Figure 5. SFDR of the model against input frequency over the IF band at each corner's parameters, 1024 points, 1.0 Vppd. The harmonic terms are fitted at 19.375 MHz and held constant over frequency, so the curve shows how the tracking lag and the channel mismatch terms move with frequency and not how the harmonics do (make model-records on the parameter files of make -j3 model-parameters at commit 0c02e85, doc/records/model.txt).
 
 ![Sampling core layout](layout_sampling_core.png)
 
@@ -113,16 +145,47 @@ where x is the differential input tracked through a first-order lag tau and take
 | second, third | the same tone run, averaged over both channels |
 | noise | the noise bench (.noise at the track and hold operating points), at the corner's own temperature |
 
-Noise is drawn from a seeded Gaussian source and can be switched off. The third-order term is fitted at 19.375 MHz only and held constant over frequency. The parameters at each corner are given below, from MODEL_PARAMETER_RUN.
+Noise is drawn from a seeded Gaussian source and can be switched off. The third-order term is fitted at 19.375 MHz only and held constant over frequency. The parameters at each corner are given below, from `make -j3 model-parameters` at commit 0c02e85 (the fast corner has no noise term, because the noise bench finds no operating point there).
 
-MODEL_TABLE
+| Term (SI units) | Typical | Slow | Fast |
+|---|---|---|---|
+| gain_a | 0.998916 | 0.999382 | 0.998577 |
+| offset_a | -0.00160116 | -0.00126728 | -0.00194571 |
+| delay_a | -3.08763e-10 | -5.71911e-10 | -2.48866e-10 |
+| tau_a | 3.85701e-10 | 7.0232e-10 | 3.08345e-10 |
+| gain_b | 0.998909 | 0.999363 | 0.998572 |
+| offset_b | -0.00158399 | -0.00126718 | -0.00191711 |
+| delay_b | -3.09117e-10 | -5.73202e-10 | -2.49395e-10 |
+| tau_b | 3.85985e-10 | 7.03301e-10 | 3.08928e-10 |
+| settle | 2.23016e-05 | -8.48643e-05 | 0.000295888 |
+| second | -0.000121965 | 0.000142531 | 5.69664e-05 |
+| third | -0.00111883 | 0.00635501 | -0.0117982 |
+| noise | 0.000242609 | 0.000209695 | 0 |
 
-With its noise off the model agrees with the transistors on SNDR as shown below, from the agree bench of RUN_NAME, which runs the whole circuit's 128-point record at typical in the same command.
 
-AGREE_TABLE
+With its noise off the model agrees with the transistors on SNDR as shown below, from the agree bench of CI run of commit 0c02e85, which runs the whole circuit's 128-point record at typical in the same command.
+
+| Figure, typical, 128 points | Transistors | Model |
+|---|---|---|
+| SNDR (dB) | 80.84 | 81.63 |
+| SFDR (dBc) | 83.36 | 83.12 |
+| Third harmonic (dBc) | -83.36 | -83.12 |
+| Second harmonic (dBc) | -90.00 | -90.32 |
+| Image (dBc) | -87.42 | -93.17 |
+
+The difference of 0.79 dB meets the specification's 1.5 dB.
 
 The mismatch rows use the same model with each seed's gain, offset, instant and lag from the mismatch bench (both channel orders, averaged), at typical.
 
 ## 8 Open items
 
-OPEN
+The items below are open and stand in signoff/pending with their reasons and records.
+
+| Item | Figure | Status |
+|---|---|---|
+| Output noise at 125 C | 285.0 uVrms typical, 287.8 slow, no figure at fast, against 250 | not met after three recorded attempts |
+| PSRR | 34.0 dB typical, 22.4 slow, 41.7 fast, against 45 | not met after four recorded attempts |
+| Planted fault ota_b_bias_swap | image -59.9 dBc at the worst of 20 seeds, not past -50 | listed miss (it moves the offset spur to -38.1 dBc) |
+| Bootstrap on-resistance at ss MOS with bcs passives | 73.1 ohm against the plan's 60 | plan budget missed at a crossing |
+| CI wall time | 57.4 minutes in the run above, against the plan's 45 | plan budget missed |
+| Run time of the fft and psrr records and of a mismatch sample | over the plan's 12, 24 and 1 CPU-minutes | plan budgets missed |
