@@ -37,10 +37,12 @@ def block_folder(folder, name):
     return path
 
 
-def run_deck(folder, name, header, netlist, extra=()):
-    """Writes the bench deck with the supplied cells and starts ngspice on it."""
+def run_deck(folder, name, header, netlist, extra=(), deck=None):
+    """Writes the bench deck (benches/NAME.sp unless given) with the supplied
+    cells into folder/NAME, with the extra lines after its title."""
     path = block_folder(folder, name)
-    deck = mismatch.write_run_deck(path, header, netlist, os.path.join(BENCHES, f"{name}.sp"))
+    deck = mismatch.write_run_deck(path, header, netlist,
+                                   deck or os.path.join(BENCHES, f"{name}.sp"))
     if extra:
         with open(deck) as handle:
             lines = handle.readlines()

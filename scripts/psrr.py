@@ -57,12 +57,10 @@ def write_decks(folder, header, netlist, deck=DECK):
     cells = agree.standard_cells()
     decks = {}
     for name in RECORDS:
-        path = os.path.join(folder, name)
-        os.makedirs(path, exist_ok=True)
-        run_deck = mismatch.write_run_deck(path, header, netlist, deck)
+        _, run_deck = agree.run_deck(folder, name, header, netlist,
+                                     extra=[f".include {cells}"], deck=deck)
         with open(run_deck) as handle:
-            lines = handle.read().replace("$ROOT", ROOT).splitlines(keepends=True)
-        lines.insert(1, f".include {cells}\n")
+            lines = handle.readlines()
 
         index, value = deck_ripple(lines)
         amplitude = psrr_post.ripple_amplitude(value)
