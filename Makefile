@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/twinhold.toml
 CORNER   ?= typical
 
-.PHONY: all python-packages netlist cosim layout layout_view test fft sim sequencer clean \
+.PHONY: all python-packages build netlist cosim layout layout_view test fft sim sequencer clean \
         crossings crossings-fft psrr-scaling psrr-trace reltol-compare sequencer-flow
 .DELETE_ON_ERROR:
 
@@ -28,13 +28,21 @@ PYTHON_PACKAGES := numpy scipy pytest matplotlib
 python-packages:
 	python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
 
+# Everything the benches simulate: leaf netlists, the sequencer's co-simulation
+# library and the drawn sampling core
+build: python-packages netlist cosim layout
+
 # signoff sim exits 1 when a row is missed, which is printed above and is not a
-# failure of this job. A run that made no record still stops at the plot, since
-# signoff empties its run folder first.
-fft: python-packages netlist cosim
+# failure of this job. Any other status (2 for a SIGNOFF ERROR) stops it.
+fft: build
 	@echo "fft: the whole circuit at the typical corner, from PD release through READY and"
 	@echo "     128 samples (2.51 us), on one core; about 10 to 15 minutes"
-	signoff sim $(CONFIG) fft --corner typical || echo "fft: a row is missed at typical, as printed above"
+	@status=0; signoff sim $(CONFIG) fft --corner typical || status=$$?; \
+	case $$status in \
+	    0) ;; \
+	    1) echo "fft: a row is missed at typical, as printed above" ;; \
+	    *) echo "fft: signoff sim failed with exit status $$status"; exit $$status ;; \
+	esac
 	python3 scripts/plot_spectrum.py build/signoff/twinhold.sim.fft/spec/fft/typical/record.csv doc/spectrum_typical.png
 
 # ==============================================================================
@@ -103,14 +111,14 @@ sequencer-flow:
 # One bench at one corner
 # ==============================================================================
 
-sim: netlist cosim
+sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ==============================================================================
 # Tests
 # ==============================================================================
 
-test: python-packages netlist cosim layout
+test: build
 	@echo "test: the scripts' unit tests, then signoff run on each configuration in signoff/;"
 	@echo "      the whole-circuit benches at three corners take about 45 to 50 minutes on 8 cores"
 	python3 -m pytest -q tests
@@ -144,7 +152,7 @@ crossings: $(CROSSING_LOGS)
 crossings-fft: build/crossings/fast_low_supply/fft.log build/crossings/slow_hot/fft.log
 	@grep -H "^row\|error\|Error" $^ || true
 
-build/crossings/%.log: netlist cosim
+build/crossings/%.log: build
 	@mkdir -p $(dir $@)
 	signoff sim $(CROSSING_$(patsubst %/,%,$(dir $*))) $(notdir $*) \
 	    --out build/crossings/$*.run $(LOG_STATUS)
@@ -155,7 +163,7 @@ RIPPLE_1m58 := --at ripple=1.58m
 psrr-scaling: build/psrr_scaling/5m.log build/psrr_scaling/1m58.log
 	@grep -H "psrr\|exit status" $^
 
-build/psrr_scaling/%.log: netlist cosim
+build/psrr_scaling/%.log: build
 	@mkdir -p $(dir $@)
 	signoff sim $(CONFIG) psrr --corner slow $(RIPPLE_$*) --out build/psrr_scaling/$*.run \
 	    $(LOG_STATUS)
@@ -178,7 +186,7 @@ build/trace/signal_path_trace.spice: spice/signal_path.spice
 	    -e 's#^\.include sampling_core\.spice#.include ../../spice/sampling_core.spice#' $< > $@
 	@! grep -qw VDD $@ || { echo "$@: a block still takes VDD"; rm -f $@; exit 1; }
 
-build/trace/%.log: build/trace/signal_path_trace.spice netlist cosim
+build/trace/%.log: build/trace/signal_path_trace.spice build
 	signoff sim signoff/recorded/psrr_trace.toml psrr_trace --corner slow --at trace_$*=1 \
 	    --out build/trace/$*.run $(LOG_STATUS)
 
@@ -193,7 +201,7 @@ COMPARE_LOGS      := $(COMPARE_BENCH:%=build/compare/%_reference.log) \
 reltol-compare: $(COMPARE_LOGS)
 	@grep -H "^$(COMPARE_BENCH)\|exit status" $^
 
-build/compare/twinhold.toml: netlist cosim
+build/compare/twinhold.toml: build
 	rm -rf build/compare/benches build/compare/spice && mkdir -p build/compare
 	cp -r benches spice build/compare/
 	sed -i '/^\.options reltol=1e-3/d' build/compare/benches/whole_circuit.inc
@@ -215,7 +223,7 @@ MISMATCH_RUN := build/signoff/mm/spec/mismatch
 
 .PHONY: mismatch mismatch-table psrr-worst-seed
 
-mismatch: netlist
+mismatch: build
 	signoff sim $(CONFIG) mismatch --corner typical -j 2 --out build/signoff/mm \
 	    || echo "mismatch: a row is missed, as printed above"
 	python3 scripts/mismatch_table.py $(MISMATCH_RUN)
@@ -225,7 +233,7 @@ mismatch-table:
 
 # signoff draws seeds 1 to N for N samples, so the worst seed's PSRR is the
 # last sample of a run of that many.
-psrr-worst-seed: netlist cosim
+psrr-worst-seed: build
 	seed=$$(python3 scripts/mismatch_table.py $(MISMATCH_RUN) --worst image_dbc) && \
 	signoff sim $(CONFIG) psrr --corner typical --samples $$seed -j 2 \
 	    --out build/signoff/psrr_seeds || echo "psrr-worst-seed: a row is missed, as printed above"
@@ -254,7 +262,7 @@ MODEL_PLOTS          := model_spectrum_4096.png model_sfdr_level.png model_sfdr_
 # model_parameters bench (make -j3 model-parameters)
 model-parameters: $(MODEL_CORNERS:%=$(MODEL_PARAMS)/%/twinhold_params.svh)
 
-$(MODEL_PARAMS)/%/twinhold_params.svh: | netlist cosim layout
+$(MODEL_PARAMS)/%/twinhold_params.svh: | build
 	@mkdir -p $(dir $@)
 	signoff sim $(CONFIG) model_parameters --corner $* --out $(MODEL_PARAMS)/$*.run \
 	    > $(MODEL_PARAMS)/$*.log 2>&1 || { cat $(MODEL_PARAMS)/$*.log ; exit 1 ; }

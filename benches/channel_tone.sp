@@ -7,8 +7,10 @@ LUF-TWINHOLD both channels on the fft bench's tone, 64 samples each
 
 * Tolerance of the whole-circuit records. Trapezoidal integration with KLU
 * stopped this run at slow 2.05 us in with a timestep too small, so the run
-* keeps gear and the default solver.
+* keeps gear. With gear, KLU gave the same parameters as the default solver at
+* typical, and a run that fails under KLU is repeated without it.
 .options reltol=1e-3 method=gear
+.options klu
 
 * The operating point is not found at slow without a path to ground from the
 * nodes that have none while the CMFB is in reset (mismatch record, 9).

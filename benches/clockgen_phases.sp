@@ -85,7 +85,9 @@ xnext_b holdb vss cparasitic C=50f
 + v(sela) v(selb) i(vsupply_cg) i(vsupply_sg)
 
 .control
-tran 5p 330n 0 10p uic
+* 20 ps largest step: every phase interval moved by at most 1 ps against
+* 10 ps at the three corners (runtime record, 10)
+tran 10p 330n 0 20p uic
 let half = 0.5 * vecmax(v(clk))
 let failed = 0
 

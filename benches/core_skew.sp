@@ -60,7 +60,9 @@ xinput_b pbb vss cparasitic C=5f
 .save v(clk) v(pba) v(pbb)
 
 .control
-tran 2p 54n 0 2p
+* 5 ps largest step: the skew moved by at most 0.01 ps against 2 ps, and the
+* PBA detour still reads 3.7 to 5.7 ps (runtime record, 10)
+tran 5p 54n 0 5p
 let clk_50 = 0.5 * vecmax(v(clk))
 let pb_50 = 0.5 * vecmax(v(pba))
 

@@ -7,9 +7,11 @@ LUF-TWINHOLD channel gain, offset and sampling instant, both channels
 
 * Looser than the configuration's 1e-4, and trapezoidal in place of its gear,
 * to save CPU time. The recorded mismatch runs compare each change with the
-* setting before it. KLU is not used, because it loses the operating point of
-* some mismatch samples (seed 19 at typical) that the default solver finds.
+* setting before it. KLU finds no operating point for some samples (seed 19 at
+* typical) that the default solver finds, so the bench repeats such a run
+* without the KLU line.
 .options reltol=1e-3 method=trap
+.options klu
 
 * The operating point is not found at slow without a path to ground from the
 * nodes that have none while the CMFB is in reset. With 1e12 ohm, under KLU, the

@@ -19,7 +19,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-tran 100p 2.51u uic
+* A 200 ps largest step in place of the fft record's 100 ps. psrr moved by at
+* most 0.1 dB at the three corners against 100 ps (runtime record, 10).
+tran 200p 2.51u uic
 wrdata psrr.dat v(clk) v(ready) v(holda) v(holdb) v(outap) v(outan) v(outbp) v(outbn)
 .endc
 

@@ -6,7 +6,7 @@ import argparse
 import math
 import os
 import re
-import subprocess
+import signal
 import sys
 from dataclasses import dataclass
 
@@ -198,24 +198,35 @@ def standard_cells():
     return path
 
 
-def block_parameters(folder, vdd, header, netlist, noise=True):
-    """Model parameters from the block runs at the corner of the run."""
+BLOCK_RUNS = ("mismatch", "settle", "channel_tone")
+
+
+def block_decks(folder, header, netlist):
+    """Run decks of the block runs, by name."""
+    return {name: run_deck(folder, name, header, netlist)[1] for name in BLOCK_RUNS}
+
+
+def block_parameters(folder, vdd, header, netlist, noise=True, simulated=False):
+    """Model parameters from the block runs at the corner of the run.
+
+    The block runs are simulated side by side here, unless the caller has
+    already run the decks of block_decks (simulated=True).
+    """
+    if not simulated:
+        mismatch.run_decks(block_decks(folder, header, netlist))
 
     # Tracking time constant of each channel
-    path, deck = run_deck(folder, "mismatch", header, netlist)
-    mismatch.run_ngspice(path, deck)
-    table = records.read_table(os.path.join(path, mismatch.TABLE), mismatch.COLUMNS)
+    table = records.read_table(os.path.join(folder, "mismatch", mismatch.TABLE),
+                               mismatch.COLUMNS)
     ramps = mismatch.measure(table, vdd, mismatch.LEVEL)
 
     # Held value at 11 ns after a full-scale step
-    path, deck = run_deck(folder, "settle", header, netlist)
-    mismatch.run_ngspice(path, deck)
-    settle = settle_ratio(printed_values(os.path.join(path, "run.log"), ("held", "final")))
+    settle = settle_ratio(printed_values(os.path.join(folder, "settle", "run.log"),
+                                         ("held", "final")))
 
     # Gain, instant, offset and harmonics of each channel on the tone
-    path, deck = run_deck(folder, "channel_tone", header, netlist)
-    mismatch.run_ngspice(path, deck)
-    table = records.read_table(os.path.join(path, "channel_tone.dat"), TONE_COLUMNS)
+    table = records.read_table(os.path.join(folder, "channel_tone", "channel_tone.dat"),
+                               TONE_COLUMNS)
     fits = {channel: tone_fit(*tone_samples(table, channel, vdd)) for channel in "ab"}
 
     # Output noise, an estimate from .noise. The noise bench finds no
@@ -280,23 +291,13 @@ def run_agreement():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
 
-    # Whole circuit, started first because it runs longest
+    # Whole circuit and the block runs, side by side
     whole_folder, whole_deck = run_deck(folder, "fft", header, netlist,
                                         extra=[f".include {standard_cells()}"])
-    whole_log = open(os.path.join(whole_folder, "run.log"), "w")
-    whole = subprocess.Popen(["ngspice", "-b", os.path.basename(whole_deck)], cwd=whole_folder,
-                             stdout=whole_log, stderr=subprocess.STDOUT)
-    try:
-        channels, shared, _ = block_parameters(folder, vdd, header, netlist, noise=False)
-    except BaseException:
-        whole.kill()
-        raise
-    finally:
-        status = whole.wait()
-        whole_log.close()
-    if status != 0:
-        raise RecordError(f"ngspice exited with {status} on the whole circuit, see fft/run.log")
-    mismatch.check_log(os.path.join(whole_folder, "run.log"))
+    signal.signal(signal.SIGTERM, mismatch.stop)
+    mismatch.run_decks({"fft": whole_deck, **block_decks(folder, header, netlist)})
+    channels, shared, _ = block_parameters(folder, vdd, header, netlist, noise=False,
+                                           simulated=True)
 
     # Transistor record
     table = records.read_table(os.path.join(whole_folder, "fft.dat"),

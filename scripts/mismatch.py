@@ -105,17 +105,109 @@ def check_log(path):
             raise RecordError(f"ngspice reported '{found.group(0).strip()}', see {path}")
 
 
+# A deck may ask for the KLU solver, which is about a third faster here but
+# finds no operating point for some mismatch samples that the default solver
+# finds (design note 1.47). A run of such a deck that fails is repeated once
+# with the default solver.
+KLU_LINE = re.compile(r"^(\s*\.options?\s+klu\s*)$", re.IGNORECASE | re.MULTILINE)
+KLU_LOG = "run_klu.log"
+
+
+def asks_for_klu(deck):
+    with open(deck) as handle:
+        return bool(KLU_LINE.search(handle.read()))
+
+
+def leave_out_klu(deck):
+    with open(deck) as handle:
+        text = handle.read()
+    with open(deck, "w") as handle:
+        handle.write(KLU_LINE.sub(r"* KLU left out after a failed run: \1", text))
+
+
+def failed(deck, status):
+    if status != 0:
+        return True
+    try:
+        check_log(os.path.join(os.path.dirname(deck), "run.log"))
+    except RecordError:
+        return True
+    return False
+
+
+def stop(number, frame):
+    raise SystemExit(128 + number)
+
+
+def simulate(decks):
+    """Runs every deck in its own ngspice process, all at once, and returns
+    each exit status."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    running = {}
+    statuses = {}
+    try:
+        for name, deck in decks.items():
+            folder = os.path.dirname(deck)
+            log = open(os.path.join(folder, "run.log"), "w")
+            try:
+                process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)],
+                                           cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                           env=environment)
+            except OSError as error:
+                log.close()
+                raise RecordError(f"ngspice cannot start: {error}") from None
+            running[name] = (process, log)
+        for name, (process, _) in running.items():
+            statuses[name] = process.wait()
+    finally:
+        for process, log in running.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+    return statuses
+
+
+def run_decks(decks):
+    """Runs every deck of a name-to-path map in its own ngspice process, all at
+    once, and checks each log. Returns the names of the runs that were repeated
+    with the default solver."""
+    statuses = simulate(decks)
+
+    repeated = {name: deck for name, deck in decks.items()
+                if asks_for_klu(deck) and failed(deck, statuses[name])}
+    for deck in repeated.values():
+        folder = os.path.dirname(deck)
+        os.replace(os.path.join(folder, "run.log"), os.path.join(folder, KLU_LOG))
+        leave_out_klu(deck)
+    if repeated:
+        statuses.update(simulate(repeated))
+
+    problems = []
+    for name, deck in decks.items():
+        where = os.path.join(os.path.basename(os.path.dirname(deck)), "run.log")
+        if statuses[name] != 0:
+            problems.append(f"ngspice exited with {statuses[name]} on the {name} run, "
+                            f"see {where}")
+            continue
+        try:
+            check_log(os.path.join(os.path.dirname(deck), "run.log"))
+        except RecordError as error:
+            problems.append(f"{name} run: {error}")
+    if problems:
+        raise RecordError("; ".join(problems))
+    return sorted(repeated)
+
+
 def run_ngspice(folder, deck):
-    """Runs one deck and returns its CPU time in seconds."""
+    """Runs one deck in folder. Returns its CPU time in seconds, and whether it
+    was repeated with the default solver."""
+    if os.path.dirname(os.path.abspath(deck)) != os.path.abspath(folder):
+        raise RecordError(f"the deck {deck} does not lie in {folder}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
+    repeated = run_decks({os.path.basename(folder): deck})
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if result.returncode != 0:
-        raise RecordError(f"ngspice exited with {result.returncode}, see run.log")
-    check_log(os.path.join(folder, "run.log"))
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), bool(repeated)
 
 
 # ==============================================================================
@@ -286,7 +378,10 @@ def main():
     vdd = records.supply_voltage()
     deck = write_run_deck(folder, os.environ.get("SIGNOFF_HEADER"),
                           os.environ.get("SIGNOFF_NETLIST"))
-    cpu = run_ngspice(folder, deck)
+    cpu, repeated = run_ngspice(folder, deck)
+    if repeated:
+        print("mismatch: the run failed under KLU and was repeated with the default "
+              "solver", file=sys.stderr)
     table = records.read_table(os.path.join(folder, TABLE), COLUMNS)
 
     orders = measure_orders(table, vdd, LEVEL)
@@ -322,6 +417,7 @@ def main():
         ("skew_a_first_ps", skew_a_first),
         ("skew_b_first_ps", skew_b_first),
         ("spice_cpu_s", cpu),
+        ("default_solver", 1.0 if repeated else 0.0),
     ])
 
 

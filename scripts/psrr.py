@@ -7,7 +7,6 @@ import argparse
 import os
 import re
 import signal
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -72,54 +71,6 @@ def write_decks(folder, header, netlist, deck=DECK):
 
 
 # ==============================================================================
-# Simulation
-# ==============================================================================
-
-def stop(number, frame):
-    raise SystemExit(128 + number)
-
-
-def run_records(decks):
-    """Runs every deck in its own ngspice process, all at once, and checks each log."""
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    running = {}
-    statuses = {}
-    try:
-        for name, deck in decks.items():
-            folder = os.path.dirname(deck)
-            log = open(os.path.join(folder, "run.log"), "w")
-            try:
-                process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)],
-                                           cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                           env=environment)
-            except OSError as error:
-                log.close()
-                raise RecordError(f"ngspice cannot start: {error}") from None
-            running[name] = (process, log)
-        for name, (process, _) in running.items():
-            statuses[name] = process.wait()
-    finally:
-        for process, log in running.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
-
-    problems = []
-    for name, deck in decks.items():
-        if statuses[name] != 0:
-            problems.append(f"ngspice exited with {statuses[name]} on the {name} record, "
-                            f"see {name}/run.log")
-            continue
-        try:
-            mismatch.check_log(os.path.join(os.path.dirname(deck), "run.log"))
-        except RecordError as error:
-            problems.append(f"{name} record: {error}")
-    if problems:
-        raise RecordError("; ".join(problems))
-
-
-# ==============================================================================
 # Bench
 # ==============================================================================
 
@@ -129,7 +80,7 @@ def main():
     arguments = parser.parse_args()
 
     # A time-out's SIGTERM must also end both ngspice processes.
-    signal.signal(signal.SIGTERM, stop)
+    signal.signal(signal.SIGTERM, mismatch.stop)
 
     folder = records.run_folder()
     vdd = records.supply_voltage()
@@ -137,7 +88,7 @@ def main():
     decks, amplitude = write_decks(folder, header and os.path.abspath(header),
                                    netlist and os.path.abspath(netlist),
                                    os.path.abspath(arguments.deck))
-    run_records(decks)
+    mismatch.run_decks(decks)
 
     built = {name: psrr_post.read_record(os.path.join(os.path.dirname(deck), TABLE), vdd)
              for name, deck in decks.items()}

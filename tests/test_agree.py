@@ -211,3 +211,107 @@ def test_log_check_tells_figures_from_errors(tmp_path):
         log.write_text("held = 1\n" + text)
         with pytest.raises(RecordError):
             agree.mismatch.check_log(str(log))
+
+
+# ==============================================================================
+# Decks run side by side
+# ==============================================================================
+
+# A stand-in for ngspice that prints its deck as its log, and exits with the
+# status that the deck's first line names. A deck that asks for KLU and holds
+# the words "no operating point under KLU" fails as ngspice does there.
+FAKE_NGSPICE = """#!/bin/sh
+cat "$2"
+if grep -q '^[.]options klu' "$2" && grep -q 'no operating point under KLU' "$2"; then
+    echo "Error: Transient op failed, timestep too small"
+    exit 1
+fi
+exit $(head -n 1 "$2")
+"""
+
+
+def fake_decks(tmp_path, monkeypatch, contents):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text(FAKE_NGSPICE)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{agree.os.environ['PATH']}")
+    decks = {}
+    for name, text in contents.items():
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "run.sp").write_text(text)
+        decks[name] = str(folder / "run.sp")
+    return decks
+
+
+def test_decks_run_side_by_side_and_each_log_is_written(tmp_path, monkeypatch):
+    decks = fake_decks(tmp_path, monkeypatch, {"fft": "0\nheld = 1\n", "settle": "0\nfinal = 2\n"})
+    agree.mismatch.run_decks(decks)
+    assert (tmp_path / "fft" / "run.log").read_text() == "0\nheld = 1\n"
+    assert (tmp_path / "settle" / "run.log").read_text() == "0\nfinal = 2\n"
+
+
+@pytest.mark.parametrize("contents, named", [
+    ({"fft": "0\n", "settle": "1\n"}, "exited with 1 on the settle run"),
+    ({"fft": "3\n", "settle": "0\n"}, "exited with 3 on the fft run"),
+    ({"fft": "0\nError: no such vector v(clk)\n", "settle": "0\n"}, "fft run: ngspice reported"),
+])
+def test_a_failed_deck_among_several_fails_and_is_named(tmp_path, monkeypatch, contents, named):
+    decks = fake_decks(tmp_path, monkeypatch, contents)
+    with pytest.raises(RecordError, match=named):
+        agree.mismatch.run_decks(decks)
+
+
+def test_a_missing_ngspice_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "fft"
+    folder.mkdir()
+    (folder / "run.sp").write_text("0\n")
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    with pytest.raises(RecordError, match="cannot start"):
+        agree.mismatch.run_decks({"fft": str(folder / "run.sp")})
+
+
+def test_a_failed_operating_point_under_klu_is_run_again_without_it(tmp_path, monkeypatch):
+    decks = fake_decks(tmp_path, monkeypatch, {
+        "mismatch": "0\n.options klu\n* no operating point under KLU\nheld = 1\n",
+        "settle": "0\n.options klu\nfinal = 2\n"})
+    assert agree.mismatch.run_decks(decks) == ["mismatch"]
+    assert "Transient op failed" in (tmp_path / "mismatch" / "run_klu.log").read_text()
+    assert "held = 1" in (tmp_path / "mismatch" / "run.log").read_text()
+    assert not agree.mismatch.asks_for_klu(decks["mismatch"])
+    assert agree.mismatch.asks_for_klu(decks["settle"])
+    assert not (tmp_path / "settle" / "run_klu.log").exists()
+
+
+def test_any_failure_under_klu_is_run_again_and_a_second_failure_stands(tmp_path, monkeypatch):
+    decks = fake_decks(tmp_path, monkeypatch, {
+        "mismatch": "0\n.options klu\nError: no such vector v(clk)\n",
+        "settle": "2\n.options klu\n",
+        "channel_tone": "0\n.options klu\nheld = 1\n"})
+    with pytest.raises(RecordError, match="mismatch run: ngspice reported") as failure:
+        agree.mismatch.run_decks(decks)
+    assert "exited with 2 on the settle run" in str(failure.value)
+    assert "channel_tone" not in str(failure.value)
+    for name in ("mismatch", "settle"):
+        assert (tmp_path / name / "run_klu.log").exists()
+        assert not agree.mismatch.asks_for_klu(decks[name])
+    assert not (tmp_path / "channel_tone" / "run_klu.log").exists()
+
+
+def test_without_klu_a_failed_run_is_not_repeated(tmp_path, monkeypatch):
+    decks = fake_decks(tmp_path, monkeypatch, {
+        "mismatch": "0\nError: Transient op failed, timestep too small\n"})
+    with pytest.raises(RecordError, match="mismatch run"):
+        agree.mismatch.run_decks(decks)
+    assert not (tmp_path / "mismatch" / "run_klu.log").exists()
+
+
+def test_one_deck_returns_its_cpu_time_and_whether_it_was_run_again(tmp_path, monkeypatch):
+    decks = fake_decks(tmp_path, monkeypatch, {
+        "mismatch": "0\n.options klu\n* no operating point under KLU\n"})
+    cpu, repeated = agree.mismatch.run_ngspice(str(tmp_path / "mismatch"), decks["mismatch"])
+    assert repeated and cpu >= 0
+    with pytest.raises(RecordError, match="does not lie in"):
+        agree.mismatch.run_ngspice(str(tmp_path), decks["mismatch"])
