@@ -694,3 +694,40 @@ default solver needs the shunt. Fix: the bench keeps trapezoidal integration
 and the shunt and leaves KLU out. Runs: the operating point of sample 19 on
 its own deck from the CI run folder with each solver and shunt setting, and
 the bench's twenty samples at typical afterwards (mismatch record, section 9).
+
+1.48 Main job stopped on a fresh clone
+--------------------------------------
+
+Symptom: ``make`` on a clean clone of commit 45f25b4 with an empty HOME
+stopped in the fft run with "SIGNOFF ERROR: schematic of sampling_core:
+there is no file build/netlist/drawn/bootstrap.spice", printed that a row
+was missed at typical, and then failed at the plot. ``make sim`` had the
+same gap. Cause: the fft and sim targets built the leaf netlists and the
+sequencer's co-simulation library but not the drawn core, and .ci/run built
+the layout itself before the test command, so CI never met the gap. The job
+also took every non-zero status of signoff sim for a missed row. Fix: one
+target, ``make build``, builds everything the benches simulate, and fft,
+sim, test and the recorded-run targets depend on it. .ci/run runs
+``make clean`` and then only the test command. The main job reports exit
+status 1 as a missed row and stops on any other status, such as 2 for a
+SIGNOFF ERROR. Runs: ``make fft CONFIG=signoff/nokit.toml`` (stops with
+"fft: signoff sim failed with exit status 2") and ``make`` on a fresh
+clone of commit 35d3193 with an empty HOME.
+
+1.49 CI over a two-core machine's time
+--------------------------------------
+
+Symptom: .ci/run took 294 CPU-minutes on a clean clone of commit 45f25b4
+(GNU time), so a machine of two cores would need about 147 minutes against
+CI's 120. Cause: the two OTA faults reran the 20-sample image row, about 85
+CPU-minutes between them, and the mismatch samples, the tone deck and the
+psrr records ran on settings chosen before CPU time was counted. Fix: the
+OTA faults are aimed at a project row on the mismatch bench's nominal
+sample (image_deterministic), which also catches ota_b_bias_swap, the
+listed miss of the 20-sample row; the mismatch and tone decks ask for KLU
+and repeat a failed run with the default solver; psrr runs at a 200 ps
+step, clockgen_phases at 20 ps and core_skew at 5 ps; the agree bench runs
+its four simulations side by side. Each change was judged by a recorded
+comparison, and the cheaper settings of the fft record that move its spurs
+by more than 0.2 dB were not kept (runtime record, section 10). Run:
+``/usr/bin/time -v bash .ci/run`` on a clean clone.

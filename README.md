@@ -51,7 +51,7 @@ The table below gives every row of the specification and the project's own rows,
 | Routing and DRC violations | stock OpenROAD flow | 0 | 0 |  |  | L |
 | Worst setup / hold slack (ns) | slow and fast Liberty, 5 % derate | at least 0 | 9.189 / 0.118 |  |  | L |
 
-The four whole-circuit decks (fft, psrr, wake, powerdown) use trapezoidal integration at reltol 1e-3, chosen by the recorded comparisons in doc/records/runtime.txt. The loop gain at 0.55 V and the booster margins come from the same run's loop bench. The noise bench gives no figure at fast, because ngspice 45 refuses .noise with the KLU solver and the default solver loses the operating point there. The rows that are not met (noise and PSRR) and the planted fault that is no longer caught stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match of 186 devices and 24 ports, and an extracted skew between PBA and PBB of 0.02 ps at every corner against the project's 2 ps (SIGNOFF PASS in the same CI run). Its layout is shown below, drawn by `make layout_view`.
+The four whole-circuit decks (fft, psrr, wake, powerdown) use trapezoidal integration at reltol 1e-3, chosen by the recorded comparisons in doc/records/runtime.txt. The loop gain at 0.55 V and the booster margins come from the same run's loop bench. The noise bench gives no figure at fast, because ngspice 45 refuses .noise with the KLU solver and the default solver loses the operating point there. The rows that are not met (noise and PSRR) stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match of 186 devices and 24 ports, and an extracted skew between PBA and PBB of 0.02 ps at every corner against the project's 2 ps (SIGNOFF PASS in the same CI run). Its layout is shown below, drawn by `make layout_view`.
 
 ![Sampling core layout](doc/layout_sampling_core.png)
 
@@ -61,11 +61,11 @@ The spectrum at typical below was drawn by `python3 scripts/plot_spectrum.py` fr
 
 ## 3 Use
 
-The main job runs the whole circuit at the typical corner and prints the interleaved tone, SFDR, SNDR and power, then writes the spectrum plot doc/spectrum_typical.png. It takes about 10 to 15 minutes on one core, and says so before the run starts:
+The main job first builds everything that the benches simulate (`make build`: the leaf netlists, the sequencer's co-simulation library and the drawn sampling core). It then runs the whole circuit at the typical corner, prints the interleaved tone, SFDR, SNDR and power, and writes the spectrum plot doc/spectrum_typical.png. A missed row is reported and the plot is still drawn, but a sign-off error (exit status 2) stops the job. The run takes about 10 to 15 minutes on one core, and says so before it starts:
 
     make
 
-The tests build the leaf netlists, the sequencer's co-simulation library and the sampling core's layout, run the measurement scripts' unit tests, and then the sign-off on every configuration in signoff/ (twinhold.toml for the whole circuit, sampling_core.toml for the drawn core):
+The tests build the same (`make build`), run the measurement scripts' unit tests, and then the sign-off on every configuration in signoff/ (twinhold.toml for the whole circuit, sampling_core.toml for the drawn core):
 
     make test
 
