@@ -712,7 +712,8 @@ sim, test and the recorded-run targets depend on it. .ci/run runs
 status 1 as a missed row and stops on any other status, such as 2 for a
 SIGNOFF ERROR. Runs: ``make fft CONFIG=signoff/nokit.toml`` (stops with
 "fft: signoff sim failed with exit status 2") and ``make`` on a fresh
-clone of commit 35d3193 with an empty HOME.
+clone of commit 35d3193 with an empty HOME (the typical figures and the
+spectrum plot, 9.9 minutes).
 
 1.49 CI over a two-core machine's time
 --------------------------------------
@@ -730,4 +731,6 @@ step, clockgen_phases at 20 ps and core_skew at 5 ps; the agree bench runs
 its four simulations side by side. Each change was judged by a recorded
 comparison, and the cheaper settings of the fft record that move its spurs
 by more than 0.2 dB were not kept (runtime record, section 10). Run:
-``/usr/bin/time -v bash .ci/run`` on a clean clone.
+``/usr/bin/time -v bash .ci/run`` on a clean clone of commit 0de2c4b,
+175.8 CPU-minutes and 25.7 minutes of wall time on 8 cores, still over the
+150 CPU-minutes of the plan.

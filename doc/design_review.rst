@@ -10,8 +10,9 @@ design work. The findings were worked as concrete failing cases by hand, and
 the plan was fixed before the first circuit was drawn. A second reading of the
 fixed plan found one more case (R12). The first whole circuit was then
 reviewed by rerunning its benches (R13 to R19), and the revised plan by
-reading it against the sign-off tool's rules (R20 to R25). No limit of the
-specification was eased by any fix.
+reading it against the sign-off tool's rules (R20 to R25). A review of the
+built specification found, among others, R33 and R34 on the run time of CI
+and on the main job. No limit of the specification was eased by any fix.
 
 2 Findings
 ==========
@@ -287,3 +288,29 @@ from reading the revised plan. Each status names the run that shows it.
        MOS with wcs, outside CI's loop, run by ``make crossings``.
      - crossings record: the bootstrap's on-resistance reaches 73.1 ohm at
        ss MOS with bcs passives, over the 60 ohm budget; listed.
+   * - R33
+     - CI does not fit a machine of two cores: 294 CPU-minutes (GNU time) on
+       a clean clone of commit 45f25b4, and the fault phase reran the
+       20-sample mismatch row twice.
+     - high
+     - The OTA faults are aimed at a project row on the mismatch bench's
+       nominal sample (image_deterministic, at most -70 dBc); KLU in the
+       mismatch and tone decks with the default solver where it fails;
+       psrr at a 200 ps step, clockgen_phases at 20 ps and core_skew at
+       5 ps, each by a recorded comparison; the agree bench runs its
+       simulations side by side.
+     - CI run of commit 0de2c4b: 175.8 CPU-minutes and 25.7 minutes of wall
+       time on 8 cores, fault phase 80 s, faults 4 of 4 caught (runtime
+       record, section 10). Over the plan's 150 CPU-minutes: the
+       whole-circuit records alone take about 130, and their cheaper
+       settings moved the fft record's spurs by more than 0.2 dB. Open.
+   * - R34
+     - The main job fails on a fresh clone: ``make`` did not build the
+       drawn core, and reported the sign-off error as a missed row.
+     - high
+     - One target, ``make build``, behind ``make``, ``make sim`` and
+       ``make test``; .ci/run runs ``make clean`` and then only the test
+       command; the main job stops on any status but a missed row
+       (design note 1.48).
+     - ``make`` on a fresh clone of commit 35d3193 with an empty HOME:
+       the typical figures and the spectrum plot in 9.9 minutes. Met.

@@ -19,7 +19,7 @@ PD  --> [clock gate + synchroniser, kit cells] --> [wake-up sequencer] --> BIAS_
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows, from the CI run of commit 0c02e85 (`signoff run` on each configuration inside `.ci/run`, on a clean clone with an empty HOME; 57.4 minutes of wall time on 8 cores). Source E is transistors with the sampling core from its extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, S block schematics, M the real-number model and L the logic. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures with the ports, timing, model parameters and curves.
+The table below gives every row of the specification and the project's own rows, from the CI run of commit 0de2c4b (`signoff run` on each configuration inside `.ci/run`, on a clean clone with an empty HOME; 25.7 minutes of wall time and 175.8 CPU-minutes on 8 cores). Source E is transistors with the sampling core from its extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, S block schematics, M the real-number model and L the logic. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures with the ports, timing, model parameters and curves.
 
 | Figure | Conditions | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|
@@ -34,8 +34,9 @@ The table below gives every row of the specification and the project's own rows,
 | Largest held error from 11 ns to the hold's end (%) |  | at most 0.05 at slow (project) |  | 0.0143 |  | E |
 | Image at fs/2 - fin, worst of 20 mismatch seeds (dBc) | model fed by the mismatch bench | at most -50 | -63.2 (seed 20) |  |  | M from E |
 | Offset spur at fs/2, worst of 20 mismatch seeds (dBc) | same | at most -40 | -43.5 (seed 12) |  |  | M from E |
+| Image and offset spur, nominal sample without mismatch (dBc) | same | at most -70 / -60 (project) | -105.0 / -95.0 |  |  | M from E |
 | Output noise, differential (uVrms) | 125 C, estimate from .noise | at most 250 | 285.0 | 287.8 |  | S |
-| PSRR (dB) | 10 mVpp at 1.25 MHz on VDD, tone on | at least 45 | 34.0 | 22.4 | 41.7 | E |
+| PSRR (dB) | 10 mVpp at 1.25 MHz on VDD, tone on | at least 45 | 34.1 | 22.4 | 41.8 | E |
 | PD release to READY (ns) |  | at most 1000 | 815.4 | 815.6 | 815.3 | E |
 | Held error at READY (%) |  | at most 0.1 | 0.00016 | 0.00090 | 0.00017 | E |
 | Power-down current (uA) | PD high, CLK running | at most 5 at typical (stretch 20 at fast) | 1.49 |  | 15.82 | E |
@@ -44,14 +45,14 @@ The table below gives every row of the specification and the project's own rows,
 | Loop gain at 0.30 / 0.55 V per side (dB) |  | plan: at least 60 | 57.1 / 58.3 | 60.3 / 61.0 | 39.2 / 53.4 | S |
 | Bias start-up (ns) | supply ramp and PD release, worst | at most 300 | 122.5 | 176.1 | 80.1 | S |
 | Hold length (ns) | each channel | at least 11 (project) | 12.34 | 12.26 | 12.38 | S |
-| Hold end to own bottom-plate rise (ps) |  | at least 150 (project) | 6077 | 5988 | 6113 | S |
+| Hold end to own bottom-plate rise (ps) |  | at least 150 (project) | 6077 | 5987 | 6113 | S |
 | Model SNDR against transistors (dB) | noise off; model 81.63, transistors 80.84 | at most 1.5 | 0.79 |  |  | M against E |
 | Sequencer bench failures | Icarus, RTL and kit cell models with the model | 0 | 0 |  |  | L |
 | Unknown outputs after reset | Icarus | 0 | 0 |  |  | L |
 | Routing and DRC violations | stock OpenROAD flow | 0 | 0 |  |  | L |
 | Worst setup / hold slack (ns) | slow and fast Liberty, 5 % derate | at least 0 | 9.189 / 0.118 |  |  | L |
 
-The four whole-circuit decks (fft, psrr, wake, powerdown) use trapezoidal integration at reltol 1e-3, chosen by the recorded comparisons in doc/records/runtime.txt. The loop gain at 0.55 V and the booster margins come from the same run's loop bench. The noise bench gives no figure at fast, because ngspice 45 refuses .noise with the KLU solver and the default solver loses the operating point there. The rows that are not met (noise and PSRR) stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match of 186 devices and 24 ports, and an extracted skew between PBA and PBB of 0.02 ps at every corner against the project's 2 ps (SIGNOFF PASS in the same CI run). Its layout is shown below, drawn by `make layout_view`.
+The four whole-circuit decks (fft, psrr, wake, powerdown) use trapezoidal integration at reltol 1e-3, and psrr a 200 ps largest step where the others use 100 ps, chosen by the recorded comparisons in doc/records/runtime.txt. The two nominal-sample rows are the project's, for the deterministic image and offset of the plan, and they catch the planted faults on channel B's OTA. The loop gain at 0.55 V and the booster margins come from the same run's loop bench. The noise bench gives no figure at fast, because ngspice 45 refuses .noise with the KLU solver and the default solver loses the operating point there. The rows that are not met (noise and PSRR) stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match of 186 devices and 24 ports, and an extracted skew between PBA and PBB of 0.02 ps at typical and 0.01 ps at slow and fast against the project's 2 ps (SIGNOFF PASS in the same CI run). Its layout is shown below, drawn by `make layout_view`.
 
 ![Sampling core layout](doc/layout_sampling_core.png)
 

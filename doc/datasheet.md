@@ -67,7 +67,7 @@ READY rises 815.4 ns at typical (815.3 ns to 815.6 ns over the corners) after PD
 
 ## 5 Performance
 
-The table below gives every row of the specification and the project's own rows, from the CI run of commit 0c02e85 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on each configuration). The source column says what made each figure: E is transistors, the whole circuit or the signal path with the sampling core from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads; S is block schematics alone; M is the real-number model; L is the logic in Icarus or through the stock OpenROAD flow. The sign-off's own table labels the E figures "on the schematic", because the configuration judges the macro's schematic with the extracted core supplied as one of its cells. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The table below gives every row of the specification and the project's own rows, from the CI run of commit 0de2c4b (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on each configuration). The source column says what made each figure: E is transistors, the whole circuit or the signal path with the sampling core from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads; S is block schematics alone; M is the real-number model; L is the logic in Icarus or through the stock OpenROAD flow. The sign-off's own table labels the E figures "on the schematic", because the configuration judges the macro's schematic with the extracted core supplied as one of its cells. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Figure | Conditions | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|
@@ -82,8 +82,9 @@ The table below gives every row of the specification and the project's own rows,
 | Largest held error from 11 ns to the hold's end (%) |  | at most 0.05 at slow (project) |  | 0.0143 |  | E |
 | Image at fs/2 - fin, worst of 20 mismatch seeds (dBc) | model fed by the mismatch bench | at most -50 | -63.2 (seed 20) |  |  | M from E |
 | Offset spur at fs/2, worst of 20 mismatch seeds (dBc) | same | at most -40 | -43.5 (seed 12) |  |  | M from E |
+| Image and offset spur, nominal sample without mismatch (dBc) | same | at most -70 / -60 (project) | -105.0 / -95.0 |  |  | M from E |
 | Output noise, differential (uVrms) | 125 C, estimate from .noise | at most 250 | 285.0 | 287.8 |  | S |
-| PSRR (dB) | 10 mVpp at 1.25 MHz on VDD, tone on | at least 45 | 34.0 | 22.4 | 41.7 | E |
+| PSRR (dB) | 10 mVpp at 1.25 MHz on VDD, tone on | at least 45 | 34.1 | 22.4 | 41.8 | E |
 | PD release to READY (ns) |  | at most 1000 | 815.4 | 815.6 | 815.3 | E |
 | Held error at READY (%) |  | at most 0.1 | 0.00016 | 0.00090 | 0.00017 | E |
 | Power-down current (uA) | PD high, CLK running | at most 5 at typical (stretch 20 at fast) | 1.49 |  | 15.82 | E |
@@ -92,14 +93,14 @@ The table below gives every row of the specification and the project's own rows,
 | Loop gain at 0.30 / 0.55 V per side (dB) |  | plan: at least 60 | 57.1 / 58.3 | 60.3 / 61.0 | 39.2 / 53.4 | S |
 | Bias start-up (ns) | supply ramp and PD release, worst | at most 300 | 122.5 | 176.1 | 80.1 | S |
 | Hold length (ns) | each channel | at least 11 (project) | 12.34 | 12.26 | 12.38 | S |
-| Hold end to own bottom-plate rise (ps) |  | at least 150 (project) | 6077 | 5988 | 6113 | S |
+| Hold end to own bottom-plate rise (ps) |  | at least 150 (project) | 6077 | 5987 | 6113 | S |
 | Model SNDR against transistors (dB) | noise off; model 81.63, transistors 80.84 | at most 1.5 | 0.79 |  |  | M against E |
 | Sequencer bench failures | Icarus, RTL and kit cell models with the model | 0 | 0 |  |  | L |
 | Unknown outputs after reset | Icarus | 0 | 0 |  |  | L |
 | Routing and DRC violations | stock OpenROAD flow | 0 | 0 |  |  | L |
 | Worst setup / hold slack (ns) | slow and fast Liberty, 5 % derate | at least 0 | 9.189 / 0.118 |  |  | L |
 
-The noise bench gives no figure at fast, because ngspice 45 refuses .noise with KLU and the default solver loses the operating point there. Over the twenty mismatch seeds the skew between the channels' effective instants is -0.19 ps on average (sigma 3.5 ps), the gain difference -0.0003 % (sigma 0.0032 %) and the offset difference -0.17 mV (sigma 3.6 mV). The drawn sampling core has its own configuration: zero DRC errors, an LVS match of 186 devices and 24 ports and 0.02 ps of extracted skew between PBA and PBB (SIGNOFF PASS in the same run).
+The noise bench gives no figure at fast, because ngspice 45 refuses .noise with KLU and the default solver loses the operating point there. Over the twenty mismatch seeds the skew between the channels' effective instants is -0.20 ps on average (sigma 3.5 ps), the gain difference -0.0002 % (sigma 0.0032 %) and the offset difference -0.17 mV (sigma 3.6 mV). The drawn sampling core has its own configuration: zero DRC errors, an LVS match of 186 devices and 24 ports and 0.02 ps of extracted skew between PBA and PBB at typical, 0.01 ps at slow and fast (SIGNOFF PASS in the same run).
 
 ## 6 Curves
 
@@ -179,13 +180,13 @@ The mismatch rows use the same model with each seed's gain, offset, instant and 
 
 ## 8 Open items
 
-The items below are open and stand in signoff/pending with their reasons and records.
+The items below are open and stand in signoff/pending with their reasons and records, as of the CI run of commit 0de2c4b.
 
 | Item | Figure | Status |
 |---|---|---|
 | Output noise at 125 C | 285.0 uVrms typical, 287.8 slow, no figure at fast, against 250 | not met after three recorded attempts |
-| PSRR | 34.0 dB typical, 22.4 slow, 41.7 fast, against 45 | not met after four recorded attempts |
-| Planted fault ota_b_bias_swap | image -59.9 dBc at the worst of 20 seeds, not past -50 | listed miss (it moves the offset spur to -38.1 dBc) |
+| PSRR | 34.1 dB typical, 22.4 slow, 41.8 fast, against 45 | not met after four recorded attempts |
 | Bootstrap on-resistance at ss MOS with bcs passives | 73.1 ohm against the plan's 60 | plan budget missed at a crossing |
-| CI wall time | 57.4 minutes in the run above, against the plan's 45 | plan budget missed |
-| Run time of the fft and psrr records and of a mismatch sample | over the plan's 12, 24 and 1 CPU-minutes | plan budgets missed |
+| CPU time of CI | 175.8 CPU-minutes for .ci/run, against the plan's 150 | plan budget missed |
+| Run time of the fft record and of a mismatch sample | 14.6 CPU-minutes and 74 CPU-seconds, over the plan's 12 and 1 CPU-minutes | plan budgets missed |
+| Truncation tolerance of the signal-path decks | trtol 7 there, 1 in the whole-circuit decks | comparison not run |
