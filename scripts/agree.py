@@ -274,6 +274,7 @@ def run_parameters():
     """The block runs alone, for the model's long records at any corner."""
     folder = records.run_folder()
     vdd = records.supply_voltage()
+    signal.signal(signal.SIGTERM, mismatch.stop)
     channels, shared, notes = block_parameters(folder, vdd, os.environ.get("SIGNOFF_HEADER"),
                                                os.environ.get("SIGNOFF_NETLIST"),
                                                noise="optional")

@@ -5,6 +5,7 @@
 import os
 import re
 import resource
+import signal
 import subprocess
 import sys
 
@@ -376,6 +377,7 @@ LEVEL = 0.433
 def main():
     folder = records.run_folder()
     vdd = records.supply_voltage()
+    signal.signal(signal.SIGTERM, stop)
     deck = write_run_deck(folder, os.environ.get("SIGNOFF_HEADER"),
                           os.environ.get("SIGNOFF_NETLIST"))
     cpu, repeated = run_ngspice(folder, deck)
