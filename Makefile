@@ -120,7 +120,7 @@ sim: build
 
 test: build
 	@echo "test: the scripts' unit tests, then signoff run on each configuration in signoff/;"
-	@echo "      the whole-circuit benches at three corners take about 45 to 50 minutes on 8 cores"
+	@echo "      about 26 minutes on 8 cores and 90 on 2, about 175 CPU-minutes"
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac ; \
