@@ -206,14 +206,9 @@ def block_decks(folder, header, netlist):
     return {name: run_deck(folder, name, header, netlist)[1] for name in BLOCK_RUNS}
 
 
-def block_parameters(folder, vdd, header, netlist, noise=True, simulated=False):
-    """Model parameters from the block runs at the corner of the run.
-
-    The block runs are simulated side by side here, unless the caller has
-    already run the decks of block_decks (simulated=True).
-    """
-    if not simulated:
-        mismatch.run_decks(block_decks(folder, header, netlist))
+def block_parameters(folder, vdd, header, netlist, noise=True):
+    """Model parameters from the block runs at the corner of the run, once the
+    decks of block_decks have run."""
 
     # Tracking time constant of each channel
     table = records.read_table(os.path.join(folder, "mismatch", mismatch.TABLE),
@@ -274,10 +269,11 @@ def run_parameters():
     """The block runs alone, for the model's long records at any corner."""
     folder = records.run_folder()
     vdd = records.supply_voltage()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
     signal.signal(signal.SIGTERM, mismatch.stop)
-    channels, shared, notes = block_parameters(folder, vdd, os.environ.get("SIGNOFF_HEADER"),
-                                               os.environ.get("SIGNOFF_NETLIST"),
-                                               noise="optional")
+    mismatch.run_decks(block_decks(folder, header, netlist))
+    channels, shared, notes = block_parameters(folder, vdd, header, netlist, noise="optional")
     channel_model.write_parameters(os.path.join(folder, channel_model.PARAMETERS),
                                    channels, shared, notes)
     for note in notes:
@@ -297,8 +293,7 @@ def run_agreement():
                                         extra=[f".include {standard_cells()}"])
     signal.signal(signal.SIGTERM, mismatch.stop)
     mismatch.run_decks({"fft": whole_deck, **block_decks(folder, header, netlist)})
-    channels, shared, _ = block_parameters(folder, vdd, header, netlist, noise=False,
-                                           simulated=True)
+    channels, shared, _ = block_parameters(folder, vdd, header, netlist, noise=False)
 
     # Transistor record
     table = records.read_table(os.path.join(whole_folder, "fft.dat"),

@@ -126,14 +126,16 @@ def leave_out_klu(deck):
         handle.write(KLU_LINE.sub(r"* KLU left out after a failed run: \1", text))
 
 
-def failed(deck, status):
+def problem(name, deck, status):
+    """What went wrong in a finished run, or None."""
     if status != 0:
-        return True
+        where = os.path.join(os.path.basename(os.path.dirname(deck)), "run.log")
+        return f"ngspice exited with {status} on the {name} run, see {where}"
     try:
         check_log(os.path.join(os.path.dirname(deck), "run.log"))
-    except RecordError:
-        return True
-    return False
+    except RecordError as error:
+        return f"{name} run: {error}"
+    return None
 
 
 def stop(number, frame):
@@ -176,7 +178,7 @@ def run_decks(decks):
     statuses = simulate(decks)
 
     repeated = {name: deck for name, deck in decks.items()
-                if asks_for_klu(deck) and failed(deck, statuses[name])}
+                if asks_for_klu(deck) and problem(name, deck, statuses[name])}
     for deck in repeated.values():
         folder = os.path.dirname(deck)
         os.replace(os.path.join(folder, "run.log"), os.path.join(folder, KLU_LOG))
@@ -184,17 +186,8 @@ def run_decks(decks):
     if repeated:
         statuses.update(simulate(repeated))
 
-    problems = []
-    for name, deck in decks.items():
-        where = os.path.join(os.path.basename(os.path.dirname(deck)), "run.log")
-        if statuses[name] != 0:
-            problems.append(f"ngspice exited with {statuses[name]} on the {name} run, "
-                            f"see {where}")
-            continue
-        try:
-            check_log(os.path.join(os.path.dirname(deck), "run.log"))
-        except RecordError as error:
-            problems.append(f"{name} run: {error}")
+    problems = [found for found in (problem(name, deck, statuses[name])
+                                    for name, deck in decks.items()) if found]
     if problems:
         raise RecordError("; ".join(problems))
     return sorted(repeated)
