@@ -33,16 +33,16 @@ python-packages:
 build: python-packages netlist cosim layout
 
 # signoff sim exits 1 when a row is missed, which is printed above and is not a
-# failure of this job. Any other status (2 for a SIGNOFF ERROR) stops it.
+# failure of a job that goes on to read the run. Any other status (2 for a
+# SIGNOFF ERROR) stops it. Use as: signoff sim ... $(MISSED_ROW_GOES_ON)
+MISSED_ROW_GOES_ON = || { status=$$?; \
+    if [ $$status -ne 1 ]; then echo "$@: signoff sim failed with exit status $$status"; exit $$status; fi; \
+    echo "$@: a row is missed, as printed above"; }
+
 fft: build
 	@echo "fft: the whole circuit at the typical corner, from PD release through READY and"
 	@echo "     128 samples (2.51 us), on one core; about 10 to 15 minutes"
-	@status=0; signoff sim $(CONFIG) fft --corner typical || status=$$?; \
-	case $$status in \
-	    0) ;; \
-	    1) echo "fft: a row is missed at typical, as printed above" ;; \
-	    *) echo "fft: signoff sim failed with exit status $$status"; exit $$status ;; \
-	esac
+	signoff sim $(CONFIG) fft --corner typical $(MISSED_ROW_GOES_ON)
 	python3 scripts/plot_spectrum.py build/signoff/twinhold.sim.fft/spec/fft/typical/record.csv doc/spectrum_typical.png
 
 # ==============================================================================
@@ -225,7 +225,7 @@ MISMATCH_RUN := build/signoff/mm/spec/mismatch
 
 mismatch: build
 	signoff sim $(CONFIG) mismatch --corner typical -j 2 --out build/signoff/mm \
-	    || echo "mismatch: a row is missed, as printed above"
+	    $(MISSED_ROW_GOES_ON)
 	python3 scripts/mismatch_table.py $(MISMATCH_RUN)
 
 mismatch-table:
@@ -236,7 +236,7 @@ mismatch-table:
 psrr-worst-seed: build
 	seed=$$(python3 scripts/mismatch_table.py $(MISMATCH_RUN) --worst image_dbc) && \
 	signoff sim $(CONFIG) psrr --corner typical --samples $$seed -j 2 \
-	    --out build/signoff/psrr_seeds || echo "psrr-worst-seed: a row is missed, as printed above"
+	    --out build/signoff/psrr_seeds $(MISSED_ROW_GOES_ON)
 
 # ==============================================================================
 # Model records outside CI
