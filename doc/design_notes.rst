@@ -710,7 +710,8 @@ target, ``make build``, builds everything the benches simulate, and fft,
 sim, test and the recorded-run targets depend on it. .ci/run runs
 ``make clean`` and then only the test command. The main job reports exit
 status 1 as a missed row and stops on any other status, such as 2 for a
-SIGNOFF ERROR. Runs: ``make fft CONFIG=signoff/nokit.toml`` (stops with
+SIGNOFF ERROR, and so do ``make mismatch`` and ``make psrr-worst-seed``
+through the same Makefile rule. Runs: ``make fft CONFIG=signoff/nokit.toml`` (stops with
 "fft: signoff sim failed with exit status 2") and ``make`` on a fresh
 clone of commit 35d3193 with an empty HOME (the typical figures and the
 spectrum plot, 9.9 minutes).
