@@ -7,7 +7,7 @@ PDK      := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS    := bootstrap sample_gate clockgen ota cmfb bias
+CELLS    := bootstrap sample_gate bottom_plate clockgen ota cmfb bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/twinhold.toml
 CORNER   ?= typical

@@ -37,11 +37,9 @@ xgate_b clk selb pbb vdd_sg vss sample_gate
 
 * bottom-plate switches and 15 fF of wire on each PB
 vvcmi vcmi 0 0.3
-xbottom_ap vcmi pba vcmi vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
-xbottom_an vcmi pba vcmi vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
+xbottom_a vcmi vcmi pba vcmi vdd vss bottom_plate
 xwire_a pba vss cparasitic C=15f
-xbottom_bp vcmi pbb vcmi vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
-xbottom_bn vcmi pbb vcmi vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
+xbottom_b vcmi vcmi pbb vcmi vdd vss bottom_plate
 xwire_b pbb vss cparasitic C=15f
 
 * ==============================================================================

@@ -1,13 +1,16 @@
 LUF-TWINHOLD settling after a full-scale step, one channel
 * ------------------------------------------------------------------------------
-* settle.sp : -FS to +FS step, held error 11 ns after the sampling edge and its tail
+* settle.sp : -FS to +FS step, held error with the clock running
 * ------------------------------------------------------------------------------
 
 .include ../spice/signal_path.spice
 
 .param vcm=0.55 fs=0.5 tclk=12.5n
-* sampling edge k = 42, ten cycles after SAMPLE_EN
-.param tedge={15n+42*tclk} tstep={tedge-tclk/2} ten={15n+32*tclk+0.5n}
+* Sampling edge k = 54, eleven samples of each channel after the CMFB reset
+* (edge 32), when the outputs have come up from the reset state.
+.param tedge={15n+54*tclk} tstep={tedge-tclk/2} ten={15n+32*tclk+0.5n}
+* clock stop, moved past the run's end for the run with the clock running
+.param tstop={tedge+100p}
 
 * ==============================================================================
 * Supply, references and enables
@@ -29,13 +32,13 @@ vsamp samp_src 0 pwl(0 0 {ten} 0 {ten+50p} {vdd})
 rsamp samp_src sample_en 50
 
 * ==============================================================================
-* Clock, held high from the measured sampling edge on
+* Clock, running or held high from the measured sampling edge on
 * ==============================================================================
 
 * The B source only selects between two bench waveforms, and switches while
 * both are at vdd, so the clock edge itself stays the pulse source's.
 vclkp clk_run 0 pulse(0 {vdd} 15n 50p 50p {tclk/2-50p} {tclk})
-bclk  clk_src 0 v = time < {tedge+100p} ? v(clk_run) : {vdd}
+bclk  clk_src 0 v = time < {tstop} ? v(clk_run) : {vdd}
 rclk  clk_src clk 50
 
 * ==============================================================================
@@ -61,66 +64,104 @@ xlha holda vss cap_cmim w=7u l=7u
 xlhb holdb vss cap_cmim w=7u l=7u
 
 .control
-save outap outan outbp outbn holda holdb
-tran 100p 770n uic
-let diff_a = v(outap) - v(outan)
-let diff_b = v(outbp) - v(outbn)
+save outap outan outbp outbn holda holdb xdut.pha xdut.phb
 set failed = 0
 
-* Edge 42 crosses 50 % at tedge + 25 ps. The held value is read 11 ns later,
-* and the tail up to 13 ns, where the hold phase ends a little after the other
-* channel's sampling edge (12.8 ns at typical). The final value is the one
-* after a long hold, because the clock stays high from edge 42 on.
-let t_held = 551.025e-9
-let t_end = 553.025e-9
-let t_final = 760e-9
+* Edge 54 crosses 50 % at tedge + 25 ps, 690.025 ns.
+let t_edge = 690.025e-9
 
-* the channel that samples at the stopped edge is the one still holding
+* ------------------------------------------------------------------------------
+* Clock stopped: the final value after a long hold
+* ------------------------------------------------------------------------------
+
+tran 100p 910n uic
+let diff_a = v(outap) - v(outan)
+let diff_b = v(outbp) - v(outbn)
 let hold_a = 1e99
 let hold_b = 1e99
 let final_a = 1e99
 let final_b = 1e99
-meas tran hold_a find v(holda) at=760n
-meas tran hold_b find v(holdb) at=760n
-meas tran final_a find diff_a at=760n
-meas tran final_b find diff_b at=760n
+meas tran hold_a find v(holda) at=900n
+meas tran hold_b find v(holdb) at=900n
+meas tran final_a find diff_a at=900n
+meas tran final_b find diff_b at=900n
 if hold_a > 1e98 or hold_b > 1e98 or final_a > 1e98 or final_b > 1e98
   echo "settle: a hold or final value could not be measured"
   set failed = 1
 end
+
+* the channel that samples at the stopped edge is the one still holding
 if hold_a > hold_b
-  let wave = diff_a
   let final = final_a
   let channel_b = 0
+  let high = hold_a
 else
-  let wave = diff_b
   let final = final_b
   let channel_b = 1
+  let high = hold_b
 end
 if abs(hold_a - hold_b) < 0.5 or abs(final) < 0.4
   echo "settle: no channel holds a full-scale step at the end of the run"
   set failed = 1
 end
-
-* error of the held output, in percent of the final value
+let wave = channel_b*(v(outbp) - v(outbn)) + (1 - channel_b)*(v(outap) - v(outan))
 let err = 100*abs(wave - final)/abs(final)
+let stopped_error_pct = 1e99
+meas tran stopped_error_pct find err at=701.025n
+if stopped_error_pct > 1e98
+  echo "settle: the held error with the clock stopped could not be measured"
+  set failed = 1
+end
+setplot const
+let final = tran1.final
+let channel_b = tran1.channel_b
+let stopped_error_pct = tran1.stopped_error_pct
+let phase_high = 0.9*tran1.high
+
+* ------------------------------------------------------------------------------
+* Clock running: the held error at 11 ns and up to the end of the hold
+* ------------------------------------------------------------------------------
+
+* The other channel starts to track 6.25 ns after the edge and kicks the held
+* output. The hold ends as the channel's hold phase starts to fall (90 % of
+* vdd), a little after the other channel's sampling edge. HOLDA and HOLDB are
+* buffered copies of the phase and cross half of vdd about 0.1 ns later, when
+* the flip-around switch is already opening.
+alterparam tstop=1
+reset
+tran 100p 705n uic
+let wave = channel_b*(v(outbp) - v(outbn)) + (1 - channel_b)*(v(outap) - v(outan))
+let phase = channel_b*v(xdut.phb) + (1 - channel_b)*v(xdut.pha)
+let err = 100*abs(wave - final)/abs(final)
+
+let hold_end = 1e99
+meas tran hold_end when phase=$&phase_high fall=last
+let hold_ns = (hold_end - t_edge)*1e9
+if hold_end > 1e98 or hold_ns < 11.5 or hold_ns > 14.5
+  echo "settle: the hold of the measured channel does not end between 11.5 and 14.5 ns"
+  set failed = 1
+end
+
 let held = 1e99
 let error_pct = 1e99
 let tail_error_pct = 1e99
-meas tran held find wave at=551.025n
-meas tran error_pct find err at=551.025n
-meas tran tail_error_pct max err from=551.025n to=553.025n
-if held > 1e98 or error_pct > 1e98 or tail_error_pct > 1e98
+let envelope_pct = 1e99
+meas tran held find wave at=701.025n
+meas tran error_pct find err at=701.025n
+meas tran tail_error_pct max err from=701.025n to=$&hold_end
+meas tran envelope_pct max err from=700.025n to=$&hold_end
+if held > 1e98 or error_pct > 1e98 or tail_error_pct > 1e98 or envelope_pct > 1e98
   echo "settle: the held error could not be measured"
   set failed = 1
 end
 
 * Known answer: the same window on a synthetic error with a 0.3 % bump at
-* 12 ns and 0.9 % bumps at 10 ns and 14 ns, outside the window.
-let tk = (time - 540.025e-9)/0.3e-9
-let known = 0.3*exp(-(tk - 40)^2/2) + 0.9*exp(-(tk - 33.333)^2/2) + 0.9*exp(-(tk - 46.667)^2/2)
+* 12 ns and 0.9 % bumps at 10 ns and at the hold's end plus 1 ns, outside it.
+let tk = (time - t_edge)/0.3e-9
+let tk_end = (hold_end - t_edge)/0.3e-9
+let known = 0.3*exp(-(tk - 40)^2/2) + 0.9*exp(-(tk - 33.333)^2/2) + 0.9*exp(-(tk - tk_end - 3.333)^2/2)
 let known_max = 1e99
-meas tran known_max max known from=551.025n to=553.025n
+meas tran known_max max known from=701.025n to=$&hold_end
 if abs(known_max - 0.3) > 0.01
   echo "settle: known-answer window off: $&known_max % against 0.3 %"
   set failed = 1
@@ -130,7 +171,7 @@ end
 if $failed = 1
   echo "Error: settle: a figure could not be computed, none is printed"
 else
-  print channel_b held final error_pct tail_error_pct
+  print channel_b held final error_pct tail_error_pct envelope_pct stopped_error_pct hold_ns
 end
 .endc
 

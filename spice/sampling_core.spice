@@ -16,9 +16,8 @@ xgateb CLK SELB PBB VDD VSS sample_gate
 * Channel A
 * ==============================================================================
 
-* bottom-plate switches, 8u for about 200 ohm at slow into 1.2 pF + Cp
-xmbap XAP PBA VCMI VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-xmban XAN PBA VCMI VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+* bottom-plate switches, gate boosted above VCMI by a charge of VDD
+xbpa XAP XAN PBA VCMI VDD VSS bottom_plate
 
 * Cs, 4 units of 0.3 pF a side, PLUS (top plate) on the OTA input node
 xcap1 XAP BAP cap_cmim w=14.08u l=14.08u
@@ -43,8 +42,7 @@ xrsta OUTAP OUTAN PRA VDD VSS bootstrap
 * Channel B
 * ==============================================================================
 
-xmbbp XBP PBB VCMI VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-xmbbn XBN PBB VCMI VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+xbpb XBP XBN PBB VCMI VDD VSS bottom_plate
 
 xcbp1 XBP BBP cap_cmim w=14.08u l=14.08u
 xcbp2 XBP BBP cap_cmim w=14.08u l=14.08u
