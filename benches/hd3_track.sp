@@ -4,7 +4,7 @@ hd3_track: third harmonic of the charge sampled by one channel's track path
 * ------------------------------------------------------------------------------
 
 .param fin=19.375meg amp=0.25 vcm=0.55 tchannel=25n twarm=200n tfirst=250n
-.param rsource=50 wbottom=8u
+.param rsource=50
 .csparam fin=fin tchannel=tchannel tfirst=tfirst
 
 * ==============================================================================
@@ -47,8 +47,7 @@ rtrack pt_src pt 100
 xinput_p inp bp pt vdd vss bootstrap
 xinput_n inn bn pt vdd vss bootstrap
 
-xbottom_p xp pb vcmi vss sg13_lv_nmos w={wbottom} l=0.13u ng=4 m=1
-xbottom_n xn pb vcmi vss sg13_lv_nmos w={wbottom} l=0.13u ng=4 m=1
+xbottom xp xn pb vcmi vdd vss bottom_plate
 
 xcap_p1 xp bp cap_cmim w=14.08u l=14.08u m=1
 xcap_p2 xp bp cap_cmim w=14.08u l=14.08u m=1

@@ -30,7 +30,6 @@ ven en 0 {vdd}
 vrst rst 0 0
 vpr pr 0 {(1-hold)*vdd}
 vph ph 0 {hold*vdd}
-vpb pb 0 {(1-hold)*vdd}
 
 xbias en vbp vbpc vbn vbnc vcmi vdd 0 bias
 
@@ -64,9 +63,11 @@ egswn gswn 0 value={hold*(v(fan)+vdd)}
 xsrst outp grst outn 0 sg13_lv_nmos w=48u l=0.13u ng=8 m=1
 egrst grst 0 value={(1-hold)*(v(outn)+vdd)}
 
-* bottom-plate switches as in the sampling core, gate on PB
-xsbp an pb vcmi 0 sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-xsbn ap pb vcmi 0 sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+* bottom-plate switches as in the sampling core, gate boosted to VCMI plus
+* vdd while tracking
+xsbp an gbp vcmi 0 sg13_lv_nmos w=36u l=0.13u ng=9 m=1
+xsbn ap gbp vcmi 0 sg13_lv_nmos w=36u l=0.13u ng=9 m=1
+egbp gbp 0 value={(1-hold)*(v(vcmi)+vdd)}
 
 * Cs as four 0.3 pF units per side, top plate on the OTA input node. OUTP and
 * INP reach the INN side (node an), OUTN and INN the INP side (node ap).

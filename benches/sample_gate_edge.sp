@@ -26,14 +26,12 @@ rselect_b selb_src selb 200
 xgate_a clk sela pba vdd vss sample_gate
 xgate_b clk selb pbb vdd vss sample_gate
 
-* two bottom-plate switches, the clockgen input and 15 fF of wire on each PB
+* the bottom-plate switch cell, the clockgen input and 15 fF of wire on each PB
 vvcmi vcmi 0 0.3
-xbottom_ap vcmi pba vcmi vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
-xbottom_an vcmi pba vcmi vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
+xbottom_a vcmi vcmi pba vcmi vdd vss bottom_plate
 xinput_a pba vss cparasitic C=5f
 xwire_a pba vss cparasitic C=15f
-xbottom_bp vcmi pbb vcmi vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
-xbottom_bn vcmi pbb vcmi vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
+xbottom_b vcmi vcmi pbb vcmi vdd vss bottom_plate
 xinput_b pbb vss cparasitic C=5f
 xwire_b pbb vss cparasitic C=15f
 

@@ -32,12 +32,12 @@ C {lab_pin.sym} 660 0 0 0 {name=l10 sig_type=std_logic lab=G}
 C {lab_pin.sym} 700 30 0 1 {name=l11 sig_type=std_logic lab=BT}
 C {lab_pin.sym} 700 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {bottom plate to VCMI once G is up} 640 45 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 0 0 0 {name=MPRE l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 0 0 0 {name=MPRE l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 1 {name=l13 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1040 30 0 1 {name=l15 sig_type=std_logic lab=BT}
 C {lab_pin.sym} 1040 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {lifts BT to VCMI before G rises} 980 45 0 0 0.16 0.16 {}
+T {holds BT at VCMI while G takes its charge, 1.5 um let BT dip 0.17 V below VSS at fast} 980 45 0 0 0.16 0.16 {}
 T {boost capacitor} -40 120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CB model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 1 {name=l17 sig_type=std_logic lab=T}
@@ -89,32 +89,32 @@ C {lab_pin.sym} 1700 370 0 1 {name=l45 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1700 430 0 1 {name=l46 sig_type=std_logic lab=VSS}
 T {gate wire along both switches} 1660 445 0 0 0.16 0.16 {}
 T {off state} -40 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MGC l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MGC l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l47 sig_type=std_logic lab=G}
 C {lab_pin.sym} -20 600 0 0 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 630 0 1 {name=l49 sig_type=std_logic lab=GM}
 C {lab_pin.sym} 20 600 0 1 {name=l50 sig_type=std_logic lab=VSS}
 T {cascode, keeps MGD below VDD} -40 645 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 600 0 0 {name=MGD l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 600 0 0 {name=MGD l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 570 0 1 {name=l51 sig_type=std_logic lab=GM}
 C {lab_pin.sym} 320 600 0 0 {name=l52 sig_type=std_logic lab=PBN}
 C {lab_pin.sym} 360 630 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 360 600 0 1 {name=l54 sig_type=std_logic lab=VSS}
 T {gate pull-down, its fall sets the sampling instant} 300 645 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 600 0 0 {name=MBOT l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 600 0 0 {name=MBOT l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 570 0 1 {name=l55 sig_type=std_logic lab=BT}
 C {lab_pin.sym} 660 600 0 0 {name=l56 sig_type=std_logic lab=PBN}
 C {lab_pin.sym} 700 630 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 700 600 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {bottom plate to VSS while off} 640 645 0 0 0.16 0.16 {}
+T {BT falls with G, so T-G stays near VDD at the fall} 640 645 0 0 0.16 0.16 {}
 T {enable inverter} -40 720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MENP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MENP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 800 0 0 {name=l60 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 830 0 1 {name=l61 sig_type=std_logic lab=PBN}
 C {lab_pin.sym} 20 800 0 1 {name=l62 sig_type=std_logic lab=VDD}
 T {PBN rise starts the pull-downs} -40 845 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 800 0 0 {name=MENN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 800 0 0 {name=MENN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 770 0 1 {name=l63 sig_type=std_logic lab=PBN}
 C {lab_pin.sym} 320 800 0 0 {name=l64 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 360 830 0 1 {name=l65 sig_type=std_logic lab=VSS}
