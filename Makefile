@@ -63,7 +63,8 @@ build/netlist/%.spice: xschem/%.sch
 # ==============================================================================
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-DRAWN   := build/netlist/drawn/bootstrap.spice build/netlist/drawn/sample_gate.spice
+DRAWN   := build/netlist/drawn/bootstrap.spice build/netlist/drawn/sample_gate.spice \
+           build/netlist/drawn/bottom_plate.spice
 
 layout: build/layout/sampling_core.gds $(DRAWN)
 
@@ -181,7 +182,7 @@ build/trace/signal_path_trace.spice: spice/signal_path.spice
 	    -e 's/^(\+ .* HOLDA HOLDB) VDD VSS$$/\1 VDD_BIAS VDD_CLOCK VDD_CORE VDD_OTA VSS/' \
 	    -e 's/ VDD VSS bias$$/ VDD_BIAS VSS bias/' \
 	    -e 's/ VDD VSS clockgen$$/ VDD_CLOCK VSS clockgen/' \
-	    -e 's/ VDD VSS sampling_core$$/ VDD_CORE VSS sampling_core/' \
+	    -e 's/ VDD VSS GA GB sampling_core$$/ VDD_CORE VSS GA GB sampling_core/' \
 	    -e 's/ VDD VSS (ota|cmfb)$$/ VDD_OTA VSS \1/' \
 	    -e 's#^\.include sampling_core\.spice#.include ../../spice/sampling_core.spice#' $< > $@
 	@! grep -qw VDD $@ || { echo "$@: a block still takes VDD"; rm -f $@; exit 1; }

@@ -37,9 +37,9 @@ xgate_b clk selb pbb vdd_sg vss sample_gate
 
 * bottom-plate switches and 15 fF of wire on each PB
 vvcmi vcmi 0 0.3
-xbottom_a vcmi vcmi pba vcmi vdd vss bottom_plate
+xbottom_a vcmi vcmi pba vcmi vdd vss gate_a bottom_plate
 xwire_a pba vss cparasitic C=15f
-xbottom_b vcmi vcmi pbb vcmi vdd vss bottom_plate
+xbottom_b vcmi vcmi pbb vcmi vdd vss gate_b bottom_plate
 xwire_b pbb vss cparasitic C=15f
 
 * ==============================================================================

@@ -1,4 +1,4 @@
-core_skew: CLK to PBA and CLK to PBB delays of the sampling core
+core_skew: CLK to boosted-gate fall delays of the sampling core
 * ------------------------------------------------------------------------------
 * core_skew.sp : inter-channel skew of the sampling core
 * ------------------------------------------------------------------------------
@@ -36,7 +36,7 @@ vinn inn_src 0 {vcm}
 rinn inn_src inn 50
 
 xcore inp inn vcmi clk sela selb pba pbb phase phase phase phase phase phase
-+ xap xan xbp xbn outap outan outbp outbn vdd vss sampling_core
++ xap xan xbp xbn outap outan outbp outbn vdd vss ga gb sampling_core
 
 * OTA outputs and inputs held at their operating levels
 vout out_src 0 {vcm}
@@ -57,28 +57,32 @@ xinput_b pbb vss cparasitic C=5f
 * Run and figures
 * ==============================================================================
 
-.save v(clk) v(pba) v(pbb)
+.save v(clk) v(ga) v(gb)
 
 .control
-* 5 ps largest step: the skew moved by at most 0.01 ps against 2 ps, and the
-* PBA detour still reads 3.7 to 5.7 ps (runtime record, 10)
-tran 5p 54n 0 5p
+* 5 ps largest step: against 1 ps the skew moved by at most 0.01 ps at typical,
+* and the PBA detour still reads 5.0 to 9.5 ps
+tran 5p 67n 0 5p
 let clk_50 = 0.5 * vecmax(v(clk))
-let pb_50 = 0.5 * vecmax(v(pba))
+let ga_50 = 0.5 * vecmax(v(ga))
+let gb_50 = 0.5 * vecmax(v(gb))
 
-* channel A falls at the CLK rises 1 and 3, channel B at 2 and 4
+* The sampling instant is the fall of each channel's boosted gate, through half
+* of its own high level. Channel A samples at the CLK rises 1, 3 and 5, channel
+* B at 2 and 4. Channel A's first fall is left out because its boost capacitor
+* has not yet reached its steady charge, which made that fall 0.7 ps early.
 let sum_a = 0
 let sum_b = 0
 let failed = 0
-foreach edge 1 2 3 4
+foreach edge 2 3 4 5
   let start = $edge * 12.5n - 4n
   let edge_time = -1
   let fall_time = -1
   meas tran edge_time when v(clk)=$&clk_50 rise=1 from=$&start
   if $edge % 2 = 1
-    meas tran fall_time when v(pba)=$&pb_50 fall=1 from=$&start
+    meas tran fall_time when v(ga)=$&ga_50 fall=1 from=$&start
   else
-    meas tran fall_time when v(pbb)=$&pb_50 fall=1 from=$&start
+    meas tran fall_time when v(gb)=$&gb_50 fall=1 from=$&start
   end
   if edge_time > start & fall_time > edge_time & fall_time < edge_time + 1n
     if $edge % 2 = 1
@@ -88,7 +92,7 @@ foreach edge 1 2 3 4
     end
   else
     let failed = 1
-    echo error: no PB fall at CLK rise $edge
+    echo error: no gate fall at CLK rise $edge
   end
 end
 

@@ -100,7 +100,8 @@ proc device {inst gencell x y parameters} {
 # A leaf is one row of guarded MOS devices and its MIMs, with one M4 track a
 # net below the row. Each device terminal runs down on M3 to its net's track.
 # The tracks of the ports run the whole width of the cell, so a leaf placed
-# anywhere is reached from either side.
+# anywhere is reached from either side. A "-" in the net list leaves its track
+# empty. Each track's span and height are kept in leafTracks.
 set pitch  0.8
 set trackY -1.6
 
@@ -109,7 +110,9 @@ proc track_y {index} {
     return [expr {$trackY - $pitch * $index}]
 }
 
+set leafTracks [dict create]
 proc leaf {cell ports nets devices caps} {
+    global leafTracks
     cellname create $cell
     load $cell
     set risers {}
@@ -224,9 +227,12 @@ proc leaf {cell ports nets devices caps} {
         if {[lsearch $ports $net] >= 0} {
             hwire metal4 $yt 0 $width
             pin $net metal4 0.2 $yt
+            dict set leafTracks "$cell $net" [list 0 $width $yt]
         } elseif {[dict exists $spans $net]} {
             set xs [lsort -real [dict get $spans $net]]
-            hwire metal4 $yt [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]
+            set span [list [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]]
+            hwire metal4 $yt {*}$span
+            dict set leafTracks "$cell $net" [list {*}$span $yt]
         }
     }
     save $cell
@@ -291,10 +297,27 @@ leaf sample_gate {CLK SEL PB VDD VSS} {CLK SEL PB VDD VSS NX NM N1} {
     {mps sg13_lv_pmos 4  0.13 1 NM SEL VDD VDD}
 } {}
 
-leaf bottom_plate {XP XN PB VCMI VSS} {XP XN PB VCMI VSS} {
-    {mbp sg13_lv_nmos 8 0.13 4 XP PB VCMI VSS}
-    {mbn sg13_lv_nmos 8 0.13 4 XN PB VCMI VSS}
-} {}
+# The top plates XP and XN each have an empty track on either side, as in the
+# Cs array, because their tracks run the whole width beside the others.
+leaf bottom_plate {XP XN PB VCMI VDD VSS} {XP - XN - PB VCMI VDD VSS G BT T XT GM PBN} {
+    {mswp  sg13_lv_nmos 36  0.13 9  XP   G   VCMI VSS}
+    {mswn  sg13_lv_nmos 36  0.13 9  XN   G   VCMI VSS}
+    {min   sg13_lv_nmos 4   0.13 1  VCMI G   BT   VSS}
+    {mpre  sg13_lv_nmos 1.5 0.13 1  VCMI PB  BT   VSS}
+    {mchg  sg13_lv_pmos 2   0.13 1  T    G   VDD  T}
+    {mtop  sg13_lv_pmos 5   0.13 1  G    XT  T    T}
+    {mxp   sg13_lv_pmos 0.5 0.13 1  XT   G   T    T}
+    {mxen  sg13_lv_nmos 4   0.13 1  XT   PB  BT   VSS}
+    {mxg   sg13_lv_nmos 1   0.13 1  XT   G   BT   VSS}
+    {mxo   sg13_lv_pmos 1   0.13 1  XT   PB  VDD  VDD}
+    {mgc   sg13_lv_nmos 6   0.13 1  G    VDD GM   VSS}
+    {mgd   sg13_lv_nmos 6   0.13 1  GM   PBN VSS  VSS}
+    {mbot  sg13_lv_nmos 4   0.13 1  BT   PBN VSS  VSS}
+    {menp  sg13_lv_pmos 6   0.13 1  PBN  PB  VDD  VDD}
+    {menn  sg13_lv_nmos 3   0.13 1  PBN  PB  VSS  VSS}
+} {
+    {cb 21 T BT}
+}
 
 # ==============================================================================
 # Sampling core
@@ -475,35 +498,51 @@ foreach yt [dict keys $dummyTracks] {
 }
 
 # ------------------------------------------------------------------------------
-# Bottom-plate switches and sample gates
+# Bottom-plate switches, a sixth row over the bootstraps
 # ------------------------------------------------------------------------------
 
-# Gate B is gate A moved right. Both gates and both switch pairs sit as far
-# from their own PB bus, so PBA and PBB are wired alike.
+# Channel A's leaf ends at the bootstrap column's right edge and channel B's
+# starts at its left edge, so the two are translated copies that meet their
+# buses as the bootstraps do. Each boosted gate G is labelled in the top cell
+# (GA, GB) so that the skew bench can probe it in the extracted netlist.
 lassign [dict get $leafbox bottom_plate] px1 py1 px2 py2
-lassign [dict get $leafbox sample_gate] gx1 gy1 gx2 gy2
-set gateWidth  [expr {$gx2 - $gx1}]
-set plateWidth [expr {$px2 - $px1}]
-set shift [expr {$centreWidth - $gateWidth - 0.8}]
-set xPlateB [expr {$xCentre + $centreWidth - 0.8 - $plateWidth}]
+set plateWidth  [expr {$px2 - $px1}]
+set plateHeight [expr {$py2 - $py1}]
+set yPlateRow   [expr {5 * $bootPitch}]
+set plateOrigin [expr {$yPlateRow - $py1}]
+lassign [dict get $leafTracks "bottom_plate G"] gateStart gateEnd gateTrack
+set yGateTrack  [expr {$plateOrigin + $gateTrack}]
 
-set yPlateSwitch [expr {$yArrayTop + 2.0}]
-set yGate [expr {$yPlateSwitch + ($py2 - $py1) + 2.0}]
-foreach side {A B} x [list $xCentre [expr {$xCentre + $shift}]] xp [list $xCentre $xPlateB] {
-    place bottom_plate bp_[string tolower $side] $xp $yPlateSwitch
-    place sample_gate gate_[string tolower $side] $x $yGate
-    foreach port {XP XN PB VCMI VSS} {
-        set yt [expr {$yPlateSwitch - $py1 + [track_y [lsearch {XP XN PB VCMI VSS} $port]]}]
+foreach side {A B} x [list [expr {$bootWidth - $plateWidth}] $xBootB] {
+    place bottom_plate bp_[string tolower $side] $x $yPlateRow
+    foreach port {XP XN PB VCMI VDD VSS} {
+        set yt [expr {$plateOrigin + [lindex [dict get $leafTracks "bottom_plate $port"] 2]}]
         set net [string map [list XP X${side}P XN X${side}N PB PB${side}] $port]
         if {$side eq "A"} {
-            to_bus_m2 A $net [expr {$xp - 0.3}] $yt
-            hwire metal4 $yt [expr {$xp - 0.3}] [expr {$xp + 0.5}]
+            to_bus_m4 A $net $bootWidth $yt
         } else {
-            set xr [expr {$xp + $plateWidth + 0.3}]
-            to_bus_m2 B $net $xr $yt
-            hwire metal4 $yt [expr {$xr - 0.8}] $xr
+            to_bus_m4 B $net [expr {$x + 0.3}] $yt
         }
     }
+    set xg [expr {$x - $px1 + $gateStart + 0.5}]
+    hwire metal4 $yGateTrack [expr {$xg - 0.3}] [expr {$xg + 0.3}]
+    pin G${side} metal4 $xg $yGateTrack
+}
+set yPlateTop [expr {$yPlateRow + $plateHeight + 1.7}]
+
+# ------------------------------------------------------------------------------
+# Sample gates over the Cs array
+# ------------------------------------------------------------------------------
+
+# Gate B is gate A moved right. Both gates sit as far from their own PB bus,
+# so PBA and PBB are wired alike.
+lassign [dict get $leafbox sample_gate] gx1 gy1 gx2 gy2
+set gateWidth [expr {$gx2 - $gx1}]
+set shift [expr {$centreWidth - $gateWidth - 0.8}]
+
+set yGate [expr {$yArrayTop + 2.0}]
+foreach side {A B} x [list $xCentre [expr {$xCentre + $shift}]] {
+    place sample_gate gate_[string tolower $side] $x $yGate
     foreach port {SEL PB VDD VSS} {
         set yt [expr {$yGate - $gy1 + [track_y [lsearch {CLK SEL PB VDD VSS} $port]]}]
         set net [string map [list SEL SEL${side} PB PB${side}] $port]
@@ -535,7 +574,7 @@ foreach xd [list $xDropA $xDropB] {
     stack $xd $yTee 3 4
 }
 hwire metal4 $yTee [expr {$xDropA - 0.15}] [expr {$xDropB + 0.15}]
-set yTop [expr {$yTee + 3.0}]
+set yTop [expr {max($yTee + 3.0, $yPlateTop)}]
 stack $xEntry $yTee 3 4
 vwire metal3 $xEntry $yTee $yTop
 pin CLK metal3 $xEntry [expr {$yTop - 0.2}]
@@ -554,7 +593,7 @@ foreach net $shared {
     set yJoin [expr {$yJoin - $pitch}]
 }
 
-set yBusTop [expr {max($yTop, 5 * $bootPitch) - 0.5}]
+set yBusTop [expr {$yTop - 0.5}]
 dict for {key ys} $busReach {
     lassign $key side net
     set ys [lsort -real $ys]

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt sampling_core INP INN VCMI CLK SELA SELB PBA PBB PTA PHA PRA PTB PHB PRB
-+ XAP XAN XBP XBN OUTAP OUTAN OUTBP OUTBN VDD VSS
++ XAP XAN XBP XBN OUTAP OUTAN OUTBP OUTBN VDD VSS GA GB
 
 * ==============================================================================
 * Sample gates, translated copies with equal loads
@@ -16,8 +16,9 @@ xgateb CLK SELB PBB VDD VSS sample_gate
 * Channel A
 * ==============================================================================
 
-* bottom-plate switches, gate boosted above VCMI by a charge of VDD
-xbpa XAP XAN PBA VCMI VDD VSS bottom_plate
+* bottom-plate switches, gate boosted above VCMI by a charge of VDD, with the
+* boosted gate brought out to a port because its fall is the sampling instant
+xbpa XAP XAN PBA VCMI VDD VSS GA bottom_plate
 
 * Cs, 4 units of 0.3 pF a side, PLUS (top plate) on the OTA input node
 xcap1 XAP BAP cap_cmim w=14.08u l=14.08u
@@ -42,7 +43,7 @@ xrsta OUTAP OUTAN PRA VDD VSS bootstrap
 * Channel B
 * ==============================================================================
 
-xbpb XBP XBN PBB VCMI VDD VSS bottom_plate
+xbpb XBP XBN PBB VCMI VDD VSS GB bottom_plate
 
 xcbp1 XBP BBP cap_cmim w=14.08u l=14.08u
 xcbp2 XBP BBP cap_cmim w=14.08u l=14.08u

@@ -19,8 +19,9 @@ xclk CLK SAMPLE_EN PBA PBB SELA SELB PTA PHA PRA HOLDA PTB PHB PRB HOLDB VDD VSS
 * Sampling core
 * ==============================================================================
 
+* the boosted gates GA and GB are probe ports and stay open
 xcore INP INN VCMI CLK SELA SELB PBA PBB PTA PHA PRA PTB PHB PRB
-+ XAP XAN XBP XBN OUTAP OUTAN OUTBP OUTBN VDD VSS sampling_core
++ XAP XAN XBP XBN OUTAP OUTAN OUTBP OUTBN VDD VSS GA GB sampling_core
 
 * ==============================================================================
 * Hold amplifiers

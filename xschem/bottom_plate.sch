@@ -13,6 +13,7 @@ C {ipin.sym} -400 80 0 0 {name=p3 lab=PB}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=VCMI}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
+C {opin.sym} -400 240 0 0 {name=p7 lab=G}
 T {switches} -40 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSWP l=0.13u w=36u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=XP}
