@@ -32,21 +32,21 @@ xcn xn vss cap_cmim w=28.2u l=28.2u m=1
 * Cell
 * ==============================================================================
 
-xdut xp xn pb vcmi vdd vss bottom_plate
+xdut xp xn pb vcmi vdd vss gate bottom_plate
 
 * ==============================================================================
 * Run and figures
 * ==============================================================================
 
-.save v(xp) v(xn) v(pb) v(vcmi) v(vdd) v(vss) v(xdut.g) v(xdut.t) v(xdut.bt) v(xdut.xt)
-+ v(xdut.gm) v(xdut.pbn)
+.save v(xp) v(xn) v(pb) v(vcmi) v(vcmi_src) v(vdd) v(vss) v(gate) v(xdut.t) v(xdut.bt)
++ v(xdut.xt) v(xdut.gm) v(xdut.pbn)
 
 .control
 tran 5p 110n 0 5p
 set failed = 0
 
 * boosted gate above VCMI at the end of each of the last three tracks
-let boost = v(xdut.g) - v(vcmi)
+let boost = v(gate) - v(vcmi)
 let boost_vgs_v = 1e99
 foreach start 66n 91n
   let level = 1e99
@@ -66,10 +66,10 @@ foreach start 62n 87n
   let high = 1e99
   let pb_fall = 1e99
   let gate_fall = 1e99
-  meas tran high find v(xdut.g) at=$start
+  meas tran high find v(gate) at=$start
   let gate_half = high/2
   meas tran pb_fall when v(pb)=$&pb_half fall=1 from=$start
-  meas tran gate_fall when v(xdut.g)=$&gate_half fall=1 from=$start
+  meas tran gate_fall when v(gate)=$&gate_half fall=1 from=$start
   if high > 1e98 or pb_fall > 1e98 or gate_fall > 1e98 or gate_fall < pb_fall
     set failed = 1
   else
@@ -80,12 +80,19 @@ foreach start 62n 87n
   end
 end
 
+* largest move of VCMI behind its 100 ohm source, from the charge that the
+* cell takes from it
+let vcmi_move = abs(v(vcmi) - v(vcmi_src))
+let vcmi_move_mv = 1e99
+meas tran vcmi_move_mv max vcmi_move from=50n to=110n
+let vcmi_move_mv = 1e3*vcmi_move_mv
+
 * every device of the cell as name, drain, gate, source
-set table = ( mswp xp xdut.g vcmi mswn xn xdut.g vcmi min vcmi xdut.g xdut.bt )
-set table = ( $table mpre vcmi pb xdut.bt mchg xdut.t xdut.g vdd )
-set table = ( $table mtop xdut.g xdut.xt xdut.t mxp xdut.xt xdut.g xdut.t )
-set table = ( $table mxen xdut.xt pb xdut.bt mxg xdut.xt xdut.g xdut.bt )
-set table = ( $table mxo xdut.xt pb vdd mgc xdut.g vdd xdut.gm )
+set table = ( mswp xp gate vcmi mswn xn gate vcmi )
+set table = ( $table mpre vcmi pb xdut.bt mchg xdut.t gate vdd )
+set table = ( $table mtop gate xdut.xt xdut.t mxp xdut.xt gate xdut.t )
+set table = ( $table mxen xdut.xt pb xdut.bt mxg xdut.xt gate xdut.bt )
+set table = ( $table mxo xdut.xt pb vdd mgc gate vdd xdut.gm )
 set table = ( $table mgd xdut.gm xdut.pbn vss mbot xdut.bt xdut.pbn vss )
 set table = ( $table menp xdut.pbn pb vdd menn xdut.pbn pb vss )
 let devices = $#table / 4
@@ -129,6 +136,7 @@ if $failed = 1
 else
   echo boost_vgs_v = $&boost_vgs_v
   echo gate_delay_ps = $&gate_delay_ps
+  echo vcmi_move_mv = $&vcmi_move_mv
   echo stress_vgs_max_v = $&vgs_max
   echo stress_vgd_max_v = $&vgd_max
   echo stress_vds_max_v = $&vds_max

@@ -47,7 +47,7 @@ rtrack pt_src pt 100
 xinput_p inp bp pt vdd vss bootstrap
 xinput_n inn bn pt vdd vss bootstrap
 
-xbottom xp xn pb vcmi vdd vss bottom_plate
+xbottom xp xn pb vcmi vdd vss gate bottom_plate
 
 xcap_p1 xp bp cap_cmim w=14.08u l=14.08u m=1
 xcap_p2 xp bp cap_cmim w=14.08u l=14.08u m=1

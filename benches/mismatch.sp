@@ -110,12 +110,12 @@ xlha holda vss cap_cmim w=7u l=7u
 xlhb holdb vss cap_cmim w=7u l=7u
 
 .control
-save clk holda holdb outap outan outbp outbn inp_src inn_src xdut.pba xdut.pbb
+save clk holda holdb outap outan outbp outbn inp_src inn_src xdut.ga xdut.gb
 tran 100p 452n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata mismatch.dat v(clk) v(holda) v(holdb) v(outap) v(outan) v(outbp) v(outbn) v(inp_src) v(inn_src) v(xdut.pba) v(xdut.pbb)
+wrdata mismatch.dat v(clk) v(holda) v(holdb) v(outap) v(outan) v(outbp) v(outbn) v(inp_src) v(inn_src) v(xdut.ga) v(xdut.gb)
 .endc
 
 .end

@@ -28,10 +28,10 @@ xgate_b clk selb pbb vdd vss sample_gate
 
 * the bottom-plate switch cell, the clockgen input and 15 fF of wire on each PB
 vvcmi vcmi 0 0.3
-xbottom_a vcmi vcmi pba vcmi vdd vss bottom_plate
+xbottom_a vcmi vcmi pba vcmi vdd vss gate_a bottom_plate
 xinput_a pba vss cparasitic C=5f
 xwire_a pba vss cparasitic C=15f
-xbottom_b vcmi vcmi pbb vcmi vdd vss bottom_plate
+xbottom_b vcmi vcmi pbb vcmi vdd vss gate_b bottom_plate
 xinput_b pbb vss cparasitic C=5f
 xwire_b pbb vss cparasitic C=15f
 

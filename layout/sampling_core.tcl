@@ -298,23 +298,25 @@ leaf sample_gate {CLK SEL PB VDD VSS} {CLK SEL PB VDD VSS NX NM N1} {
 } {}
 
 # The top plates XP and XN each have an empty track on either side, as in the
-# Cs array, because their tracks run the whole width beside the others.
-leaf bottom_plate {XP XN PB VCMI VDD VSS} {XP - XN - PB VCMI VDD VSS G BT T XT GM PBN} {
+# Cs array, because their tracks run the whole width beside the others. VCMI
+# runs between them at equal distance, because the other channel's track start
+# kicks VCMI while this one holds, and an unequal coupling holds the kick as a
+# differential error.
+leaf bottom_plate {XP XN PB VCMI VDD VSS} {VSS - XP - VCMI - XN - PB VDD G BT T XT GM PBN} {
     {mswp  sg13_lv_nmos 36  0.13 9  XP   G   VCMI VSS}
     {mswn  sg13_lv_nmos 36  0.13 9  XN   G   VCMI VSS}
-    {min   sg13_lv_nmos 4   0.13 1  VCMI G   BT   VSS}
-    {mpre  sg13_lv_nmos 1.5 0.13 1  VCMI PB  BT   VSS}
+    {mpre  sg13_lv_nmos 4   0.13 1  VCMI PB  BT   VSS}
     {mchg  sg13_lv_pmos 2   0.13 1  T    G   VDD  T}
     {mtop  sg13_lv_pmos 5   0.13 1  G    XT  T    T}
     {mxp   sg13_lv_pmos 0.5 0.13 1  XT   G   T    T}
     {mxen  sg13_lv_nmos 4   0.13 1  XT   PB  BT   VSS}
     {mxg   sg13_lv_nmos 1   0.13 1  XT   G   BT   VSS}
     {mxo   sg13_lv_pmos 1   0.13 1  XT   PB  VDD  VDD}
-    {mgc   sg13_lv_nmos 6   0.13 1  G    VDD GM   VSS}
-    {mgd   sg13_lv_nmos 6   0.13 1  GM   PBN VSS  VSS}
-    {mbot  sg13_lv_nmos 4   0.13 1  BT   PBN VSS  VSS}
-    {menp  sg13_lv_pmos 6   0.13 1  PBN  PB  VDD  VDD}
-    {menn  sg13_lv_nmos 3   0.13 1  PBN  PB  VSS  VSS}
+    {mgc   sg13_lv_nmos 10  0.13 2  G    VDD GM   VSS}
+    {mgd   sg13_lv_nmos 10  0.13 2  GM   PBN VSS  VSS}
+    {mbot  sg13_lv_nmos 10  0.13 2  BT   PBN VSS  VSS}
+    {menp  sg13_lv_pmos 8   0.13 2  PBN  PB  VDD  VDD}
+    {menn  sg13_lv_nmos 4   0.13 1  PBN  PB  VSS  VSS}
 } {
     {cb 21 T BT}
 }
@@ -350,8 +352,9 @@ load sampling_core
 # columns reach them on M4, the centre column on M2, so the two never cross.
 # Each top plate (OTA input) runs beside its own bottom plate and has an empty
 # track on its other side, to keep the two inputs and the other nets off it.
-set busesA {SELA PBA - XAP BAP - BAN XAN - VCMI OUTAP OUTAN PRA PHA PTA INP INN VDD VSS}
-set busesB {SELB PBB - XBP BBP - BBN XBN - VCMI OUTBP OUTBN PRB PHB PTB INP INN VDD VSS}
+# The VSS bus shields the inner top plate from VCMI.
+set busesA {SELA PBA - XAP BAP - BAN XAN - VSS VCMI OUTAP OUTAN PRA PHA PTA INP INN VDD}
+set busesB {SELB PBB - XBP BBP - BBN XBN - VSS VCMI OUTBP OUTBN PRB PHB PTB INP INN VDD}
 set nbus [llength $busesA]
 
 lassign [dict get $leafbox bootstrap] lx1 ly1 lx2 ly2

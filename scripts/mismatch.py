@@ -30,7 +30,7 @@ LEVEL_TOLERANCE = 0.01
 TABLE = "mismatch.dat"
 COLUMNS = ["time", "v(clk)", "v(holda)", "v(holdb)", "v(outap)", "v(outan)",
            "v(outbp)", "v(outbn)", "v(inp_src)", "v(inn_src)",
-           "v(xdut.pba)", "v(xdut.pbb)"]
+           "v(xdut.ga)", "v(xdut.gb)"]
 
 
 # ==============================================================================
@@ -315,7 +315,14 @@ def measure_channel(table, channel, edges, vdd, level):
     instant = ramp_instant(time, source, edges[2],
                            inputs[0] + (outputs[2] - outputs[0]) / gain)
 
-    gate = records.crossings(time, table[f"v(xdut.pb{channel})"], vdd / 2, rising=False)
+    # The boosted gate is high at VCMI plus most of vdd, and is read at half
+    # of its level before the edge.
+    boosted = table[f"v(xdut.g{channel})"]
+    before = (time > edges[2] - 2e-9) & (time < edges[2])
+    if not np.any(before):
+        raise RecordError(f"channel {channel.upper()} has no bottom-plate gate samples "
+                          f"before its ramp edge at {edges[2]:.4e} s")
+    gate = records.crossings(time, boosted, float(np.max(boosted[before])) / 2, rising=False)
     gate = gate[(gate > edges[2]) & (gate < edges[2] + 1e-9)]
     if len(gate) != 1:
         raise RecordError(f"channel {channel.upper()} has no single bottom-plate gate "

@@ -100,7 +100,7 @@ def synthetic_table(channels, swap_holds=False, swap_outputs=False, falling_ramp
         table[f"v(hold{channel})"] = hold
         table[f"v(out{channel}p)"] = 0.55 + difference / 2
         table[f"v(out{channel}n)"] = 0.55 - difference / 2
-        table[f"v(xdut.pb{channel})"] = gate
+        table[f"v(xdut.g{channel})"] = gate
     if swap_holds:
         table["v(holda)"], table["v(holdb)"] = table["v(holdb)"], table["v(holda)"]
     return table
