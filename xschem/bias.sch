@@ -214,4 +214,22 @@ T {about 6 kohm, 40 uA at typical} 950 3245 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 3200 0 0 {name=C1 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 3170 0 1 {name=l123 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1300 3230 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {about 1 pF of decoupling} 1350 3245 0 0 0.2 0.2 {}
+T {seven units, about 7 pF: each boosted bottom-plate gate draws its charge from VCMI} 1350 3245 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 3400 0 0 {name=C2 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 3370 0 1 {name=l304 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 1700 3430 0 1 {name=l305 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2100 3400 0 0 {name=C3 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 3370 0 1 {name=l306 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 2100 3430 0 1 {name=l307 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2500 3400 0 0 {name=C4 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 3370 0 1 {name=l308 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 2500 3430 0 1 {name=l309 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2900 3400 0 0 {name=C5 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 3370 0 1 {name=l310 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 2900 3430 0 1 {name=l311 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 3300 3400 0 0 {name=C6 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 3300 3370 0 1 {name=l312 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 3300 3430 0 1 {name=l313 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 3700 3400 0 0 {name=C7 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 3700 3370 0 1 {name=l314 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 3700 3430 0 1 {name=l315 sig_type=std_logic lab=VSS}
