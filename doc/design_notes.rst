@@ -735,3 +735,82 @@ by more than 0.2 dB were not kept (runtime record, section 10). Run:
 ``/usr/bin/time -v bash .ci/run`` on a clean clone of commit 0de2c4b,
 175.8 CPU-minutes and 25.7 minutes of wall time on 8 cores, still over the
 150 CPU-minutes of the plan.
+
+1.50 Settle figure read at a zero of the ringing tail
+-----------------------------------------------------
+
+Symptom: the settle bench held CLK high from the measured edge on, so the
+other channel's track start, 6.25 ns later, never kicked the held output.
+With the clock running the held error at slow swung through zero near
+11 ns. Cause: the bench, not the circuit. Fix: the bench reads 11 ns and the
+largest error up to the end of the hold with the clock running, and the
+final value from a second run of the same sample with the clock stopped.
+The measured edge is edge 54, eleven samples of each channel after the CMFB
+reset. The hold ends where the channel's hold phase falls through 90 % of
+VDD: a first version that ended it at HOLDA's half level read 0.167 %,
+because the flip-around switch is already opening there. Runs: ``signoff sim
+signoff/twinhold.toml settle --corner slow`` on the circuit of commit
+79460e2 with the new deck: error_pct 0.0171 %, tail_error_pct 0.0497 %,
+0.0008 % with the clock stopped.
+
+1.51 Bottom-plate switches at 90 mV of overdrive
+------------------------------------------------
+
+Symptom: psrr 22.4 dB at slow, and the effective instant of each channel
+moved 2.6 ps per mV of supply at slow (mismatch bench nominal at 1.08 V and
+1.09 V). Cause: the bottom-plate switches' gates went to VDD with their
+sources at VCMI, so the switches ran at about 90 mV of overdrive at slow and
+set most of a 0.70 ns tracking lag that followed the supply. Fix: one cell a
+channel, bottom_plate, whose two 36 um switches share a gate boosted above
+VCMI by a 0.66 pF MIM charged to VDD, 0.89 V of VGS at slow. The instant
+moved 0.02 and -0.09 ps/mV at slow on the schematic core, psrr read 53.3,
+65.4 and 57.6 dB there, and 38.6, 53.9 and 58.8 dB on the drawn core at
+slow, typical and fast. At 24 um psrr at slow fell to 47.6 dB on the
+schematic core. Runs: mismatch, psrr, settle and fft, recorded with their
+commands in the supply rejection records, section 6.
+
+1.52 Boosted bottom-plate gate over the stress limit
+----------------------------------------------------
+
+Symptom: 1.49 V across the precharge device at fast, then 1.51 V between
+the boost MIM's top plate and the gate. Cause: a 1.5 um precharge let the
+boost MIM's bottom plate dip 0.17 V below VSS while the gate took its
+charge; with a wider pull-down of the gate, the gate fell faster than the
+MIM's bottom plate. Fix: a 4 um precharge and a 10 um bottom-plate
+pull-down on the same enable as the gate's, 1.42 V at fast. Two versions
+that released the bottom plate later, to keep VCMI clear of the
+pull-down, gave 1.59 V and 1.66 V and were not kept. Run: ``signoff sim
+signoff/twinhold.toml bottom_plate --corner fast``.
+
+1.53 Held output kicked through VCMI on the drawn core
+------------------------------------------------------
+
+Symptom: on the drawn core the new cell's settle figures at slow read
+0.069 % and 0.110 % (0.0103 % and 0.0279 % on the schematic core). Cause:
+each boosted gate takes its charge from VCMI through the boost MIM, so at
+slow VCMI stepped down by 57 mV at the other channel's track start and by
+36 mV at its sampling edge, where a follower device gated by the boosted
+gate also joined VCMI to VSS for as long as the gate fell. The drawn core coupled VCMI 4.5 fF more to one top plate than to the
+other, and its top plates carry about 85 fF of wiring. Fix: VCMI is drawn
+between the two top plates of each cell and the VSS bus shields the inner
+top plate from the VCMI bus (0.031 % and 0.076 %); the follower is removed
+and the precharge alone holds the bottom plate (0.068 %); the bias cell's
+VCMI decoupling is raised from 1 pF to about 7 pF (0.0317 % and 0.0520 %).
+The tail is still 0.002 % over its row; it follows VCMI's decoupling and
+not the VCMI wiring, and its path into the held output is not found yet.
+Runs: copies of the extracted settle run with parts of its wiring removed,
+supply rejection records, section 6.5.
+
+1.54 Sampling instants without a name in the extracted core
+-----------------------------------------------------------
+
+Symptom: the boosted gates are internal to the bottom-plate cell, and the
+extracted core is flat, so no bench could measure the instant. Ports GA and
+GB on sampling_core alone failed LVS against the floating schematic nets.
+Cause: the gate was not a port of the cell. Fix: G is the cell's seventh
+port, and GA and GB are ports of the core that the signal path leaves open;
+core_skew measures CLK to each gate's fall through half of its level, on
+the CLK rises 2 to 5, because channel A's first fall comes before its boost
+MIM is charged and read 0.7 ps early. Runs: ``signoff extract
+signoff/sampling_core.toml sampling_core`` and ``signoff run
+signoff/sampling_core.toml``.

@@ -11,8 +11,8 @@ the plan was fixed before the first circuit was drawn. A second reading of the
 fixed plan found one more case (R12). The first whole circuit was then
 reviewed by rerunning its benches (R13 to R19), and the revised plan by
 reading it against the sign-off tool's rules (R20 to R25). A review of the
-built specification found, among others, R33 and R34 on the run time of CI
-and on the main job. No limit of the specification was eased by any fix.
+built specification found, among others, R26 and R29 on supply rejection
+and settling, and R33 and R34 on the run time of CI and on the main job. No limit of the specification was eased by any fix.
 
 2 Findings
 ==========
@@ -288,6 +288,32 @@ from reading the revised plan. Each status names the run that shows it.
        MOS with wcs, outside CI's loop, run by ``make crossings``.
      - crossings record: the bootstrap's on-resistance reaches 73.1 ohm at
        ss MOS with bcs passives, over the 60 ohm budget; listed.
+   * - R26
+     - The bottom-plate switches follow the supply: their gates go to VDD
+       with their sources at VCMI, about 90 mV of overdrive at slow, so the
+       tracking lag moves about 3 ps per mV of ripple and psrr reads 22.4,
+       34.1 and 41.8 dB at slow, typical and fast.
+     - high
+     - A bottom-plate cell whose two switches share a gate boosted above
+       VCMI by a MIM charged to VDD, the instant still set by the PB fall;
+       VCMI drawn between the top plates and decoupled by about 7 pF
+       (design notes 1.51 to 1.53).
+     - psrr on the drawn core 38.61, 53.86 and 58.80 dB at slow, typical
+       and fast; mismatch bench at VDD and VDD + 10 mV: 0.42 and 0.12 ps/mV
+       at slow on the drawn core, 0.02 and -0.09 on the schematic core
+       (supply rejection records, section 6). Met at typical and fast, open
+       at slow.
+   * - R29
+     - The settle bench stops CLK at the measured edge, so the other
+       channel's track start never kicks the held output and the 11 ns
+       reading can fall near a zero of the tail.
+     - medium
+     - The bench reads 11 ns and the tail with the clock running, the final
+       value from a second run with the clock stopped, at edge 54, and ends
+       the hold where the hold phase starts to fall (design note 1.50).
+     - settle at slow on the circuit of commit 79460e2: 0.0171 % and
+       0.0497 %; on the kept circuit: 0.0317 % and 0.0520 %. The settle row
+       is met, the tail row is open by 0.002 %.
    * - R33
      - CI does not fit a machine of two cores: 294 CPU-minutes (GNU time) on
        a clean clone of commit 45f25b4, and the fault phase reran the

@@ -2,7 +2,7 @@
 
 LUF-TWINHOLD is a two-channel time-interleaved track-and-hold macro for the IHP SG13G2 process, built on sg13_lv devices and one 1.08 V to 1.32 V supply. It feeds the IF converter of a digital-IF receiver in an automotive V2X radio chip. Channels A and B sample on alternate rising edges of the 80 MHz master clock, so the macro delivers 80 MS/s from two 40 MS/s channels. Each channel is a bottom-plate sampled flip-around stage with constant-VGS bootstrapped switches, held on a fully differential folded-cascode OTA with switched-capacitor common-mode feedback for at least 11 ns after its sampling edge.
 
-Both sampling instants come from CLK rising edges through two identical NOR gates, one for each channel, so channel timing skew is set by two matched gates rather than by the divider. Each channel's track, hold and reset phases are derived from its own bottom-plate phase, and its hold phase ends on the other channel's sampling edge.
+Both sampling instants come from CLK rising edges through two identical NOR gates, one for each channel, so channel timing skew is set by two matched gates rather than by the divider. Each NOR gate drives its channel's bottom-plate cell, whose two switches share a gate boosted above VCMI by a MIM charged to VDD, so their on-resistance no longer rests on a small overdrive that follows the supply. The fall of that boosted gate is the sampling instant. Each channel's track, hold and reset phases are derived from its own bottom-plate phase, and its hold phase ends on the other channel's sampling edge.
 
 The OTA's cascodes are gain-boosted on both sides, and each booster loop is shown stable on its own in the loop bench. The sampling core (bootstrapped switches, sample gates, bottom-plate switches and the common-centroid Cs array) is drawn by a Magic Tcl script, and every bench simulates its extracted netlist. After PD is released, the sequencer releases the bias for 32 cycles, holds the CMFB in reset for 8, lets both channels sample for 24, and then raises READY, 66 cycles after the release.
 

@@ -40,7 +40,7 @@ Noise is given at 125 C at every corner. The crossings (ff at 1.08 V and 125 C, 
 
 ### 4.1 Sampling and hold
 
-A channel tracks while its bottom-plate phase PB is high, from the CLK fall before its sampling edge, and samples when PB falls after the CLK rise. The phases of one channel, measured by the clockgen bench at typical, are given below against the fall of its PB.
+A channel tracks while its bottom-plate phase PB is high, from the CLK fall before its sampling edge, and samples when PB falls after the CLK rise. PB drives the channel's bottom-plate cell, whose boosted gate falls about 60 ps to 110 ps after PB (fast to slow), and that fall is the sampling instant. The phases of one channel, measured by the clockgen bench at typical, are given below against the fall of its PB.
 
 | Event | Time after PB falls |
 |---|---|
