@@ -112,10 +112,12 @@ if stopped_error_pct > 1e98
   echo "settle: the held error with the clock stopped could not be measured"
   set failed = 1
 end
+* Kept in the constants plot under names of their own, so that the second run
+* makes its own vectors of the printed names and print gives them bare.
 setplot const
-let final = tran1.final
-let channel_b = tran1.channel_b
-let stopped_error_pct = tran1.stopped_error_pct
+let run1_final = tran1.final
+let run1_channel_b = tran1.channel_b
+let run1_stopped = tran1.stopped_error_pct
 let phase_high = 0.9*tran1.high
 
 * ------------------------------------------------------------------------------
@@ -130,6 +132,9 @@ let phase_high = 0.9*tran1.high
 alterparam tstop=1
 reset
 tran 100p 705n uic
+let final = run1_final
+let channel_b = run1_channel_b
+let stopped_error_pct = run1_stopped
 let wave = channel_b*(v(outbp) - v(outbn)) + (1 - channel_b)*(v(outap) - v(outan))
 let phase = channel_b*v(xdut.phb) + (1 - channel_b)*v(xdut.pha)
 let err = 100*abs(wave - final)/abs(final)
