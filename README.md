@@ -19,34 +19,34 @@ PD  --> [clock gate + synchroniser, kit cells] --> [wake-up sequencer] --> BIAS_
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows, from the CI run of commit 0de2c4b (`signoff run` on each configuration inside `.ci/run`, on a clean clone with an empty HOME; 25.7 minutes of wall time and 175.8 CPU-minutes on 8 cores). Source E is transistors with the sampling core from its extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, S block schematics, M the real-number model and L the logic. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures with the ports, timing, model parameters and curves.
+The table below gives every row of the specification and the project's own rows, from the CI run of commit 2d5c94b (`signoff run` on each configuration inside `.ci/run`, on a clean clone with an empty HOME; 30.8 minutes of wall time and 211.3 CPU-minutes on 8 cores). Source E is transistors with the sampling core from its extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, S block schematics, M the real-number model and L the logic. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures with the ports, timing, model parameters and curves.
 
 | Figure | Conditions | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|
-| Tone against input (dB) | 19.375 MHz, 1.0 Vppd, 80 MS/s, 128 points | -1.0 to 0.5 | -0.021 | -0.028 | -0.035 | E |
-| SFDR (dBc) | same | at least 60 (stretch 66) | 83.4 | 68.4 | 62.8 | E |
-| SNDR (dB) | same |  | 80.8 | 67.7 | 62.4 | E |
-| Third / second harmonic (dBc) | same |  | -83.4 / -90.0 | -68.4 / -89.3 | -62.8 / -97.7 | E |
-| Image at fs/2 - fin, no mismatch (dBc) | same |  | -87.4 | -81.2 | -89.3 | E |
-| Power (mW) | 80 MS/s | at most 5.0 at typical | 4.28 | 2.32 | 7.75 | E |
-| First 8 samples after READY against the settled record (% of 0.5 V) | same | at most 0.1 (project) | 0.0037 | 0.0370 | 0.0309 | E |
-| Held error 11 ns after a -FS to +FS step (%) |  | at most 0.05 at slow |  | 0.0085 |  | E |
-| Largest held error from 11 ns to the hold's end (%) |  | at most 0.05 at slow (project) |  | 0.0143 |  | E |
-| Image at fs/2 - fin, worst of 20 mismatch seeds (dBc) | model fed by the mismatch bench | at most -50 | -63.2 (seed 20) |  |  | M from E |
-| Offset spur at fs/2, worst of 20 mismatch seeds (dBc) | same | at most -40 | -43.5 (seed 12) |  |  | M from E |
-| Image and offset spur, nominal sample without mismatch (dBc) | same | at most -70 / -60 (project) | -105.0 / -95.0 |  |  | M from E |
-| Output noise, differential (uVrms) | 125 C, estimate from .noise | at most 250 | 285.0 | 287.8 |  | S |
-| PSRR (dB) | 10 mVpp at 1.25 MHz on VDD, tone on | at least 45 | 34.1 | 22.4 | 41.8 | E |
+| Tone against input (dB) | 19.375 MHz, 1.0 Vppd, 80 MS/s, 128 points | -1.0 to 0.5 | -0.018 | -0.017 | -0.035 | E |
+| SFDR (dBc) | same | at least 60 (stretch 66) | 91.7 | 77.7 | 63.2 | E |
+| SNDR (dB) | same |  | 88.9 | 77.4 | 62.8 | E |
+| Third / second harmonic (dBc) | same |  | -91.7 / -126.3 | -77.7 / -95.5 | -63.2 / -103.1 | E |
+| Image at fs/2 - fin, no mismatch (dBc) | same |  | -101.9 | -94.0 | -100.6 | E |
+| Power (mW) | 80 MS/s | at most 5.0 at typical | 4.34 | 2.37 | 7.82 | E |
+| First 8 samples after READY against the settled record (% of 0.5 V) | same | at most 0.1 (project) | 0.0018 | 0.0093 | 0.0275 | E |
+| Held error 11 ns after a -FS to +FS step (%) |  | at most 0.05 at slow |  | 0.0317 |  | E |
+| Largest held error from 11 ns to the hold's end (%) |  | at most 0.05 at slow (project) |  | 0.0520 |  | E |
+| Image at fs/2 - fin, worst of 20 mismatch seeds (dBc) | model fed by the mismatch bench | at most -50 | -75.8 (seed 13) |  |  | M from E |
+| Offset spur at fs/2, worst of 20 mismatch seeds (dBc) | same | at most -40 | -41.4 (seed 17) |  |  | M from E |
+| Image and offset spur, nominal sample without mismatch (dBc) | same | at most -70 / -60 (project) | -88.4 / -96.8 |  |  | M from E |
+| Output noise, differential (uVrms) | 125 C, estimate from .noise | at most 250 | 284.5 | 287.6 |  | S |
+| PSRR (dB) | 10 mVpp at 1.25 MHz on VDD, tone on | at least 45 | 53.9 | 38.6 | 58.8 | E |
 | PD release to READY (ns) |  | at most 1000 | 815.4 | 815.6 | 815.3 | E |
-| Held error at READY (%) |  | at most 0.1 | 0.00016 | 0.00090 | 0.00017 | E |
-| Power-down current (uA) | PD high, CLK running | at most 5 at typical (stretch 20 at fast) | 1.49 |  | 15.82 | E |
+| Held error at READY (%) |  | at most 0.1 | 0.00059 | 0.00182 | 0.00054 | E |
+| Power-down current (uA) | PD high, CLK running | at most 5 at typical (stretch 20 at fast) | 1.49 |  | 16.14 | E |
 | Differential / common-mode loop phase margin (deg) | hold phase, outputs at 0.55 V | at least 60 / 45 | 71.1 / 96.9 | 69.3 / 98.4 | 74.5 / 97.5 | S |
 | Booster loop phase margin, NMOS / PMOS side (deg) |  | plan: at least 60 | 70.0 / 61.7 | 67.7 / 66.3 | 73.5 / 63.5 | S |
 | Loop gain at 0.30 / 0.55 V per side (dB) |  | plan: at least 60 | 57.1 / 58.3 | 60.3 / 61.0 | 39.2 / 53.4 | S |
 | Bias start-up (ns) | supply ramp and PD release, worst | at most 300 | 122.5 | 176.1 | 80.1 | S |
 | Hold length (ns) | each channel | at least 11 (project) | 12.34 | 12.26 | 12.38 | S |
-| Hold end to own bottom-plate rise (ps) |  | at least 150 (project) | 6077 | 5987 | 6113 | S |
-| Model SNDR against transistors (dB) | noise off; model 81.63, transistors 80.84 | at most 1.5 | 0.79 |  |  | M against E |
+| Hold end to own bottom-plate rise (ps) |  | at least 150 (project) | 6079 | 5989 | 6115 | S |
+| Model SNDR against transistors (dB) | noise off; model 88.63, transistors 88.90 | at most 1.5 | 0.26 |  |  | M against E |
 | Sequencer bench failures | Icarus, RTL and kit cell models with the model | 0 | 0 |  |  | L |
 | Unknown outputs after reset | Icarus | 0 | 0 |  |  | L |
 | Routing and DRC violations | stock OpenROAD flow | 0 | 0 |  |  | L |
