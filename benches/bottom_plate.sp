@@ -85,6 +85,9 @@ end
 let vcmi_move = abs(v(vcmi) - v(vcmi_src))
 let vcmi_move_mv = 1e99
 meas tran vcmi_move_mv max vcmi_move from=50n to=110n
+if vcmi_move_mv > 1e98
+  set failed = 1
+end
 let vcmi_move_mv = 1e3*vcmi_move_mv
 
 * every device of the cell as name, drain, gate, source
