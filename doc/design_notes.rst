@@ -814,3 +814,28 @@ the CLK rises 2 to 5, because channel A's first fall comes before its boost
 MIM is charged and read 0.7 ps early. Runs: ``signoff extract
 signoff/sampling_core.toml sampling_core`` and ``signoff run
 signoff/sampling_core.toml``.
+
+1.55 Input bootstraps weakened by their own wiring on the drawn core
+--------------------------------------------------------------------
+
+Symptom: psrr 38.6 dB at slow on the drawn core against 53.3 dB on the
+schematic core, with the boosted bottom-plate switches of 1.51 in both.
+Cause: in the drawn bootstrap cell the boosted gate carries 41 fF of
+wiring, the boost MIM's top plate 26 fF and its bottom plate 41 fF, where
+the schematic estimated 6 fF and 4 fF. The 0.45 pF MIM shares its charge
+with that wiring, so the switch's gate drive falls: the bootstrap_ron
+bench with those loads read 137.8 ohm at slow and 0.85 V against 56.2 ohm,
+and its lag into 1.45 pF moved 1.19 ps per mV of supply there against
+0.32. psrr at slow read 51.1 dB with the wiring of the input bootstraps
+taken out of the extracted netlist, 50.5 dB with all wiring taken out and
+38.8 dB with only the wiring to VDD taken out, so the path is the boost
+and not a coupling from the supply. Fix: the schematic's wire estimates
+are the extracted loads (41 fF, 28 fF and 44 fF), and the boost MIM grows
+from 17.3 um to 22 um (0.73 pF): 56.8 ohm at slow and 0.85 V, about
+0.33 ps/mV. A 23 um MIM gave 49.9 ohm but 1.439 V across MGC at fast,
+24.5 um 1.468 V. With 22 um, MGC, the cascode above the gate's pull-down,
+saw 1.448 V at slow and 1.452 V at ff MOS with wcs passives, so it grows
+from 3 um to 4 um: 1.406 V and 1.412 V. Runs: psrr.py
+at slow on edited copies of the extracted netlist, and bootstrap_ron and
+bootstrap_stress on edited copies of the schematic run, supply rejection
+records, section 8.

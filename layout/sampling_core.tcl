@@ -274,7 +274,7 @@ leaf bootstrap {VIN VOUT EN VDD VSS} {VIN VOUT EN VDD VSS G BT T XN GM ENB} {
     {mxen  sg13_lv_nmos 4   0.13 1  XN  EN  BT   VSS}
     {mxg   sg13_lv_nmos 1   0.13 1  XN  G   BT   VSS}
     {mbot  sg13_lv_nmos 4   0.13 1  BT  ENB VSS  VSS}
-    {mgc   sg13_lv_nmos 3   0.13 1  G   VDD GM   VSS}
+    {mgc   sg13_lv_nmos 4   0.13 1  G   VDD GM   VSS}
     {mgd   sg13_lv_nmos 3   0.13 1  GM  ENB VSS  VSS}
     {menn  sg13_lv_nmos 2   0.13 1  ENB EN  VSS  VSS}
     {menp  sg13_lv_pmos 3   0.13 1  ENB EN  VDD  VDD}
@@ -283,7 +283,7 @@ leaf bootstrap {VIN VOUT EN VDD VSS} {VIN VOUT EN VDD VSS G BT T XN GM ENB} {
     {mtop  sg13_lv_pmos 5   0.13 1  G   XN  T    T}
     {mxp   sg13_lv_pmos 0.5 0.13 1  XN  G   T    T}
 } {
-    {cb 17.3 T BT}
+    {cb 22 T BT}
 }
 
 leaf sample_gate {CLK SEL PB VDD VSS} {CLK SEL PB VDD VSS NX NM N1} {

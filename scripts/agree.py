@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import channel_model  # noqa: E402
+import decks  # noqa: E402
 import mismatch  # noqa: E402
 import records  # noqa: E402
 import spectrum  # noqa: E402
@@ -22,35 +23,16 @@ from records import RecordError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
-STANDARD_CELLS = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
-                              "sg13g2_stdcell.spice")
-
 
 
 # ==============================================================================
 # Block runs
 # ==============================================================================
 
-def block_folder(folder, name):
-    path = os.path.join(folder, name)
-    os.makedirs(path, exist_ok=True)
-    return path
-
-
 def run_deck(folder, name, header, netlist, extra=(), deck=None):
-    """Writes the bench deck (benches/NAME.sp unless given) with the supplied
-    cells into folder/NAME, with the extra lines after its title."""
-    path = block_folder(folder, name)
-    deck = mismatch.write_run_deck(path, header, netlist,
-                                   deck or os.path.join(BENCHES, f"{name}.sp"))
-    if extra:
-        with open(deck) as handle:
-            lines = handle.readlines()
-        lines[1:1] = [f"{line}\n" for line in extra]
-        text = "".join(lines).replace("$ROOT", ROOT)
-        with open(deck, "w") as handle:
-            handle.write(text)
-    return path, deck
+    """Writes benches/NAME.sp, or the deck given, into folder/NAME."""
+    return decks.run_deck(folder, name, header, netlist,
+                          deck or os.path.join(BENCHES, f"{name}.sp"), extra)
 
 
 PRINTED = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -188,16 +170,6 @@ def harmonic_dbc(coefficient, order, amplitude=TONE_AMPLITUDE):
 # Bench
 # ==============================================================================
 
-def standard_cells():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise RecordError("PDK_ROOT is not set, so the kit's standard cells cannot be read")
-    path = os.path.join(pdk, STANDARD_CELLS)
-    if not os.path.isfile(path):
-        raise RecordError(f"the kit's standard-cell netlist {path} does not exist")
-    return path
-
-
 BLOCK_RUNS = ("mismatch", "settle", "channel_tone")
 
 
@@ -231,7 +203,7 @@ def block_parameters(folder, vdd, header, netlist, noise=True):
     if noise:
         try:
             path, deck = run_deck(folder, "noise", header, netlist)
-            mismatch.run_ngspice(path, deck)
+            decks.run_ngspice(path, deck)
             output_noise = 1e-6 * printed_values(os.path.join(path, "run.log"),
                                                  ("output_uvrms",))["output_uvrms"]
         except RecordError as error:
@@ -271,8 +243,8 @@ def run_parameters():
     vdd = records.supply_voltage()
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    signal.signal(signal.SIGTERM, mismatch.stop)
-    mismatch.run_decks(block_decks(folder, header, netlist))
+    signal.signal(signal.SIGTERM, decks.stop)
+    decks.run_decks(block_decks(folder, header, netlist))
     channels, shared, notes = block_parameters(folder, vdd, header, netlist, noise="optional")
     channel_model.write_parameters(os.path.join(folder, channel_model.PARAMETERS),
                                    channels, shared, notes)
@@ -288,11 +260,12 @@ def run_agreement():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
 
-    # Whole circuit and the block runs, side by side
+    # Whole circuit and the block runs, side by side. The whole-circuit record
+    # is the fft bench's deck at this corner, which runs once in a signoff run.
     whole_folder, whole_deck = run_deck(folder, "fft", header, netlist,
-                                        extra=[f".include {standard_cells()}"])
-    signal.signal(signal.SIGTERM, mismatch.stop)
-    mismatch.run_decks({"fft": whole_deck, **block_decks(folder, header, netlist)})
+                                        extra=[f".include {decks.standard_cells()}"])
+    signal.signal(signal.SIGTERM, decks.stop)
+    decks.run_decks({"fft": whole_deck, **block_decks(folder, header, netlist)}, share=True)
     channels, shared, _ = block_parameters(folder, vdd, header, netlist, noise=False)
 
     # Transistor record

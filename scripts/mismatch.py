@@ -3,16 +3,14 @@
 # ------------------------------------------------------------------------------
 
 import os
-import re
-import resource
 import signal
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import decks  # noqa: E402
 import records  # noqa: E402
 import spectrum  # noqa: E402
 from channel_model import (PARAMETERS, Channel, read_model_record,  # noqa: E402, F401
@@ -31,177 +29,6 @@ TABLE = "mismatch.dat"
 COLUMNS = ["time", "v(clk)", "v(holda)", "v(holdb)", "v(outap)", "v(outan)",
            "v(outbp)", "v(outbn)", "v(inp_src)", "v(inn_src)",
            "v(xdut.ga)", "v(xdut.gb)"]
-
-
-# ==============================================================================
-# Run deck
-# ==============================================================================
-
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
-ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
-
-
-def subcircuit_names(path):
-    with open(path) as handle:
-        return {match.group(1).lower() for match in map(SUBCKT.match, handle) if match}
-
-
-def expand(path, supplied, depth=0):
-    """Lines of a file with its includes inlined and the supplied cells dropped.
-
-    A block that signoff supplies (a schematic or, once drawn, an extraction)
-    replaces the project's own text of it, as in signoff's plain decks.
-    """
-    if depth > 8:
-        raise RecordError(f"{path}: includes nest too deep")
-    if not os.path.isfile(path):
-        raise RecordError(f"{path} does not exist")
-    folder = os.path.dirname(path)
-    lines = []
-    skipping = False
-    with open(path) as handle:
-        for line in handle:
-            match = SUBCKT.match(line)
-            if match and match.group(1).lower() in supplied:
-                skipping = True
-            if skipping:
-                if ENDS.match(line):
-                    skipping = False
-                continue
-            match = INCLUDE.match(line)
-            if match:
-                name = match.group(1).strip("\"'")
-                lines.extend(expand(os.path.join(folder, name), supplied, depth + 1))
-                continue
-            lines.append(line if line.endswith("\n") else line + "\n")
-    if skipping:
-        raise RecordError(f"{path}: a .subckt has no .ends")
-    return lines
-
-
-def write_run_deck(folder, header, netlist, deck=DECK):
-    for name, path in (("header", header), ("netlist", netlist)):
-        if not path or not os.path.isfile(path):
-            raise RecordError(f"the {name} file {path!r} does not exist")
-    with open(deck) as handle:
-        title = handle.readline()
-    body = expand(deck, subcircuit_names(netlist))[1:]
-    path = os.path.join(folder, "run.sp")
-    with open(path, "w") as handle:
-        handle.write(title)
-        handle.write(f".include {header}\n.include {netlist}\n")
-        handle.writelines(body)
-    return path
-
-
-def check_log(path):
-    """Fails on an ngspice log that reports an error or an aborted run."""
-    with open(path) as log:
-        text = log.read()
-    for pattern in (r"^\s*error\b", r"timestep too small", r"simulation interrupted",
-                    r"doAnalyses:", r"run simulation\(s\) aborted"):
-        found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
-        if found:
-            raise RecordError(f"ngspice reported '{found.group(0).strip()}', see {path}")
-
-
-# A deck may ask for the KLU solver, which is about a third faster here but
-# finds no operating point for some mismatch samples that the default solver
-# finds (design note 1.47). A run of such a deck that fails is repeated once
-# with the default solver.
-KLU_LINE = re.compile(r"^(\s*\.options?\s+klu\s*)$", re.IGNORECASE | re.MULTILINE)
-KLU_LOG = "run_klu.log"
-
-
-def asks_for_klu(deck):
-    with open(deck) as handle:
-        return bool(KLU_LINE.search(handle.read()))
-
-
-def leave_out_klu(deck):
-    with open(deck) as handle:
-        text = handle.read()
-    with open(deck, "w") as handle:
-        handle.write(KLU_LINE.sub(r"* KLU left out after a failed run: \1", text))
-
-
-def problem(name, deck, status):
-    """What went wrong in a finished run, or None."""
-    if status != 0:
-        where = os.path.join(os.path.basename(os.path.dirname(deck)), "run.log")
-        return f"ngspice exited with {status} on the {name} run, see {where}"
-    try:
-        check_log(os.path.join(os.path.dirname(deck), "run.log"))
-    except RecordError as error:
-        return f"{name} run: {error}"
-    return None
-
-
-def stop(number, frame):
-    raise SystemExit(128 + number)
-
-
-def simulate(decks):
-    """Runs every deck in its own ngspice process, all at once, and returns
-    each exit status."""
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    running = {}
-    statuses = {}
-    try:
-        for name, deck in decks.items():
-            folder = os.path.dirname(deck)
-            log = open(os.path.join(folder, "run.log"), "w")
-            try:
-                process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)],
-                                           cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                           env=environment)
-            except OSError as error:
-                log.close()
-                raise RecordError(f"ngspice cannot start: {error}") from None
-            running[name] = (process, log)
-        for name, (process, _) in running.items():
-            statuses[name] = process.wait()
-    finally:
-        for process, log in running.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
-    return statuses
-
-
-def run_decks(decks):
-    """Runs every deck of a name-to-path map in its own ngspice process, all at
-    once, and checks each log. Returns the names of the runs that were repeated
-    with the default solver."""
-    statuses = simulate(decks)
-
-    repeated = {name: deck for name, deck in decks.items()
-                if asks_for_klu(deck) and problem(name, deck, statuses[name])}
-    for deck in repeated.values():
-        folder = os.path.dirname(deck)
-        os.replace(os.path.join(folder, "run.log"), os.path.join(folder, KLU_LOG))
-        leave_out_klu(deck)
-    if repeated:
-        statuses.update(simulate(repeated))
-
-    problems = [found for found in (problem(name, deck, statuses[name])
-                                    for name, deck in decks.items()) if found]
-    if problems:
-        raise RecordError("; ".join(problems))
-    return sorted(repeated)
-
-
-def run_ngspice(folder, deck):
-    """Runs one deck in folder. Returns its CPU time in seconds, and whether it
-    was repeated with the default solver."""
-    if os.path.dirname(os.path.abspath(deck)) != os.path.abspath(folder):
-        raise RecordError(f"the deck {deck} does not lie in {folder}")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    repeated = run_decks({os.path.basename(folder): deck})
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), bool(repeated)
 
 
 # ==============================================================================
@@ -377,10 +204,10 @@ LEVEL = 0.433
 def main():
     folder = records.run_folder()
     vdd = records.supply_voltage()
-    signal.signal(signal.SIGTERM, stop)
-    deck = write_run_deck(folder, os.environ.get("SIGNOFF_HEADER"),
-                          os.environ.get("SIGNOFF_NETLIST"))
-    cpu, repeated = run_ngspice(folder, deck)
+    signal.signal(signal.SIGTERM, decks.stop)
+    deck = decks.write_run_deck(folder, os.environ.get("SIGNOFF_HEADER"),
+                          os.environ.get("SIGNOFF_NETLIST"), DECK)
+    cpu, repeated = decks.run_ngspice(folder, deck)
     if repeated:
         print("mismatch: the run failed under KLU and was repeated with the default "
               "solver", file=sys.stderr)

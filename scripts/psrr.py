@@ -11,15 +11,14 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import agree  # noqa: E402
-import mismatch  # noqa: E402
+import decks  # noqa: E402
 import psrr_post  # noqa: E402
 import records  # noqa: E402
 from records import RecordError  # noqa: E402
 
-ROOT = agree.ROOT
-DECK = os.path.join(ROOT, "benches", "psrr.sp")
-TABLE = "psrr.dat"
+ROOT = decks.ROOT
+DECK = os.path.join(ROOT, "benches", "fft.sp")
+TABLE = "fft.dat"
 RECORDS = ("ripple", "clean")
 
 RIPPLE_PARAMETER = re.compile(r"^(\s*\.param\b.*?\bripple\s*=\s*)([^\s{}]+)", re.IGNORECASE)
@@ -49,25 +48,31 @@ def set_ripple(lines, index, value):
 def write_decks(folder, header, netlist, deck=DECK):
     """One run deck a record, and the ripple amplitude of the ripple record.
 
-    The run decks include the kit's standard cells for the wake-up sequencer,
-    which signoff does not supply to a command bench, and name the sequencer's
-    d_cosim library by its full path.
+    Both records are the fft bench's deck, the one with ripple at the amplitude
+    of the specification (10 mVpp) or the one that signoff sets, the other as
+    written, without ripple, so that it is the fft bench's own record and runs
+    once in a signoff run. The run decks include the kit's standard cells for
+    the wake-up sequencer, which signoff does not supply to a command bench,
+    and name the sequencer's d_cosim library by its full path.
     """
-    cells = agree.standard_cells()
-    decks = {}
+    cells = decks.standard_cells()
+    amplitude = psrr_post.ripple_amplitude()
+    written = {}
     for name in RECORDS:
-        _, run_deck = agree.run_deck(folder, name, header, netlist,
-                                     extra=[f".include {cells}"], deck=deck)
+        _, run_deck = decks.run_deck(folder, name, header, netlist, deck,
+                                     extra=[f".include {cells}"])
         with open(run_deck) as handle:
             lines = handle.readlines()
-
         index, value = deck_ripple(lines)
-        amplitude = psrr_post.ripple_amplitude(value)
-        set_ripple(lines, index, f"{amplitude:.12g}" if name == "ripple" else "0")
-        with open(run_deck, "w") as handle:
-            handle.writelines(lines)
-        decks[name] = run_deck
-    return decks, amplitude
+        if value != 0:
+            raise RecordError(f"the deck {deck} sets a ripple of {value:g} V; the record "
+                              f"without ripple must be the fft bench's, with none")
+        if name == "ripple":
+            set_ripple(lines, index, f"{amplitude:.12g}")
+            with open(run_deck, "w") as handle:
+                handle.writelines(lines)
+        written[name] = run_deck
+    return written, amplitude
 
 
 # ==============================================================================
@@ -76,22 +81,22 @@ def write_decks(folder, header, netlist, deck=DECK):
 
 def main():
     parser = argparse.ArgumentParser(description="psrr bench, both records at once")
-    parser.add_argument("--deck", default=DECK, help="bench deck (default benches/psrr.sp)")
+    parser.add_argument("--deck", default=DECK, help="bench deck (default benches/fft.sp)")
     arguments = parser.parse_args()
 
     # A time-out's SIGTERM must also end both ngspice processes.
-    signal.signal(signal.SIGTERM, mismatch.stop)
+    signal.signal(signal.SIGTERM, decks.stop)
 
     folder = records.run_folder()
     vdd = records.supply_voltage()
     header, netlist = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    decks, amplitude = write_decks(folder, header and os.path.abspath(header),
-                                   netlist and os.path.abspath(netlist),
-                                   os.path.abspath(arguments.deck))
-    mismatch.run_decks(decks)
+    runs, amplitude = write_decks(folder, header and os.path.abspath(header),
+                                  netlist and os.path.abspath(netlist),
+                                  os.path.abspath(arguments.deck))
+    decks.run_decks(runs, share=True)
 
     built = {name: psrr_post.read_record(os.path.join(os.path.dirname(deck), TABLE), vdd)
-             for name, deck in decks.items()}
+             for name, deck in runs.items()}
     records.print_figures(psrr_post.supply_figures(built["ripple"], built["clean"],
                                                    amplitude))
 

@@ -568,7 +568,7 @@ fault, _, where = os.environ.get("FAKE_FAULT", "").partition(":")
 if where == record and fault == "exit":
     sys.exit(1)
 if not (where == record and fault == "nodata"):
-    shutil.copy(os.path.join(os.environ["FAKE_DATA"], record + ".dat"), "psrr.dat")
+    shutil.copy(os.path.join(os.environ["FAKE_DATA"], record + ".dat"), "fft.dat")
 if where == record and fault == "error":
     print("Error: no such vector v(outap)")
 print("No. of Data Rows : 45526")
@@ -585,7 +585,7 @@ def psrr_command(tmp_path, clean, ripple, environment=None):
     binaries.mkdir()
     (binaries / "ngspice").write_text(FAKE_NGSPICE.format(python=sys.executable))
     (binaries / "ngspice").chmod(0o755)
-    cells = tmp_path / "kit" / psrr.agree.STANDARD_CELLS
+    cells = tmp_path / "kit" / psrr.decks.STANDARD_CELLS
     cells.parent.mkdir(parents=True)
     cells.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
     (tmp_path / "header.spice").write_text(".param vdd=1.2\n")
@@ -628,7 +628,7 @@ def test_psrr_command_ripple_parameter_reaches_deck_and_figure(tmp_path):
 
 @pytest.mark.parametrize("ripple", [None, "1.58m"])
 def test_psrr_decks_differ_only_in_ripple(tmp_path, monkeypatch, ripple):
-    cells = tmp_path / "kit" / psrr.agree.STANDARD_CELLS
+    cells = tmp_path / "kit" / psrr.decks.STANDARD_CELLS
     cells.parent.mkdir(parents=True)
     cells.write_text("")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
@@ -650,9 +650,23 @@ def test_psrr_decks_differ_only_in_ripple(tmp_path, monkeypatch, ripple):
     assert with_ripple.replace("ripple=0.00158 " if ripple else "ripple=0.005 ",
                                "ripple=0 ") == without
     for lines in texts.values():
-        assert lines[1] == f".include {cells}"
+        assert lines[3] == f".include {cells}"
         assert not any("$ROOT" in line for line in lines)
         assert not any(line.lower().startswith(".subckt ota ") for line in lines)
+
+
+def test_psrr_deck_with_its_own_ripple_is_refused(tmp_path, monkeypatch):
+    cells = tmp_path / "kit" / psrr.decks.STANDARD_CELLS
+    cells.parent.mkdir(parents=True)
+    cells.write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    (tmp_path / "header.spice").write_text("")
+    (tmp_path / "cells.spice").write_text("")
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\n.param fin=1meg ripple=5m frip=1.25meg\n.end\n")
+    with pytest.raises(RecordError, match="without ripple must be the fft bench's"):
+        psrr.write_decks(str(tmp_path), str(tmp_path / "header.spice"),
+                         str(tmp_path / "cells.spice"), str(deck))
 
 
 @pytest.mark.parametrize("lines", [["t\n", "* ripple=5m\n"],
@@ -670,7 +684,7 @@ def test_psrr_command_fails_on_either_record(tmp_path, record, fault):
                                    environment={"FAKE_FAULT": f"{fault}:{record}"})
     assert result.returncode != 0 and not figures
     assert "psrr: error:" in result.stderr
-    assert (record if fault != "nodata" else f"{record}/psrr.dat") in result.stderr
+    assert (record if fault != "nodata" else f"{record}/fft.dat") in result.stderr
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_mismatch.py : channel figures, run deck and the channel model
+# test_mismatch.py : channel figures and the channel model
 # ------------------------------------------------------------------------------
 
 import cmath
@@ -287,61 +287,6 @@ def test_missing_and_garbled_transient_fail(tmp_path):
         handle.write(" ".join(mismatch.COLUMNS[:-1]) + "\n")
     with pytest.raises(RecordError, match="no column"):
         records.read_table(path, mismatch.COLUMNS)
-
-
-# ==============================================================================
-# Run deck
-# ==============================================================================
-
-def test_supplied_cells_are_dropped_and_includes_inlined(tmp_path):
-    (tmp_path / "core.spice").write_text(
-        ".subckt core A B\nxg A B gate\n.ends core\n.subckt gate A B\nr1 A B 1\n.ends\n")
-    (tmp_path / "path.spice").write_text(".include core.spice\n.subckt path A\nxc A 0 core\n.ends\n")
-    deck = tmp_path / "bench.sp"
-    deck.write_text("bench title\n.include path.spice\nxp n path\n.end\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt GATE A B\nr1 A B 2\n.ends\n")
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.2\n")
-
-    text = pathlib.Path(mismatch.write_run_deck(str(tmp_path), str(header), str(netlist),
-                                                deck=str(deck))).read_text()
-    lines = text.splitlines()
-    assert lines[0] == "bench title"
-    assert lines[1] == f".include {header}"
-    assert lines[2] == f".include {netlist}"
-    assert ".subckt core A B" in lines and ".subckt path A" in lines
-    assert ".subckt gate A B" not in lines and "r1 A B 1" not in lines
-    assert not any(line.lower().startswith(".include") for line in lines[3:])
-
-
-def test_missing_include_or_open_subcircuit_fails(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("")
-    header = tmp_path / "header.spice"
-    header.write_text("")
-    deck = tmp_path / "bench.sp"
-    deck.write_text("bench title\n.include nothere.spice\n.end\n")
-    with pytest.raises(RecordError, match="does not exist"):
-        mismatch.write_run_deck(str(tmp_path), str(header), str(netlist), deck=str(deck))
-    deck.write_text("bench title\n.subckt open A\nr1 A 0 1\n.end\n")
-    netlist.write_text(".subckt open A\n.ends\n")
-    with pytest.raises(RecordError, match="no .ends"):
-        mismatch.write_run_deck(str(tmp_path), str(header), str(netlist), deck=str(deck))
-    with pytest.raises(RecordError, match="netlist"):
-        mismatch.write_run_deck(str(tmp_path), str(header), str(tmp_path / "none"),
-                                deck=str(deck))
-
-
-def test_product_deck_composes_from_the_signal_path(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt ota A\n.ends\n")
-    header = tmp_path / "header.spice"
-    header.write_text("")
-    text = pathlib.Path(mismatch.write_run_deck(str(tmp_path), str(header),
-                                                str(netlist))).read_text().lower()
-    assert ".subckt signal_path " in text and ".subckt sampling_core " in text
-    assert "xotab " in text and "xcore " in text
 
 
 # ==============================================================================

@@ -32,20 +32,24 @@ C {lab_pin.sym} 700 30 0 1 {name=l11 sig_type=std_logic lab=BT}
 C {lab_pin.sym} 700 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {catches the bottom-plate dip, larger lifts BT before G} 640 45 0 0 0.16 0.16 {}
 T {boost capacitor} -40 120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CB model=cap_cmim w=17.3u l=17.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CB model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 1 {name=l13 sig_type=std_logic lab=T}
 C {lab_pin.sym} 0 230 0 1 {name=l14 sig_type=std_logic lab=BT}
-T {0.45 pF, 0.4 pF left 67 ohm at slow} -40 245 0 0 0.16 0.16 {}
+T {0.73 pF: 56 ohm at slow and 0.85 V with the drawn loads, 23 um overstresses MGC at fast} -40 245 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 200 0 0 {name=MCHG l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 170 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 200 0 0 {name=l16 sig_type=std_logic lab=G}
 C {lab_pin.sym} 360 230 0 1 {name=l17 sig_type=std_logic lab=T}
 C {lab_pin.sym} 360 200 0 1 {name=l18 sig_type=std_logic lab=T}
 T {recharges CB within the 6 ns off time} 300 245 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 680 200 0 0 {name=CT model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 680 200 0 0 {name=CT model=cparasitic C=28f spiceprefix=X}
 C {lab_pin.sym} 680 170 0 1 {name=l19 sig_type=std_logic lab=T}
 C {lab_pin.sym} 680 230 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {top plate wire} 640 245 0 0 0.16 0.16 {}
+T {top plate wire, 28 fF extracted} 640 245 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 1020 200 0 0 {name=CBT model=cparasitic C=44f spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 1 {name=l63 sig_type=std_logic lab=BT}
+C {lab_pin.sym} 1020 230 0 1 {name=l64 sig_type=std_logic lab=VSS}
+T {bottom plate wire, 44 fF extracted} 980 245 0 0 0.16 0.16 {}
 T {gate drive} -40 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MTOP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l21 sig_type=std_logic lab=T}
@@ -77,17 +81,17 @@ C {lab_pin.sym} -20 600 0 0 {name=l38 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 630 0 1 {name=l39 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 20 600 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {turns MTOP off as soon as EN falls} -40 645 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 340 600 0 0 {name=CG model=cparasitic C=6f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 340 600 0 0 {name=CG model=cparasitic C=41f spiceprefix=X}
 C {lab_pin.sym} 340 570 0 1 {name=l41 sig_type=std_logic lab=G}
 C {lab_pin.sym} 340 630 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {gate wire along MSW} 300 645 0 0 0.16 0.16 {}
+T {gate wire along the cell, 41 fF extracted} 300 645 0 0 0.16 0.16 {}
 T {off state} -40 720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MGC l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MGC l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l43 sig_type=std_logic lab=G}
 C {lab_pin.sym} -20 800 0 0 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 830 0 1 {name=l45 sig_type=std_logic lab=GM}
 C {lab_pin.sym} 20 800 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {cascode, keeps MGD below VDD} -40 845 0 0 0.16 0.16 {}
+T {cascode, keeps MGD below VDD; 4 um lets G follow GM down, 3 um left 1.45 V across it} -40 845 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 800 0 0 {name=MGD l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 770 0 1 {name=l47 sig_type=std_logic lab=GM}
 C {lab_pin.sym} 320 800 0 0 {name=l48 sig_type=std_logic lab=ENB}

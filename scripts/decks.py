@@ -1,0 +1,360 @@
+# ------------------------------------------------------------------------------
+# decks.py : writing and running the command benches' ngspice decks
+# ------------------------------------------------------------------------------
+
+import fcntl
+import hashlib
+import os
+import re
+import resource
+import shutil
+import subprocess
+
+from records import RecordError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STANDARD_CELLS = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+                              "sg13g2_stdcell.spice")
+
+
+# ==============================================================================
+# Run deck
+# ==============================================================================
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+
+
+def subcircuit_names(path):
+    with open(path) as handle:
+        return {match.group(1).lower() for match in map(SUBCKT.match, handle) if match}
+
+
+def expand(path, supplied, depth=0):
+    """Lines of a file with its includes inlined and the supplied cells dropped.
+
+    A block that signoff supplies (a schematic or, once drawn, an extraction)
+    replaces the project's own text of it, as in signoff's plain decks.
+    """
+    if depth > 8:
+        raise RecordError(f"{path}: includes nest too deep")
+    if not os.path.isfile(path):
+        raise RecordError(f"{path} does not exist")
+    folder = os.path.dirname(path)
+    lines = []
+    skipping = False
+    with open(path) as handle:
+        for line in handle:
+            match = SUBCKT.match(line)
+            if match and match.group(1).lower() in supplied:
+                skipping = True
+            if skipping:
+                if ENDS.match(line):
+                    skipping = False
+                continue
+            match = INCLUDE.match(line)
+            if match:
+                name = match.group(1).strip("\"'")
+                lines.extend(expand(os.path.join(folder, name), supplied, depth + 1))
+                continue
+            lines.append(line if line.endswith("\n") else line + "\n")
+    if skipping:
+        raise RecordError(f"{path}: a .subckt has no .ends")
+    return lines
+
+
+def write_run_deck(folder, header, netlist, deck, extra=()):
+    """Writes folder/run.sp: the deck's title, the includes of the header and
+    the netlist, the extra lines, then the deck with its includes inlined, the
+    supplied cells left out and $ROOT set to the project's folder."""
+    for name, path in (("header", header), ("netlist", netlist)):
+        if not path or not os.path.isfile(path):
+            raise RecordError(f"the {name} file {path!r} does not exist")
+    with open(deck) as handle:
+        title = handle.readline()
+    body = expand(deck, subcircuit_names(netlist))[1:]
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w") as handle:
+        handle.write(title)
+        handle.write(f".include {header}\n.include {netlist}\n")
+        handle.writelines(f"{line}\n" for line in extra)
+        handle.write("".join(body).replace("$ROOT", ROOT))
+    return path
+
+
+def check_log(path):
+    """Fails on an ngspice log that reports an error or an aborted run."""
+    with open(path) as log:
+        text = log.read()
+    for pattern in (r"^\s*error\b", r"timestep too small", r"simulation interrupted",
+                    r"doAnalyses:", r"run simulation\(s\) aborted"):
+        found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+        if found:
+            raise RecordError(f"ngspice reported '{found.group(0).strip()}', see {path}")
+
+
+# A deck may ask for the KLU solver, which is about a third faster here but
+# finds no operating point for some mismatch samples that the default solver
+# finds (design note 1.47). A run of such a deck that fails is repeated once
+# with the default solver.
+KLU_LINE = re.compile(r"^(\s*\.options?\s+klu\s*)$", re.IGNORECASE | re.MULTILINE)
+KLU_LOG = "run_klu.log"
+
+
+def asks_for_klu(deck):
+    with open(deck) as handle:
+        return bool(KLU_LINE.search(handle.read()))
+
+
+def leave_out_klu(deck):
+    with open(deck) as handle:
+        text = handle.read()
+    with open(deck, "w") as handle:
+        handle.write(KLU_LINE.sub(r"* KLU left out after a failed run: \1", text))
+
+
+def problem(name, deck, status):
+    """What went wrong in a finished run, or None."""
+    if status != 0:
+        where = os.path.join(os.path.basename(os.path.dirname(deck)), "run.log")
+        return f"ngspice exited with {status} on the {name} run, see {where}"
+    try:
+        check_log(os.path.join(os.path.dirname(deck), "run.log"))
+    except RecordError as error:
+        return f"{name} run: {error}"
+    return None
+
+
+def stop(number, frame):
+    raise SystemExit(128 + number)
+
+
+def simulate(decks):
+    """Runs every deck in its own ngspice process, all at once, and returns
+    each exit status."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    running = {}
+    statuses = {}
+    try:
+        for name, deck in decks.items():
+            folder = os.path.dirname(deck)
+            log = open(os.path.join(folder, "run.log"), "w")
+            try:
+                process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)],
+                                           cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                           env=environment)
+            except OSError as error:
+                log.close()
+                raise RecordError(f"ngspice cannot start: {error}") from None
+            running[name] = (process, log)
+        for name, (process, _) in running.items():
+            statuses[name] = process.wait()
+    finally:
+        for process, log in running.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+    return statuses
+
+
+def run_checked(decks):
+    """Runs every deck of a name-to-path map in its own ngspice process, all at
+    once, and checks each log. Returns the names of the runs that were repeated
+    with the default solver."""
+    if not decks:
+        return []
+    statuses = simulate(decks)
+
+    repeated = {name: deck for name, deck in decks.items()
+                if asks_for_klu(deck) and problem(name, deck, statuses[name])}
+    for deck in repeated.values():
+        folder = os.path.dirname(deck)
+        os.replace(os.path.join(folder, "run.log"), os.path.join(folder, KLU_LOG))
+        leave_out_klu(deck)
+    if repeated:
+        statuses.update(simulate(repeated))
+
+    problems = [found for found in (problem(name, deck, statuses[name])
+                                    for name, deck in decks.items()) if found]
+    if problems:
+        raise RecordError("; ".join(problems))
+    return sorted(repeated)
+
+
+# ==============================================================================
+# Runs shared between the benches of one signoff run
+# ==============================================================================
+
+# The fft bench's record, the psrr bench's record without ripple and the agree
+# bench's whole-circuit record are one simulation at a corner. Within one
+# signoff run, the first bench to reach such a deck runs it, and the others
+# wait for it and take its output files. The store lies in the signoff run's
+# own folder, the first folder above the run that holds signoff's .signoff
+# file; signoff empties that folder at every run, so no run is ever taken from
+# an earlier one. A run outside such a folder is not shared.
+
+STORE = "shared_runs"
+SIGNOFF_MARKER = ".signoff"
+DONE = "done"
+SHARED_NOTE = "shared_run.txt"
+
+
+def store_folder(folder):
+    """The shared-run store of the signoff run that folder belongs to, or None."""
+    path = os.path.abspath(folder)
+    while True:
+        if os.path.isfile(os.path.join(path, SIGNOFF_MARKER)):
+            return os.path.join(path, STORE)
+        parent = os.path.dirname(path)
+        if parent == path:
+            return None
+        path = parent
+
+
+def deck_key(deck):
+    """A digest of what a run deck simulates: its text after the title and the
+    include lines of its header and netlist, the text of both files (without
+    comment lines) and ngspice's start-up file. Two benches whose decks have the
+    same key run the same simulation."""
+    with open(deck) as handle:
+        lines = handle.readlines()
+    included = [INCLUDE.match(line) for line in lines[1:3]]
+    if len(lines) < 3 or not all(included):
+        raise RecordError(f"{deck} does not include a header and a netlist after its title")
+    included = [match.group(1).strip("\"'") for match in included]
+    digest = hashlib.sha256()
+    for line in lines[3:]:
+        digest.update(line.encode())
+    startup = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
+    for path in included + ([startup] if os.path.isfile(startup) else []):
+        digest.update(b"\0" + path.rsplit(os.sep, 1)[-1].encode() + b"\0")
+        with open(path) as handle:
+            for line in handle:
+                if not line.lstrip().startswith("*"):
+                    digest.update(line.encode())
+    return digest.hexdigest()[:32]
+
+
+def folder_state(folder):
+    return {entry.name: (entry.stat().st_mtime_ns, entry.stat().st_size)
+            for entry in os.scandir(folder) if entry.is_file()}
+
+
+def keep(store, key, folder, before, repeated):
+    """Stores the files that a finished run wrote or changed in its folder."""
+    entry = os.path.join(store, key)
+    shutil.rmtree(entry, ignore_errors=True)
+    os.makedirs(entry)
+    after = folder_state(folder)
+    for name, state in after.items():
+        if before.get(name) != state:
+            shutil.copy2(os.path.join(folder, name), os.path.join(entry, name))
+    with open(os.path.join(entry, DONE), "w") as handle:
+        handle.write(f"{folder}\n{int(repeated)}\n")
+
+
+def fetch(store, key, folder):
+    """Copies a stored run's files into folder. Returns whether the run was
+    repeated with the default solver, or None when nothing finished is stored."""
+    entry = os.path.join(store, key)
+    try:
+        with open(os.path.join(entry, DONE)) as handle:
+            source, repeated = handle.read().split("\n")[:2]
+    except (OSError, ValueError):
+        return None
+    for name in os.listdir(entry):
+        if name != DONE:
+            shutil.copy2(os.path.join(entry, name), os.path.join(folder, name))
+    with open(os.path.join(folder, SHARED_NOTE), "w") as handle:
+        handle.write(f"this run's output files are those of the same deck run in {source} "
+                     f"within the same signoff run (key {key})\n")
+    return repeated == "1"
+
+
+def run_decks(decks, share=False):
+    """Runs every deck of a name-to-path map in its own ngspice process, all at
+    once, and checks each log. Returns the names of the runs that were repeated
+    with the default solver.
+
+    With share, a deck that another bench of the same signoff run has run or is
+    running is not run again: its output files are taken from that run."""
+    store = store_folder(os.path.dirname(next(iter(decks.values())))) \
+        if share and decks else None
+    if not store:
+        return run_checked(decks)
+    os.makedirs(store, exist_ok=True)
+
+    locks, own, waiting, fetched = {}, {}, {}, []
+    try:
+        for name, deck in decks.items():
+            key = deck_key(deck)
+            lock = open(os.path.join(store, f"{key}.lock"), "a")
+            locks[name] = (key, lock)
+            try:
+                fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                waiting[name] = deck
+                continue
+            found = fetch(store, key, os.path.dirname(deck))
+            if found is None:
+                own[name] = (deck, folder_state(os.path.dirname(deck)))
+            else:
+                if found:
+                    fetched.append(name)
+                fcntl.flock(lock, fcntl.LOCK_UN)
+
+        repeated = run_checked({name: deck for name, (deck, _) in own.items()})
+        for name, (deck, before) in own.items():
+            key, lock = locks[name]
+            keep(store, key, os.path.dirname(deck), before, name in repeated)
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+        # A run that another bench holds: wait for it, and run it here if it
+        # ended without output
+        for name, deck in waiting.items():
+            key, lock = locks[name]
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            found = fetch(store, key, os.path.dirname(deck))
+            if found is None:
+                before = folder_state(os.path.dirname(deck))
+                found = bool(run_checked({name: deck}))
+                keep(store, key, os.path.dirname(deck), before, found)
+            if found:
+                repeated.append(name)
+            fcntl.flock(lock, fcntl.LOCK_UN)
+    finally:
+        for _, lock in locks.values():
+            lock.close()
+    return sorted(repeated + fetched)
+
+
+def run_ngspice(folder, deck):
+    """Runs one deck in folder. Returns its CPU time in seconds, and whether it
+    was repeated with the default solver."""
+    if os.path.dirname(os.path.abspath(deck)) != os.path.abspath(folder):
+        raise RecordError(f"the deck {deck} does not lie in {folder}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    repeated = run_decks({os.path.basename(folder): deck})
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), bool(repeated)
+
+
+def standard_cells():
+    """The kit's standard-cell netlist, which the wake-up sequencer's decks include
+    and which signoff does not supply to a command bench."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RecordError("PDK_ROOT is not set, so the kit's standard cells cannot be read")
+    path = os.path.join(pdk, STANDARD_CELLS)
+    if not os.path.isfile(path):
+        raise RecordError(f"the kit's standard-cell netlist {path} does not exist")
+    return path
+
+
+def run_deck(folder, name, header, netlist, deck, extra=()):
+    """Writes a bench deck with the supplied cells into folder/NAME."""
+    path = os.path.join(folder, name)
+    os.makedirs(path, exist_ok=True)
+    return path, write_run_deck(path, header, netlist, deck, extra)
