@@ -41,7 +41,7 @@ MISSED_ROW_GOES_ON = || { status=$$?; \
 
 fft: build
 	@echo "fft: the whole circuit at the typical corner, from PD release through READY and"
-	@echo "     128 samples (2.51 us), on one core; about 10 to 15 minutes"
+	@echo "     128 samples (2.51 us), on one core; about 15 to 25 minutes"
 	signoff sim $(CONFIG) fft --corner typical $(MISSED_ROW_GOES_ON)
 	python3 scripts/plot_spectrum.py build/signoff/twinhold.sim.fft/spec/fft/typical/record.csv doc/spectrum_typical.png
 
@@ -121,7 +121,7 @@ sim: build
 
 test: build
 	@echo "test: the scripts' unit tests, then signoff run on each configuration in signoff/;"
-	@echo "      about 26 minutes on 8 cores and 90 on 2, about 175 CPU-minutes"
+	@echo "      about 55 minutes on 8 cores, about 350 CPU-minutes"
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac ; \

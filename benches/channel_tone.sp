@@ -12,6 +12,12 @@ LUF-TWINHOLD both channels on the fft bench's tone, 64 samples each
 .options reltol=1e-3 method=gear
 .options klu
 
+* ngspice's truncation tolerance of the whole-circuit records. At its default
+* of 7 the third harmonic read -92.6 and -93.8 dBc at typical where the whole
+* circuit's record reads -99.7 and -102.0, and -99.9 and -99.5 at 1 (design
+* note 1.56).
+.options trtol=1
+
 * The operating point is not found at slow without a path to ground from the
 * nodes that have none while the CMFB is in reset (mismatch record, 9).
 .options rshunt=1e12

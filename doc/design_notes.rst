@@ -839,3 +839,21 @@ from 3 um to 4 um: 1.406 V and 1.412 V. Runs: psrr.py
 at slow on edited copies of the extracted netlist, and bootstrap_ron and
 bootstrap_stress on edited copies of the schematic run, supply rejection
 records, section 8.
+
+1.56 Model agreement lost to the tone run's truncation error
+-------------------------------------------------------------
+
+Symptom: model_agreement read 1.563 dB against 1.5 in the CI run of commit
+9ff734a, where it read 0.26 dB before; the model's third harmonic was
+-93.2 dBc against the transistors' -100.9. Cause: the stronger input
+bootstraps of 1.55 lowered the whole circuit's third harmonic at typical
+from -91.7 to -100.9 dBc, below the truncation error of the tone run that
+the model's harmonic terms are fitted on: at ngspice's default trtol of 7
+that run read -92.6 and -93.8 dBc for channels A and B, where the whole
+circuit's record, at trtol 1, reads -99.7 and -102.0 with the same fit.
+Fix: the tone deck runs at trtol 1, as the whole-circuit decks do: -99.9
+and -99.5 dBc, and the model on that run's terms with the CI run's other
+block runs read 1.30 dB (model 94.00 dB, transistors 92.70). The tone run
+takes 1618 CPU-seconds against 1112. Runs: the agree bench's tone deck of
+that CI run, by hand with .options trtol=1 added, and the agree bench's
+model step on its output in /tmp (not kept).

@@ -299,10 +299,12 @@ from reading the revised plan. Each status names the run that shows it.
        VCMI drawn between the top plates and decoupled by about 7 pF
        (design notes 1.51 to 1.53).
      - psrr on the drawn core 38.61, 53.86 and 58.80 dB at slow, typical
-       and fast; mismatch bench at VDD and VDD + 10 mV: 0.42 and 0.12 ps/mV
-       at slow on the drawn core, 0.02 and -0.09 on the schematic core
-       (supply rejection records, section 6). Met at typical and fast, open
-       at slow.
+       and fast with the new cell (supply rejection records, section 6).
+       The drawn core's loss at slow came from the input bootstraps' own
+       wiring, which took a share of their boost charge; with a 22 um boost
+       MIM (design note 1.55) psrr reads 50.0, 64.8 and 59.8 dB in the CI
+       run of commit FINALCI, and the instant moves -0.03 and -0.02 ps/mV
+       at slow from 1.08 V to 1.13 V (section 8). Met.
    * - R29
      - The settle bench stops CLK at the measured edge, so the other
        channel's track start never kicks the held output and the 11 ns
@@ -312,8 +314,10 @@ from reading the revised plan. Each status names the run that shows it.
        value from a second run with the clock stopped, at edge 54, and ends
        the hold where the hold phase starts to fall (design note 1.50).
      - settle at slow on the circuit of commit 79460e2: 0.0171 % and
-       0.0497 %; on the kept circuit: 0.0317 % and 0.0520 %. The settle row
-       is met, the tail row is open by 0.002 %.
+       0.0497 %; with the boosted bottom-plate cells: 0.0317 % and
+       0.0520 %; with the 22 um input boost MIM: 0.0292 % and 0.0509 % (CI
+       run of commit FINALCI). The settle row is met, the tail row is open
+       by 0.001 %.
    * - R33
      - CI does not fit a machine of two cores: 294 CPU-minutes (GNU time) on
        a clean clone of commit 45f25b4, and the fault phase reran the
@@ -329,7 +333,13 @@ from reading the revised plan. Each status names the run that shows it.
        time on 8 cores, fault phase 80 s, faults 4 of 4 caught (runtime
        record, section 10). Over the plan's 150 CPU-minutes: the
        whole-circuit records alone take about 130, and their cheaper
-       settings moved the fft record's spurs by more than 0.2 dB. Open.
+       settings moved the fft record's spurs by more than 0.2 dB. Since
+       commit 9ff734a the fft, psrr and agree benches share one
+       whole-circuit record a corner (runtime record, section 12), two
+       records a corner where there were about 2.3 and one more at
+       typical; the CI run of commit FINALCI took FINALCPU CPU-minutes, with
+       FINALMM CPU-seconds of ngspice a mismatch sample on average against
+       74 in the run of 0de2c4b. Open.
    * - R34
      - The main job fails on a fresh clone: ``make`` did not build the
        drawn core, and reported the sign-off error as a missed row.

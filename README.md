@@ -19,27 +19,27 @@ PD  --> [clock gate + synchroniser, kit cells] --> [wake-up sequencer] --> BIAS_
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows, from the CI run of commit 2d5c94b (`signoff run` on each configuration inside `.ci/run`, on a clean clone with an empty HOME; 30.8 minutes of wall time and 211.3 CPU-minutes on 8 cores). Source E is transistors with the sampling core from its extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, S block schematics, M the real-number model and L the logic. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures with the ports, timing, model parameters and curves.
+The table below gives every row of the specification and the project's own rows, from the CI run of commit FINALCI (`signoff run` on each configuration inside `.ci/run`, on a clean clone with an empty HOME; FINALWALL minutes of wall time and FINALCPU CPU-minutes on 8 cores). Source E is transistors with the sampling core from its extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, S block schematics, M the real-number model and L the logic. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures with the ports, timing, model parameters and curves.
 
 | Figure | Conditions | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|
-| Tone against input (dB) | 19.375 MHz, 1.0 Vppd, 80 MS/s, 128 points | -1.0 to 0.5 | -0.018 | -0.017 | -0.035 | E |
-| SFDR (dBc) | same | at least 60 (stretch 66) | 91.7 | 77.7 | 63.2 | E |
-| SNDR (dB) | same |  | 88.9 | 77.4 | 62.8 | E |
-| Third / second harmonic (dBc) | same |  | -91.7 / -126.3 | -77.7 / -95.5 | -63.2 / -103.1 | E |
-| Image at fs/2 - fin, no mismatch (dBc) | same |  | -101.9 | -94.0 | -100.6 | E |
-| Power (mW) | 80 MS/s | at most 5.0 at typical | 4.34 | 2.37 | 7.82 | E |
-| First 8 samples after READY against the settled record (% of 0.5 V) | same | at most 0.1 (project) | 0.0018 | 0.0093 | 0.0275 | E |
-| Held error 11 ns after a -FS to +FS step (%) |  | at most 0.05 at slow |  | 0.0317 |  | E |
-| Largest held error from 11 ns to the hold's end (%) |  | at most 0.05 at slow (project) |  | 0.0520 |  | E |
-| Image at fs/2 - fin, worst of 20 mismatch seeds (dBc) | model fed by the mismatch bench | at most -50 | -75.8 (seed 13) |  |  | M from E |
-| Offset spur at fs/2, worst of 20 mismatch seeds (dBc) | same | at most -40 | -41.4 (seed 17) |  |  | M from E |
-| Image and offset spur, nominal sample without mismatch (dBc) | same | at most -70 / -60 (project) | -88.4 / -96.8 |  |  | M from E |
+| Tone against input (dB) | 19.375 MHz, 1.0 Vppd, 80 MS/s, 128 points | -1.0 to 0.5 | -0.017 | -0.016 | -0.035 | E |
+| SFDR (dBc) | same | at least 60 (stretch 66) | 99.2 | 92.5 | 63.3 | E |
+| SNDR (dB) | same |  | 92.7 | 87.2 | 62.9 | E |
+| Third / second harmonic (dBc) | same |  | -100.9 / -115.7 | -93.8 / -92.5 | -63.3 / -105.7 | E |
+| Image at fs/2 - fin, no mismatch (dBc) | same |  | -100.5 | -95.8 | -101.8 | E |
+| Power (mW) | 80 MS/s | at most 5.0 at typical | 4.35 | 2.38 | 7.84 | E |
+| First 8 samples after READY against the settled record (% of 0.5 V) | same | at most 0.1 (project) | 0.0010 | 0.0083 | 0.0264 | E |
+| Held error 11 ns after a -FS to +FS step (%) |  | at most 0.05 at slow |  | 0.0292 |  | E |
+| Largest held error from 11 ns to the hold's end (%) |  | at most 0.05 at slow (project) |  | 0.0509 |  | E |
+| Image at fs/2 - fin, worst of 20 mismatch seeds (dBc) | model fed by the mismatch bench | at most -50 | -71.7 (seed 18) |  |  | M from E |
+| Offset spur at fs/2, worst of 20 mismatch seeds (dBc) | same | at most -40 | -41.5 (seed 17) |  |  | M from E |
+| Image and offset spur, nominal sample without mismatch (dBc) | same | at most -70 / -60 (project) | -101.9 / -101.0 |  |  | M from E |
 | Output noise, differential (uVrms) | 125 C, estimate from .noise | at most 250 | 284.5 | 287.6 |  | S |
-| PSRR (dB) | 10 mVpp at 1.25 MHz on VDD, tone on | at least 45 | 53.9 | 38.6 | 58.8 | E |
+| PSRR (dB) | 10 mVpp at 1.25 MHz on VDD, tone on | at least 45 | 64.8 | 50.0 | 59.8 | E |
 | PD release to READY (ns) |  | at most 1000 | 815.4 | 815.6 | 815.3 | E |
-| Held error at READY (%) |  | at most 0.1 | 0.00059 | 0.00182 | 0.00054 | E |
-| Power-down current (uA) | PD high, CLK running | at most 5 at typical (stretch 20 at fast) | 1.49 |  | 16.14 | E |
+| Held error at READY (%) |  | at most 0.1 | 0.00042 | 0.00159 | 0.00051 | E |
+| Power-down current (uA) | PD high, CLK running | at most 5 at typical (stretch 20 at fast) | 1.49 |  | 16.15 | E |
 | Differential / common-mode loop phase margin (deg) | hold phase, outputs at 0.55 V | at least 60 / 45 | 71.1 / 96.9 | 69.3 / 98.4 | 74.5 / 97.5 | S |
 | Booster loop phase margin, NMOS / PMOS side (deg) |  | plan: at least 60 | 70.0 / 61.7 | 67.7 / 66.3 | 73.5 / 63.5 | S |
 | Loop gain at 0.30 / 0.55 V per side (dB) |  | plan: at least 60 | 57.1 / 58.3 | 60.3 / 61.0 | 39.2 / 53.4 | S |
@@ -52,7 +52,7 @@ The table below gives every row of the specification and the project's own rows,
 | Routing and DRC violations | stock OpenROAD flow | 0 | 0 |  |  | L |
 | Worst setup / hold slack (ns) | slow and fast Liberty, 5 % derate | at least 0 | 9.189 / 0.118 |  |  | L |
 
-The four whole-circuit decks (fft, psrr, wake, powerdown) use trapezoidal integration at reltol 1e-3, and psrr a 200 ps largest step where the others use 100 ps, chosen by the recorded comparisons in doc/records/runtime.txt. The two nominal-sample rows are the project's, for the deterministic image and offset of the plan, and they catch the planted faults on channel B's OTA. The loop gain at 0.55 V and the booster margins come from the same run's loop bench. The noise bench gives no figure at fast, because ngspice 45 refuses .noise with the KLU solver and the default solver loses the operating point there. The rows that are not met (noise and PSRR) stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match of 186 devices and 24 ports, and an extracted skew between PBA and PBB of 0.02 ps at typical and 0.01 ps at slow and fast against the project's 2 ps (SIGNOFF PASS in the same CI run). Its layout is shown below, drawn by `make layout_view`.
+The four whole-circuit decks (fft, psrr, wake, powerdown) use trapezoidal integration at reltol 1e-3 and a 100 ps largest step, chosen by the recorded comparisons in doc/records/runtime.txt. psrr runs the fft deck as written and with the ripple, and the record without ripple is the fft bench's own, which a signoff run simulates once a corner for the fft, psrr and agree benches. The two nominal-sample rows are the project's, for the deterministic image and offset of the plan, and they catch the planted faults on channel B's OTA. The loop gain at 0.55 V and the booster margins come from the same run's loop bench. The noise bench gives no figure at fast, because ngspice 45 refuses .noise with the KLU solver and the default solver loses the operating point there. The rows that are not met (noise, and the project's settle tail) stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match of 212 devices and 26 ports, and an extracted skew between the boosted gates GA and GB of 0.08 ps at typical, 0.09 ps at slow and 0.07 ps at fast against the project's 2 ps (SIGNOFF PASS in the same CI run). Its layout is shown below, drawn by `make layout_view`.
 
 ![Sampling core layout](doc/layout_sampling_core.png)
 
@@ -62,7 +62,7 @@ The spectrum at typical below was drawn by `python3 scripts/plot_spectrum.py` fr
 
 ## 3 Use
 
-The main job first builds everything that the benches simulate (`make build`: the leaf netlists, the sequencer's co-simulation library and the drawn sampling core). It then runs the whole circuit at the typical corner, prints the interleaved tone, SFDR, SNDR and power, and writes the spectrum plot doc/spectrum_typical.png. A missed row is reported and the plot is still drawn, but a sign-off error (exit status 2) stops the job. The run takes about 10 to 15 minutes on one core, and says so before it starts:
+The main job first builds everything that the benches simulate (`make build`: the leaf netlists, the sequencer's co-simulation library and the drawn sampling core). It then runs the whole circuit at the typical corner, prints the interleaved tone, SFDR, SNDR and power, and writes the spectrum plot doc/spectrum_typical.png. A missed row is reported and the plot is still drawn, but a sign-off error (exit status 2) stops the job. The run takes about 15 to 25 minutes on one core, and says so before it starts:
 
     make
 
@@ -72,7 +72,7 @@ The tests build the same (`make build`), run the measurement scripts' unit tests
 
 Both install the Python packages that the scripts and tests import (numpy, scipy, pytest and matplotlib, by pip) before anything else. They need the project's sign-off tool, `signoff`, on the PATH, together with xschem, ngspice 45 with its vlnggen script, Verilator, Icarus Verilog (iverilog and vvp, for the model and the sequencer benches), Magic, Netgen, KLayout, OpenROAD with OpenSTA and Yosys (for the sequencer's stock flow, OpenROAD-flow-scripts under $FLOW_HOME), Python 3.11, and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-The real-number model (model/twinhold_model.sv) holds each channel's gain, offset, sampling instant and tracking lag, the held value's settling at 11 ns, a second- and third-order term and the output noise. The agree bench takes those terms from block runs of the signal path at the typical corner (a 19.375 MHz tone of 64 samples a channel, the mismatch bench's ramp, the settle bench), runs the whole circuit's 128-point record in the same command, and compares the model's SNDR, noise off, with the transistors'. The records too long for CI come from the model at each corner's parameters, made by the same block runs:
+The real-number model (model/twinhold_model.sv) holds each channel's gain, offset, sampling instant and tracking lag, the held value's settling at 11 ns, a second- and third-order term and the output noise. The agree bench takes those terms from block runs of the signal path at the typical corner (a 19.375 MHz tone of 64 samples a channel, the mismatch bench's ramp, the settle bench), takes the whole circuit's 128-point record, which is the fft bench's deck and runs once in a signoff run for the fft, psrr and agree benches (scripts/decks.py), and compares the model's SNDR, noise off, with the transistors'. The records too long for CI come from the model at each corner's parameters, made by the same block runs:
 
     make -j3 model-parameters
     make model-records MODEL_SOURCE="the run that made the parameter files"
@@ -105,13 +105,13 @@ The files are arranged by view, as listed in the table below.
 
 | Folder | Content |
 |---|---|
-| xschem/ | leaf cells: bootstrap, sample_gate, clockgen, ota, cmfb, bias |
+| xschem/ | leaf cells: bootstrap, sample_gate, bottom_plate, clockgen, ota, cmfb, bias |
 | spice/ | hand-written levels above the leaf cells: sampling_core, signal_path, wake_sequencer, twinhold |
 | layout/ | Magic Tcl script of the sampling core |
 | rtl/ | wake-up sequencer in SystemVerilog and its d_cosim build |
 | model/ | real-number SystemVerilog model of the two channels and its record bench |
 | benches/ | ngspice testbenches, the whole-circuit fixture, the block benches, and the sequencer's Icarus benches in benches/sequencer/ |
-| scripts/ | measurement scripts run after the benches, and the commands of the mismatch and sequencer benches |
+| scripts/ | measurement scripts run after the benches, the commands of the fft, psrr, mismatch, agree and sequencer benches, and decks.py, which writes and runs their ngspice decks |
 | tests/ | unit tests of the scripts, and planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list; recorded/ holds the configurations of the recorded runs outside CI |
 | doc/ | design review, design notes and recorded runs |
