@@ -303,7 +303,7 @@ from reading the revised plan. Each status names the run that shows it.
        The drawn core's loss at slow came from the input bootstraps' own
        wiring, which took a share of their boost charge; with a 22 um boost
        MIM (design note 1.55) psrr reads 50.0, 64.8 and 59.8 dB in the CI
-       run of commit FINALCI, and the instant moves -0.03 and -0.02 ps/mV
+       run of commit 6156c4e, and the instant moves -0.03 and -0.02 ps/mV
        at slow from 1.08 V to 1.13 V (section 8). Met.
    * - R29
      - The settle bench stops CLK at the measured edge, so the other
@@ -316,7 +316,7 @@ from reading the revised plan. Each status names the run that shows it.
      - settle at slow on the circuit of commit 79460e2: 0.0171 % and
        0.0497 %; with the boosted bottom-plate cells: 0.0317 % and
        0.0520 %; with the 22 um input boost MIM: 0.0292 % and 0.0509 % (CI
-       run of commit FINALCI). The settle row is met, the tail row is open
+       run of commit 6156c4e). The settle row is met, the tail row is open
        by 0.001 %.
    * - R33
      - CI does not fit a machine of two cores: 294 CPU-minutes (GNU time) on
@@ -337,8 +337,8 @@ from reading the revised plan. Each status names the run that shows it.
        commit 9ff734a the fft, psrr and agree benches share one
        whole-circuit record a corner (runtime record, section 12), two
        records a corner where there were about 2.3 and one more at
-       typical; the CI run of commit FINALCI took FINALCPU CPU-minutes, with
-       FINALMM CPU-seconds of ngspice a mismatch sample on average against
+       typical; the CI run of commit 6156c4e took 364.3 CPU-minutes, with
+       211 CPU-seconds of ngspice a mismatch sample on average against
        74 in the run of 0de2c4b. Open.
    * - R34
      - The main job fails on a fresh clone: ``make`` did not build the

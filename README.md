@@ -19,7 +19,7 @@ PD  --> [clock gate + synchroniser, kit cells] --> [wake-up sequencer] --> BIAS_
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows, from the CI run of commit FINALCI (`signoff run` on each configuration inside `.ci/run`, on a clean clone with an empty HOME; FINALWALL minutes of wall time and FINALCPU CPU-minutes on 8 cores). Source E is transistors with the sampling core from its extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, S block schematics, M the real-number model and L the logic. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures with the ports, timing, model parameters and curves.
+The table below gives every row of the specification and the project's own rows, from the CI run of commit 6156c4e (`signoff run` on each configuration inside `.ci/run`, on a clean clone with an empty HOME; 54.2 minutes of wall time and 364.3 CPU-minutes on 8 cores). Source E is transistors with the sampling core from its extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, S block schematics, M the real-number model and L the logic. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures with the ports, timing, model parameters and curves.
 
 | Figure | Conditions | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The table below gives every row of the specification and the project's own rows,
 | Bias start-up (ns) | supply ramp and PD release, worst | at most 300 | 122.5 | 176.1 | 80.1 | S |
 | Hold length (ns) | each channel | at least 11 (project) | 12.34 | 12.26 | 12.38 | S |
 | Hold end to own bottom-plate rise (ps) |  | at least 150 (project) | 6079 | 5989 | 6115 | S |
-| Model SNDR against transistors (dB) | noise off; model 88.63, transistors 88.90 | at most 1.5 | 0.26 |  |  | M against E |
+| Model SNDR against transistors (dB) | noise off; model 94.00, transistors 92.70 | at most 1.5 | 1.30 |  |  | M against E |
 | Sequencer bench failures | Icarus, RTL and kit cell models with the model | 0 | 0 |  |  | L |
 | Unknown outputs after reset | Icarus | 0 | 0 |  |  | L |
 | Routing and DRC violations | stock OpenROAD flow | 0 | 0 |  |  | L |

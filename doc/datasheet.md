@@ -67,7 +67,7 @@ READY rises 815.4 ns at typical (815.3 ns to 815.6 ns over the corners) after PD
 
 ## 5 Performance
 
-The table below gives every row of the specification and the project's own rows, from the CI run of commit FINALCI (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on each configuration). The source column says what made each figure: E is transistors, the whole circuit or the signal path with the sampling core from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads; S is block schematics alone; M is the real-number model; L is the logic in Icarus or through the stock OpenROAD flow. The sign-off's own table labels the E figures "on the schematic", because the configuration judges the macro's schematic with the extracted core supplied as one of its cells. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The table below gives every row of the specification and the project's own rows, from the CI run of commit 6156c4e (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on each configuration). The source column says what made each figure: E is transistors, the whole circuit or the signal path with the sampling core from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads; S is block schematics alone; M is the real-number model; L is the logic in Icarus or through the stock OpenROAD flow. The sign-off's own table labels the E figures "on the schematic", because the configuration judges the macro's schematic with the extracted core supplied as one of its cells. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Figure | Conditions | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ The table below gives every row of the specification and the project's own rows,
 | Bias start-up (ns) | supply ramp and PD release, worst | at most 300 | 122.5 | 176.1 | 80.1 | S |
 | Hold length (ns) | each channel | at least 11 (project) | 12.34 | 12.26 | 12.38 | S |
 | Hold end to own bottom-plate rise (ps) |  | at least 150 (project) | 6079 | 5989 | 6115 | S |
-| Model SNDR against transistors (dB) | noise off; model 88.63, transistors 88.90 | at most 1.5 | 0.26 |  |  | M against E |
+| Model SNDR against transistors (dB) | noise off; model 94.00, transistors 92.70 | at most 1.5 | 1.30 |  |  | M against E |
 | Sequencer bench failures | Icarus, RTL and kit cell models with the model | 0 | 0 |  |  | L |
 | Unknown outputs after reset | Icarus | 0 | 0 |  |  | L |
 | Routing and DRC violations | stock OpenROAD flow | 0 | 0 |  |  | L |
@@ -168,8 +168,8 @@ With its noise off the model agrees with the transistors on SNDR as shown below,
 
 | Figure, typical, 128 points | Transistors | Model |
 |---|---|---|
-| SNDR (dB) | 80.84 | 81.63 | | 92.7 | 87.2 | 62.9
-| SFDR (dBc) | 83.36 | 83.12 | | 99.2 | 92.5 | 63.3
+| SNDR (dB) | 80.84 | 81.63 | 92.7 | 87.2 | 62.9
+| SFDR (dBc) | 83.36 | 83.12 | 99.2 | 92.5 | 63.3
 | Third harmonic (dBc) | -83.36 | -83.12 |
 | Second harmonic (dBc) | -90.00 | -90.32 |
 | Image (dBc) | -87.42 | -93.17 |
@@ -180,7 +180,7 @@ The mismatch rows use the same model with each seed's gain, offset, instant and 
 
 ## 8 Open items
 
-The items below are open and stand in signoff/pending with their reasons and records, as of the CI run of commit FINALCI.
+The items below are open and stand in signoff/pending with their reasons and records, as of the CI run of commit 6156c4e.
 
 | Item | Figure | Status |
 |---|---|---|
@@ -190,6 +190,6 @@ The items below are open and stand in signoff/pending with their reasons and rec
 | fft record at slow with the boosted bottom-plate cells | 10.8 % more CPU time, against the 10 % allowed | plan budget missed |
 | Model parameters of section 7 | from the agree and model_parameters runs of commit 0c02e85, before the boosted bottom-plate switches and the larger input boost MIM | not regenerated |
 | Bootstrap on-resistance at ss MOS with bcs passives | 67.0 ohm against the plan's 60 | plan budget missed at a crossing |
-| CPU time of CI | FINALCPU CPU-minutes for .ci/run, against the plan's 150 | plan budget missed |
+| CPU time of CI | 364.3 CPU-minutes for .ci/run, against the plan's 150 | plan budget missed |
 | Run time of the fft record and of a mismatch sample | 14.6 CPU-minutes and 74 CPU-seconds, over the plan's 12 and 1 CPU-minutes | plan budgets missed |
 | Truncation tolerance of the signal-path decks | trtol 7 there, 1 in the whole-circuit decks | comparison not run |
