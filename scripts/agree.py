@@ -29,10 +29,9 @@ BENCHES = os.path.join(ROOT, "benches")
 # Block runs
 # ==============================================================================
 
-def run_deck(folder, name, header, netlist, extra=(), deck=None):
-    """Writes benches/NAME.sp, or the deck given, into folder/NAME."""
-    return decks.run_deck(folder, name, header, netlist,
-                          deck or os.path.join(BENCHES, f"{name}.sp"), extra)
+def run_deck(folder, name, header, netlist):
+    """Writes benches/NAME.sp into folder/NAME."""
+    return decks.run_deck(folder, name, header, netlist, os.path.join(BENCHES, f"{name}.sp"))
 
 
 PRINTED = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -262,8 +261,8 @@ def run_agreement():
 
     # Whole circuit and the block runs, side by side. The whole-circuit record
     # is the fft bench's deck at this corner, which runs once in a signoff run.
-    whole_folder, whole_deck = run_deck(folder, "fft", header, netlist,
-                                        extra=[f".include {decks.standard_cells()}"])
+    whole_folder, whole_deck = decks.whole_circuit_deck(folder, "fft", header, netlist,
+                                                        os.path.join(BENCHES, "fft.sp"))
     signal.signal(signal.SIGTERM, decks.stop)
     decks.run_decks({"fft": whole_deck, **block_decks(folder, header, netlist)}, share=True)
     channels, shared, _ = block_parameters(folder, vdd, header, netlist, noise=False)

@@ -358,3 +358,13 @@ def run_deck(folder, name, header, netlist, deck, extra=()):
     path = os.path.join(folder, name)
     os.makedirs(path, exist_ok=True)
     return path, write_run_deck(path, header, netlist, deck, extra)
+
+
+def whole_circuit_deck(folder, name, header, netlist, deck):
+    """Writes a whole-circuit deck into folder/NAME with the kit's standard cells
+    for the wake-up sequencer. The fft, psrr and agree benches all write their
+    whole-circuit records here, so that the same record has the same text and
+    is run once in a signoff run."""
+    return run_deck(folder, name, header and os.path.abspath(header),
+                    netlist and os.path.abspath(netlist), os.path.abspath(deck),
+                    extra=[f".include {standard_cells()}"])

@@ -55,12 +55,10 @@ def write_decks(folder, header, netlist, deck=DECK):
     the wake-up sequencer, which signoff does not supply to a command bench,
     and name the sequencer's d_cosim library by its full path.
     """
-    cells = decks.standard_cells()
     amplitude = psrr_post.ripple_amplitude()
     written = {}
     for name in RECORDS:
-        _, run_deck = decks.run_deck(folder, name, header, netlist, deck,
-                                     extra=[f".include {cells}"])
+        _, run_deck = decks.whole_circuit_deck(folder, name, header, netlist, deck)
         with open(run_deck) as handle:
             lines = handle.readlines()
         index, value = deck_ripple(lines)
@@ -90,9 +88,7 @@ def main():
     folder = records.run_folder()
     vdd = records.supply_voltage()
     header, netlist = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    runs, amplitude = write_decks(folder, header and os.path.abspath(header),
-                                  netlist and os.path.abspath(netlist),
-                                  os.path.abspath(arguments.deck))
+    runs, amplitude = write_decks(folder, header, netlist, arguments.deck)
     decks.run_decks(runs, share=True)
 
     built = {name: psrr_post.read_record(os.path.join(os.path.dirname(deck), TABLE), vdd)

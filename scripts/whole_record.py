@@ -27,10 +27,7 @@ def main():
     signal.signal(signal.SIGTERM, decks.stop)
     folder = records.run_folder()
     header, netlist = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    _, deck = decks.run_deck(folder, arguments.name, header and os.path.abspath(header),
-                             netlist and os.path.abspath(netlist),
-                             os.path.abspath(arguments.deck),
-                             extra=[f".include {decks.standard_cells()}"])
+    _, deck = decks.whole_circuit_deck(folder, arguments.name, header, netlist, arguments.deck)
     if decks.run_decks({arguments.name: deck}, share=True):
         print(f"whole_record: the {arguments.name} run failed under KLU and was repeated "
               f"with the default solver", file=sys.stderr)
