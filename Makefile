@@ -41,7 +41,8 @@ MISSED_ROW_GOES_ON = || { status=$$?; \
 
 fft: build
 	@echo "fft: the whole circuit at the typical corner, from PD release through READY and"
-	@echo "     128 samples (2.51 us), on one core; about 15 to 25 minutes"
+	@echo "     128 samples (2.51 us), with and without supply ripple on two cores;"
+	@echo "     about 15 to 25 minutes"
 	signoff sim $(CONFIG) fft --corner typical $(MISSED_ROW_GOES_ON)
 	python3 scripts/plot_spectrum.py build/signoff/twinhold.sim.fft/spec/fft/typical/record.csv doc/spectrum_typical.png
 
@@ -166,7 +167,7 @@ psrr-scaling: build/psrr_scaling/5m.log build/psrr_scaling/1m58.log
 
 build/psrr_scaling/%.log: build
 	@mkdir -p $(dir $@)
-	signoff sim $(CONFIG) psrr --corner slow $(RIPPLE_$*) --out build/psrr_scaling/$*.run \
+	signoff sim $(CONFIG) fft --corner slow $(RIPPLE_$*) --out build/psrr_scaling/$*.run \
 	    $(LOG_STATUS)
 
 # Supply rejection with the ripple on one block group at a time, slow corner
@@ -193,7 +194,7 @@ build/trace/%.log: build/trace/signal_path_trace.spice build
 
 # The fixture's tolerance line against the configuration's own (reltol 1e-4),
 # on a copy of the benches in build/compare. For example
-# make -j2 reltol-compare COMPARE_BENCH=psrr CORNER=slow
+# make -j2 reltol-compare COMPARE_BENCH=fft CORNER=slow
 COMPARE_BENCH     ?= fft
 COMPARE_reference := build/compare/twinhold.toml
 COMPARE_fixture   := $(CONFIG)
@@ -236,7 +237,7 @@ mismatch-table:
 # last sample of a run of that many.
 psrr-worst-seed: build
 	seed=$$(python3 scripts/mismatch_table.py $(MISMATCH_RUN) --worst image_dbc) && \
-	signoff sim $(CONFIG) psrr --corner typical --samples $$seed -j 2 \
+	signoff sim $(CONFIG) fft --corner typical --samples $$seed -j 2 \
 	    --out build/signoff/psrr_seeds $(MISSED_ROW_GOES_ON)
 
 # ==============================================================================

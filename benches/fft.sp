@@ -2,8 +2,8 @@ LUF-TWINHOLD interleaved spectrum, whole circuit
 * ------------------------------------------------------------------------------
 * fft.sp : 19.375 MHz tone at 80 MS/s, 128 samples after READY
 * ------------------------------------------------------------------------------
-* scripts/psrr.py runs this record as written and with ripple on VDD (10 mVpp
-* at frip), and takes the difference of the two spectra.
+* scripts/fft.py runs this record as written and with ripple on VDD (10 mVpp
+* at frip), both at once, and takes the difference of the two spectra.
 
 .param fin=19.375meg amp=0.25 vcm=0.55 tclk=12.5n tpd=25n ripple=0 frip=1.25meg
 

@@ -169,7 +169,8 @@ def harmonic_dbc(coefficient, order, amplitude=TONE_AMPLITUDE):
 # Bench
 # ==============================================================================
 
-BLOCK_RUNS = ("mismatch", "settle", "channel_tone")
+# Longest first, since a small machine queues them
+BLOCK_RUNS = ("channel_tone", "settle", "mismatch")
 
 
 def block_decks(folder, header, netlist):
@@ -260,11 +261,11 @@ def run_agreement():
     netlist = os.environ.get("SIGNOFF_NETLIST")
 
     # Whole circuit and the block runs, side by side. The whole-circuit record
-    # is the fft bench's deck at this corner, which runs once in a signoff run.
+    # is the fft bench's deck without ripple, simulated here.
     whole_folder, whole_deck = decks.whole_circuit_deck(folder, "fft", header, netlist,
                                                         os.path.join(BENCHES, "fft.sp"))
     signal.signal(signal.SIGTERM, decks.stop)
-    decks.run_decks({"fft": whole_deck, **block_decks(folder, header, netlist)}, share=True)
+    decks.run_decks({"fft": whole_deck, **block_decks(folder, header, netlist)})
     channels, shared, _ = block_parameters(folder, vdd, header, netlist, noise=False)
 
     # Transistor record

@@ -2,13 +2,11 @@
 # decks.py : writing and running the command benches' ngspice decks
 # ------------------------------------------------------------------------------
 
-import fcntl
-import hashlib
 import os
 import re
 import resource
-import shutil
 import subprocess
+import time
 
 from records import RecordError
 
@@ -130,26 +128,43 @@ def stop(number, frame):
     raise SystemExit(128 + number)
 
 
+POLL_SECONDS = 0.2
+
+
+def slots():
+    """How many ngspice processes may run at once: the cores this process may
+    use, so that a bench on a small machine queues its runs instead of slowing
+    every one of them."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
 def simulate(decks):
-    """Runs every deck in its own ngspice process, all at once, and returns
-    each exit status."""
+    """Runs every deck in its own ngspice process, at most slots() at once in
+    the map's order, and returns each exit status."""
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    waiting = list(decks.items())
     running = {}
     statuses = {}
     try:
-        for name, deck in decks.items():
-            folder = os.path.dirname(deck)
-            log = open(os.path.join(folder, "run.log"), "w")
-            try:
-                process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)],
-                                           cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                           env=environment)
-            except OSError as error:
-                log.close()
-                raise RecordError(f"ngspice cannot start: {error}") from None
-            running[name] = (process, log)
-        for name, (process, _) in running.items():
-            statuses[name] = process.wait()
+        while waiting or running:
+            while waiting and len(running) < slots():
+                name, deck = waiting.pop(0)
+                folder = os.path.dirname(deck)
+                log = open(os.path.join(folder, "run.log"), "w")
+                try:
+                    process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)],
+                                               cwd=folder, stdout=log,
+                                               stderr=subprocess.STDOUT, env=environment)
+                except OSError as error:
+                    log.close()
+                    raise RecordError(f"ngspice cannot start: {error}") from None
+                running[name] = (process, log)
+            time.sleep(POLL_SECONDS)
+            for name, (process, log) in list(running.items()):
+                if process.poll() is not None:
+                    statuses[name] = process.returncode
+                    log.close()
+                    del running[name]
     finally:
         for process, log in running.values():
             if process.poll() is None:
@@ -159,7 +174,7 @@ def simulate(decks):
     return statuses
 
 
-def run_checked(decks):
+def run_decks(decks):
     """Runs every deck of a name-to-path map in its own ngspice process, all at
     once, and checks each log. Returns the names of the runs that were repeated
     with the default solver."""
@@ -181,153 +196,6 @@ def run_checked(decks):
     if problems:
         raise RecordError("; ".join(problems))
     return sorted(repeated)
-
-
-# ==============================================================================
-# Runs shared between the benches of one signoff run
-# ==============================================================================
-
-# The fft bench's record, the psrr bench's record without ripple and the agree
-# bench's whole-circuit record are one simulation at a corner. Within one
-# signoff run, the first bench to reach such a deck runs it, and the others
-# wait for it and take its output files. The store lies in the signoff run's
-# own folder, the first folder above the run that holds signoff's .signoff
-# file; signoff empties that folder at every run, so no run is ever taken from
-# an earlier one. A run outside such a folder is not shared.
-
-STORE = "shared_runs"
-SIGNOFF_MARKER = ".signoff"
-DONE = "done"
-SHARED_NOTE = "shared_run.txt"
-
-
-def store_folder(folder):
-    """The shared-run store of the signoff run that folder belongs to, or None."""
-    path = os.path.abspath(folder)
-    while True:
-        if os.path.isfile(os.path.join(path, SIGNOFF_MARKER)):
-            return os.path.join(path, STORE)
-        parent = os.path.dirname(path)
-        if parent == path:
-            return None
-        path = parent
-
-
-def deck_key(deck):
-    """A digest of what a run deck simulates: its text after the title and the
-    include lines of its header and netlist, the text of both files (without
-    comment lines) and ngspice's start-up file. Two benches whose decks have the
-    same key run the same simulation."""
-    with open(deck) as handle:
-        lines = handle.readlines()
-    included = [INCLUDE.match(line) for line in lines[1:3]]
-    if len(lines) < 3 or not all(included):
-        raise RecordError(f"{deck} does not include a header and a netlist after its title")
-    included = [match.group(1).strip("\"'") for match in included]
-    digest = hashlib.sha256()
-    for line in lines[3:]:
-        digest.update(line.encode())
-    startup = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
-    for path in included + ([startup] if os.path.isfile(startup) else []):
-        digest.update(b"\0" + path.rsplit(os.sep, 1)[-1].encode() + b"\0")
-        with open(path) as handle:
-            for line in handle:
-                if not line.lstrip().startswith("*"):
-                    digest.update(line.encode())
-    return digest.hexdigest()[:32]
-
-
-def folder_state(folder):
-    return {entry.name: (entry.stat().st_mtime_ns, entry.stat().st_size)
-            for entry in os.scandir(folder) if entry.is_file()}
-
-
-def keep(store, key, folder, before, repeated):
-    """Stores the files that a finished run wrote or changed in its folder."""
-    entry = os.path.join(store, key)
-    shutil.rmtree(entry, ignore_errors=True)
-    os.makedirs(entry)
-    after = folder_state(folder)
-    for name, state in after.items():
-        if before.get(name) != state:
-            shutil.copy2(os.path.join(folder, name), os.path.join(entry, name))
-    with open(os.path.join(entry, DONE), "w") as handle:
-        handle.write(f"{folder}\n{int(repeated)}\n")
-
-
-def fetch(store, key, folder):
-    """Copies a stored run's files into folder. Returns whether the run was
-    repeated with the default solver, or None when nothing finished is stored."""
-    entry = os.path.join(store, key)
-    try:
-        with open(os.path.join(entry, DONE)) as handle:
-            source, repeated = handle.read().split("\n")[:2]
-    except (OSError, ValueError):
-        return None
-    for name in os.listdir(entry):
-        if name != DONE:
-            shutil.copy2(os.path.join(entry, name), os.path.join(folder, name))
-    with open(os.path.join(folder, SHARED_NOTE), "w") as handle:
-        handle.write(f"this run's output files are those of the same deck run in {source} "
-                     f"within the same signoff run (key {key})\n")
-    return repeated == "1"
-
-
-def run_decks(decks, share=False):
-    """Runs every deck of a name-to-path map in its own ngspice process, all at
-    once, and checks each log. Returns the names of the runs that were repeated
-    with the default solver.
-
-    With share, a deck that another bench of the same signoff run has run or is
-    running is not run again: its output files are taken from that run."""
-    store = store_folder(os.path.dirname(next(iter(decks.values())))) \
-        if share and decks else None
-    if not store:
-        return run_checked(decks)
-    os.makedirs(store, exist_ok=True)
-
-    locks, own, waiting, fetched = {}, {}, {}, []
-    try:
-        for name, deck in decks.items():
-            key = deck_key(deck)
-            lock = open(os.path.join(store, f"{key}.lock"), "a")
-            locks[name] = (key, lock)
-            try:
-                fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                waiting[name] = deck
-                continue
-            found = fetch(store, key, os.path.dirname(deck))
-            if found is None:
-                own[name] = (deck, folder_state(os.path.dirname(deck)))
-            else:
-                if found:
-                    fetched.append(name)
-                fcntl.flock(lock, fcntl.LOCK_UN)
-
-        repeated = run_checked({name: deck for name, (deck, _) in own.items()})
-        for name, (deck, before) in own.items():
-            key, lock = locks[name]
-            keep(store, key, os.path.dirname(deck), before, name in repeated)
-            fcntl.flock(lock, fcntl.LOCK_UN)
-
-        # A run that another bench holds: wait for it, and run it here if it
-        # ended without output
-        for name, deck in waiting.items():
-            key, lock = locks[name]
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            found = fetch(store, key, os.path.dirname(deck))
-            if found is None:
-                before = folder_state(os.path.dirname(deck))
-                found = bool(run_checked({name: deck}))
-                keep(store, key, os.path.dirname(deck), before, found)
-            if found:
-                repeated.append(name)
-            fcntl.flock(lock, fcntl.LOCK_UN)
-    finally:
-        for _, lock in locks.values():
-            lock.close()
-    return sorted(repeated + fetched)
 
 
 def run_ngspice(folder, deck):
@@ -362,9 +230,7 @@ def run_deck(folder, name, header, netlist, deck, extra=()):
 
 def whole_circuit_deck(folder, name, header, netlist, deck):
     """Writes a whole-circuit deck into folder/NAME with the kit's standard cells
-    for the wake-up sequencer. The fft, psrr and agree benches all write their
-    whole-circuit records here, so that the same record has the same text and
-    is run once in a signoff run."""
+    for the wake-up sequencer."""
     return run_deck(folder, name, header and os.path.abspath(header),
                     netlist and os.path.abspath(netlist), os.path.abspath(deck),
                     extra=[f".include {standard_cells()}"])

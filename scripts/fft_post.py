@@ -61,6 +61,39 @@ def mean_current(time, current, start, stop):
     return np.trapezoid(levels, points) / (stop - start)
 
 
+def spectrum_figures(folder, table, vdd, input_amplitude=spectrum.INPUT_AMPLITUDE,
+                     tone_bin=spectrum.TONE_BIN, samples=128):
+    """Figures of one whole-circuit table and its interleaved record, which is
+    written to folder as record.csv and spectrum.csv."""
+    record = records.interleaved_record(table, vdd, samples)
+    result = spectrum.figures(record.values, tone_bin, input_amplitude)
+    start_pct, fit_pct = start_error(record.values, tone_bin, input_amplitude)
+
+    # Supply power over the record
+    current = mean_current(table["time"], table["isupply"],
+                           record.edges[0], record.edges[-1] + record.period)
+    if not current > 0:
+        raise RecordError(f"the mean supply current {current:.4e} A is not positive")
+
+    records.write_record(os.path.join(folder, "record.csv"), record)
+    spectrum.write_spectrum(os.path.join(folder, "spectrum.csv"), record.values,
+                            record.sample_rate, tone_bin)
+
+    return record, [
+        ("tone_db",          result.tone_db),
+        ("sfdr_dbc",         result.sfdr_dbc),
+        ("sndr_db",          result.sndr_db),
+        ("image_dbc",        result.image_dbc),
+        ("offset_dbc",       result.offset_dbc),
+        ("hd2_dbc",          result.hd2_dbc),
+        ("hd3_dbc",          result.hd3_dbc),
+        ("sample_rate_msps", record.sample_rate / 1e6),
+        ("power_mw",         vdd * current * 1e3),
+        ("start_error_pct",  start_pct),
+        ("fit_residual_pct", fit_pct),
+    ]
+
+
 def main():
     parser = argparse.ArgumentParser(description="fft bench figures")
     parser.add_argument("--input-amplitude", type=float, default=spectrum.INPUT_AMPLITUDE,
@@ -74,34 +107,9 @@ def main():
     vdd = records.supply_voltage()
     table = records.read_table(os.path.join(folder, arguments.data),
                                records.FFT_COLUMNS + ["isupply"])
-    record = records.interleaved_record(table, vdd, arguments.samples)
-    result = spectrum.figures(record.values, arguments.tone_bin, arguments.input_amplitude)
-    start_pct, fit_pct = start_error(record.values, arguments.tone_bin,
-                                     arguments.input_amplitude)
-
-    # Supply power over the record
-    current = mean_current(table["time"], table["isupply"],
-                           record.edges[0], record.edges[-1] + record.period)
-    if not current > 0:
-        raise RecordError(f"the mean supply current {current:.4e} A is not positive")
-
-    records.write_record(os.path.join(folder, "record.csv"), record)
-    spectrum.write_spectrum(os.path.join(folder, "spectrum.csv"), record.values,
-                            record.sample_rate, arguments.tone_bin)
-
-    records.print_figures([
-        ("tone_db",          result.tone_db),
-        ("sfdr_dbc",         result.sfdr_dbc),
-        ("sndr_db",          result.sndr_db),
-        ("image_dbc",        result.image_dbc),
-        ("offset_dbc",       result.offset_dbc),
-        ("hd2_dbc",          result.hd2_dbc),
-        ("hd3_dbc",          result.hd3_dbc),
-        ("sample_rate_msps", record.sample_rate / 1e6),
-        ("power_mw",         vdd * current * 1e3),
-        ("start_error_pct",  start_pct),
-        ("fit_residual_pct", fit_pct),
-    ])
+    _, figures = spectrum_figures(folder, table, vdd, arguments.input_amplitude,
+                                  arguments.tone_bin, arguments.samples)
+    records.print_figures(figures)
 
 
 if __name__ == "__main__":

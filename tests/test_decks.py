@@ -4,9 +4,7 @@
 
 import os
 import pathlib
-import subprocess
 import sys
-import textwrap
 
 import pytest
 
@@ -216,193 +214,62 @@ def test_one_deck_returns_its_cpu_time_and_whether_it_was_run_again(tmp_path, mo
 
 
 # ==============================================================================
-# Runs shared within a signoff run
+# Runs queued on a small machine
 # ==============================================================================
 
-# A stand-in for ngspice that counts its runs in $COUNT, waits $PAUSE seconds,
-# writes out.dat with the deck's last line, and exits with the status that the
-# file $STATUS holds (0 when there is none).
-COUNTING_NGSPICE = """#!{python}
-import os, sys, time
-with open(os.environ["COUNT"], "a") as handle:
-    handle.write(os.getcwd() + "\\n")
+# A stand-in for ngspice that writes when it started and ended, after $PAUSE s.
+TIMED_NGSPICE = """#!{python}
+import os, time
+started = time.time()
 time.sleep(float(os.environ.get("PAUSE", "0")))
-lines = open(sys.argv[2]).read().splitlines()
-open("out.dat", "w").write(lines[-1] + "\\n")
-print("done")
-status = os.environ.get("STATUS")
-sys.exit(int(open(status).read()) if status and os.path.exists(status) else 0)
+open("times.txt", "w").write(f"{{started}} {{time.time()}}\\n")
 """
 
 
-def counting_ngspice(tmp_path, monkeypatch):
+def timed_decks(tmp_path, monkeypatch, names):
     tools = tmp_path / "tools"
     tools.mkdir()
     program = tools / "ngspice"
-    program.write_text(COUNTING_NGSPICE.format(python=sys.executable))
+    program.write_text(TIMED_NGSPICE.format(python=sys.executable))
     program.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
-    monkeypatch.setenv("COUNT", str(tmp_path / "count.txt"))
-    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
-    return tmp_path / "count.txt"
+    monkeypatch.setenv("PAUSE", "0.6")
+    runs = {}
+    for name in names:
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "run.sp").write_text("title\n")
+        runs[name] = str(tmp_path / name / "run.sp")
+    return runs
 
 
-def bench_deck(run, bench, body="tran 1n 10n\nwrdata out.dat v(a)", header=".param vdd=1.2",
-               comment="* typical"):
-    """A bench's run deck in RUN/spec/BENCH/typical/fft, as decks.run_deck writes it."""
-    folder = run / "spec" / bench / "typical"
-    (folder / "fft").mkdir(parents=True)
-    (folder / "header.spice").write_text(f"{comment}\n{header}\n")
-    (folder / "cells.spice").write_text(".subckt ota A\n.ends\n")
-    deck = folder / "fft" / "run.sp"
-    deck.write_text(f"whole circuit\n.include {folder / 'header.spice'}\n"
-                    f".include {folder / 'cells.spice'}\n{body}\n")
-    return str(deck)
+def spans(tmp_path, names):
+    return {name: [float(value) for value in (tmp_path / name / "times.txt").read_text().split()]
+            for name in names}
 
 
-def signoff_run(tmp_path):
-    run = tmp_path / "signoff"
-    run.mkdir()
-    (run / ".signoff").write_text("")
-    return run
+def test_runs_beyond_the_cores_wait_in_order(tmp_path, monkeypatch):
+    names = ["fft", "channel_tone", "settle"]
+    runs = timed_decks(tmp_path, monkeypatch, names)
+    monkeypatch.setattr(decks.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert decks.run_decks(runs) == []
+    times = spans(tmp_path, names)
+    assert times["fft"][0] < times["channel_tone"][1] and times["channel_tone"][0] < times["fft"][1]
+    assert times["settle"][0] >= min(times["fft"][1], times["channel_tone"][1])
 
 
-def runs_counted(count):
-    return count.read_text().splitlines() if count.exists() else []
+def test_one_core_runs_one_deck_at_a_time(tmp_path, monkeypatch):
+    names = ["clean", "ripple"]
+    runs = timed_decks(tmp_path, monkeypatch, names)
+    monkeypatch.setattr(decks.os, "sched_getaffinity", lambda pid: {3})
+    decks.run_decks(runs)
+    times = spans(tmp_path, names)
+    assert times["ripple"][0] >= times["clean"][1]
 
 
-def test_a_deck_that_two_benches_run_is_simulated_once(tmp_path, monkeypatch):
-    count = counting_ngspice(tmp_path, monkeypatch)
-    run = signoff_run(tmp_path)
-    first = bench_deck(run, "fft", comment="* fft at typical")
-    second = bench_deck(run, "agree", comment="* agree at typical")
-    assert decks.run_decks({"fft": first}, share=True) == []
-    assert decks.run_decks({"fft": second}, share=True) == []
-    assert runs_counted(count) == [os.path.dirname(first)]
-    taken = pathlib.Path(os.path.dirname(second))
-    assert (taken / "out.dat").read_text() == "wrdata out.dat v(a)\n"
-    assert "done" in (taken / "run.log").read_text()
-    assert os.path.dirname(first) in (taken / decks.SHARED_NOTE).read_text()
-    assert not (pathlib.Path(os.path.dirname(first)) / decks.SHARED_NOTE).exists()
-
-
-@pytest.mark.parametrize("change", [{"header": ".param vdd=1.08"},
-                                    {"body": "tran 1n 20n\nwrdata out.dat v(a)"}])
-def test_decks_that_differ_in_header_or_text_are_each_simulated(tmp_path, monkeypatch, change):
-    count = counting_ngspice(tmp_path, monkeypatch)
-    run = signoff_run(tmp_path)
-    decks.run_decks({"fft": bench_deck(run, "fft")}, share=True)
-    decks.run_decks({"fft": bench_deck(run, "agree", **change)}, share=True)
-    assert len(runs_counted(count)) == 2
-
-
-def test_outside_a_signoff_run_or_without_share_nothing_is_shared(tmp_path, monkeypatch):
-    count = counting_ngspice(tmp_path, monkeypatch)
-    decks.run_decks({"fft": bench_deck(tmp_path / "alone", "fft")}, share=True)
-    decks.run_decks({"fft": bench_deck(tmp_path / "alone", "agree")}, share=True)
-    run = signoff_run(tmp_path)
-    decks.run_decks({"fft": bench_deck(run, "fft")})
-    decks.run_decks({"fft": bench_deck(run, "agree")}, share=True)
-    assert len(runs_counted(count)) == 4
-    assert decks.store_folder(str(tmp_path / "alone")) is None
-    assert decks.store_folder(os.path.dirname(bench_deck(run, "psrr"))) == \
-        str(run / decks.STORE)
-
-
-def test_two_benches_at_once_simulate_a_shared_deck_once(tmp_path, monkeypatch):
-    count = counting_ngspice(tmp_path, monkeypatch)
-    monkeypatch.setenv("PAUSE", "1.5")
-    run = signoff_run(tmp_path)
-    paths = [bench_deck(run, bench) for bench in ("fft", "psrr", "agree")]
-    script = textwrap.dedent(f"""
-        import sys
-        sys.path.insert(0, {str(pathlib.Path(decks.__file__).parent)!r})
-        import decks
-        decks.run_decks({{"fft": sys.argv[1]}}, share=True)
-    """)
-    processes = [subprocess.Popen([sys.executable, "-c", script, path]) for path in paths]
-    assert [process.wait(timeout=60) for process in processes] == [0, 0, 0]
-    assert len(runs_counted(count)) == 1
-    for path in paths:
-        assert (pathlib.Path(path).parent / "out.dat").read_text() == "wrdata out.dat v(a)\n"
-
-
-def test_a_failed_shared_run_is_not_kept_and_the_next_bench_runs_it(tmp_path, monkeypatch):
-    count = counting_ngspice(tmp_path, monkeypatch)
-    status = tmp_path / "status.txt"
-    status.write_text("1")
-    monkeypatch.setenv("STATUS", str(status))
-    run = signoff_run(tmp_path)
-    with pytest.raises(RecordError, match="exited with 1"):
-        decks.run_decks({"fft": bench_deck(run, "fft")}, share=True)
-    status.write_text("0")
-    second = bench_deck(run, "agree")
-    decks.run_decks({"fft": second}, share=True)
-    assert len(runs_counted(count)) == 2
-    assert not (pathlib.Path(second).parent / decks.SHARED_NOTE).exists()
-
-
-def test_a_stored_run_without_its_done_mark_is_run_again(tmp_path, monkeypatch):
-    count = counting_ngspice(tmp_path, monkeypatch)
-    run = signoff_run(tmp_path)
-    first = bench_deck(run, "fft")
-    decks.run_decks({"fft": first}, share=True)
-    os.remove(run / decks.STORE / decks.deck_key(first) / decks.DONE)
-    decks.run_decks({"fft": bench_deck(run, "agree")}, share=True)
-    assert len(runs_counted(count)) == 2
-
-
-def test_a_deck_without_its_header_and_netlist_includes_has_no_key(tmp_path):
-    deck = tmp_path / "run.sp"
-    deck.write_text("title\n.include header.spice\ntran 1n 10n\n")
-    with pytest.raises(RecordError, match="header and a netlist"):
-        decks.deck_key(str(deck))
-    deck.write_text("title\n")
-    with pytest.raises(RecordError, match="header and a netlist"):
-        decks.deck_key(str(deck))
-
-
-# ==============================================================================
-# whole_record.py
-# ==============================================================================
-
-def whole_record(tmp_path, monkeypatch, environment=None):
-    counting_ngspice(tmp_path, monkeypatch)
-    cells = tmp_path / "kit" / decks.STANDARD_CELLS
-    cells.parent.mkdir(parents=True)
-    cells.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
-    run = signoff_run(tmp_path)
-    folder = run / "spec" / "fft" / "typical"
-    folder.mkdir(parents=True)
-    (folder / "header.spice").write_text(".param vdd=1.2\n")
-    (folder / "cells.spice").write_text(".subckt ota A\n.ends\n")
-    settings = dict(os.environ, PDK_ROOT=str(tmp_path / "kit"), SIGNOFF_DIR=str(folder),
-                    SIGNOFF_HEADER=str(folder / "header.spice"),
-                    SIGNOFF_NETLIST=str(folder / "cells.spice"))
-    settings.update(environment or {})
-    result = subprocess.run([sys.executable, "scripts/whole_record.py", "--deck", "benches/fft.sp"],
-                            cwd=decks.ROOT, env=settings, capture_output=True, text=True,
-                            timeout=60)
-    return result, folder, cells
-
-
-def test_whole_record_runs_the_deck_with_the_standard_cells(tmp_path, monkeypatch):
-    result, folder, cells = whole_record(tmp_path, monkeypatch)
-    assert result.returncode == 0, result.stderr
-    lines = (folder / "fft" / "run.sp").read_text().splitlines()
-    assert lines[1:4] == [f".include {folder / 'header.spice'}",
-                          f".include {folder / 'cells.spice'}", f".include {cells}"]
-    assert (folder / "fft" / "out.dat").read_text().startswith(".end")
-    assert runs_counted(tmp_path / "count.txt") == [str(folder / "fft")]
-
-
-def test_whole_record_fails_on_a_failed_run_or_a_missing_header(tmp_path, monkeypatch):
-    status = tmp_path / "status.txt"
-    status.write_text("2")
-    result, _, _ = whole_record(tmp_path, monkeypatch, {"STATUS": str(status)})
-    assert result.returncode != 0 and "exited with 2" in result.stderr
-
-
-def test_whole_record_needs_its_header(tmp_path, monkeypatch):
-    result, _, _ = whole_record(tmp_path, monkeypatch, {"SIGNOFF_HEADER": ""})
-    assert result.returncode != 0 and "header" in result.stderr
+def test_no_store_of_finished_runs_is_left(tmp_path, monkeypatch):
+    runs = timed_decks(tmp_path, monkeypatch, ["fft"])
+    monkeypatch.setenv("PAUSE", "0")
+    decks.run_decks(runs)
+    decks.run_decks(runs)
+    assert sorted(os.listdir(tmp_path / "fft")) == ["run.log", "run.sp", "times.txt"]
+    assert sorted(os.listdir(tmp_path)) == ["fft", "tools"]

@@ -20,7 +20,7 @@ from post_runner import write_table
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import psrr  # noqa: E402
+import fft  # noqa: E402
 from records import RecordError  # noqa: E402
 
 VDD = 1.2
@@ -553,7 +553,7 @@ def test_psrr_garbled_file_fails(tmp_path, name, how):
 
 
 # ==============================================================================
-# psrr command
+# fft command: both records at once
 # ==============================================================================
 
 FAKE_NGSPICE = """#!{python}
@@ -575,17 +575,17 @@ print("No. of Data Rows : 45526")
 """
 
 
-def psrr_command(tmp_path, clean, ripple, environment=None):
-    """Runs scripts/psrr.py with a fake ngspice that copies prepared records."""
+def fft_command(tmp_path, clean, ripple, environment=None):
+    """Runs scripts/fft.py with a fake ngspice that copies prepared records."""
     data = tmp_path / "data"
     data.mkdir()
-    write_table(data / "clean.dat", clean.table(), PSRR_COLUMNS)
-    write_table(data / "ripple.dat", ripple.table(), PSRR_COLUMNS)
+    write_table(data / "clean.dat", clean.table())
+    write_table(data / "ripple.dat", ripple.table())
     binaries = tmp_path / "bin"
     binaries.mkdir()
     (binaries / "ngspice").write_text(FAKE_NGSPICE.format(python=sys.executable))
     (binaries / "ngspice").chmod(0o755)
-    cells = tmp_path / "kit" / psrr.decks.STANDARD_CELLS
+    cells = tmp_path / "kit" / fft.decks.STANDARD_CELLS
     cells.parent.mkdir(parents=True)
     cells.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
     (tmp_path / "header.spice").write_text(".param vdd=1.2\n")
@@ -597,15 +597,15 @@ def psrr_command(tmp_path, clean, ripple, environment=None):
                 "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
                 "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
     settings.update(environment or {})
-    return run_script("psrr.py", folder, environment=settings)
+    return run_script("fft.py", folder, environment=settings)
 
 
 def psrr_pair():
     return mismatched(), mismatched(tones=[(UPPER, 1e-3)], common_tones=[(RIPPLE, 2e-3)])
 
 
-def test_psrr_command_runs_both_records_at_once(tmp_path):
-    result, figures = psrr_command(tmp_path, *psrr_pair())
+def test_fft_command_runs_both_records_at_once(tmp_path):
+    result, figures = fft_command(tmp_path, *psrr_pair())
     assert result.returncode == 0, result.stderr
     assert figures["psrr_db"] == pytest.approx(20 * math.log10(5e-3 / 1e-3), abs=0.02)
     assert figures["psrr_bin"] == 33
@@ -617,8 +617,20 @@ def test_psrr_command_runs_both_records_at_once(tmp_path):
     assert times["ripple"][2] == times["clean"][2] == "1"
 
 
-def test_psrr_command_ripple_parameter_reaches_deck_and_figure(tmp_path):
-    result, figures = psrr_command(tmp_path, *psrr_pair(),
+def test_fft_command_reads_the_spectrum_from_the_clean_record(tmp_path):
+    # The ripple record's tone at bin 33 lies on the image, 10 dB over the
+    # clean record's image from 0.6 % of gain mismatch.
+    result, figures = fft_command(tmp_path, *psrr_pair())
+    assert result.returncode == 0, result.stderr
+    assert figures["image_dbc"] == pytest.approx(20 * math.log10(0.003), abs=0.05)
+    assert figures["tone_db"] == pytest.approx(0, abs=0.01)
+    assert figures["power_mw"] > 0
+    assert (tmp_path / "run" / "record.csv").is_file()
+    assert (tmp_path / "run" / "spectrum.csv").is_file()
+
+
+def test_fft_command_ripple_parameter_reaches_deck_and_figure(tmp_path):
+    result, figures = fft_command(tmp_path, *psrr_pair(),
                                    environment={"SIGNOFF_RIPPLE": "1.58m"})
     assert result.returncode == 0, result.stderr
     assert figures["psrr_db"] == pytest.approx(20 * math.log10(1.58e-3 / 1e-3), abs=0.02)
@@ -628,7 +640,7 @@ def test_psrr_command_ripple_parameter_reaches_deck_and_figure(tmp_path):
 
 @pytest.mark.parametrize("ripple", [None, "1.58m"])
 def test_psrr_decks_differ_only_in_ripple(tmp_path, monkeypatch, ripple):
-    cells = tmp_path / "kit" / psrr.decks.STANDARD_CELLS
+    cells = tmp_path / "kit" / fft.decks.STANDARD_CELLS
     cells.parent.mkdir(parents=True)
     cells.write_text("")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
@@ -638,7 +650,7 @@ def test_psrr_decks_differ_only_in_ripple(tmp_path, monkeypatch, ripple):
         monkeypatch.delenv("SIGNOFF_RIPPLE", raising=False)
     (tmp_path / "header.spice").write_text("")
     (tmp_path / "cells.spice").write_text(".subckt ota A\n.ends\n")
-    decks, amplitude = psrr.write_decks(str(tmp_path), str(tmp_path / "header.spice"),
+    decks, amplitude = fft.write_decks(str(tmp_path), str(tmp_path / "header.spice"),
                                         str(tmp_path / "cells.spice"))
     assert amplitude == (1.58e-3 if ripple else 5e-3)
 
@@ -656,7 +668,7 @@ def test_psrr_decks_differ_only_in_ripple(tmp_path, monkeypatch, ripple):
 
 
 def test_psrr_deck_with_its_own_ripple_is_refused(tmp_path, monkeypatch):
-    cells = tmp_path / "kit" / psrr.decks.STANDARD_CELLS
+    cells = tmp_path / "kit" / fft.decks.STANDARD_CELLS
     cells.parent.mkdir(parents=True)
     cells.write_text("")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
@@ -664,8 +676,8 @@ def test_psrr_deck_with_its_own_ripple_is_refused(tmp_path, monkeypatch):
     (tmp_path / "cells.spice").write_text("")
     deck = tmp_path / "bench.sp"
     deck.write_text("title\n.param fin=1meg ripple=5m frip=1.25meg\n.end\n")
-    with pytest.raises(RecordError, match="without ripple must be the fft bench's"):
-        psrr.write_decks(str(tmp_path), str(tmp_path / "header.spice"),
+    with pytest.raises(RecordError, match="its clean record must have none"):
+        fft.write_decks(str(tmp_path), str(tmp_path / "header.spice"),
                          str(tmp_path / "cells.spice"), str(deck))
 
 
@@ -674,22 +686,22 @@ def test_psrr_deck_with_its_own_ripple_is_refused(tmp_path, monkeypatch):
                                    ["t\n", ".param ripple=abc\n"]])
 def test_psrr_deck_needs_one_ripple_value(lines):
     with pytest.raises(RecordError):
-        psrr.deck_ripple(lines)
+        fft.deck_ripple(lines)
 
 
 @pytest.mark.parametrize("record", ["ripple", "clean"])
 @pytest.mark.parametrize("fault", ["exit", "error", "nodata"])
-def test_psrr_command_fails_on_either_record(tmp_path, record, fault):
-    result, figures = psrr_command(tmp_path, *psrr_pair(),
+def test_fft_command_fails_on_either_record(tmp_path, record, fault):
+    result, figures = fft_command(tmp_path, *psrr_pair(),
                                    environment={"FAKE_FAULT": f"{fault}:{record}"})
     assert result.returncode != 0 and not figures
-    assert "psrr: error:" in result.stderr
+    assert "fft: error:" in result.stderr
     assert (record if fault != "nodata" else f"{record}/fft.dat") in result.stderr
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
-def test_psrr_command_needs_header_and_netlist(tmp_path, name):
-    result, figures = psrr_command(tmp_path, *psrr_pair(), environment={name: ""})
+def test_fft_command_needs_header_and_netlist(tmp_path, name):
+    result, figures = fft_command(tmp_path, *psrr_pair(), environment={name: ""})
     assert result.returncode != 0 and not figures
 
 

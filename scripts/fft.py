@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# psrr.py : supply rejection, both records simulated at once
+# fft.py : interleaved spectrum and supply rejection, both records at once
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -12,14 +12,16 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import decks  # noqa: E402
+import fft_post  # noqa: E402
 import psrr_post  # noqa: E402
 import records  # noqa: E402
+import spectrum  # noqa: E402
 from records import RecordError  # noqa: E402
 
 ROOT = decks.ROOT
 DECK = os.path.join(ROOT, "benches", "fft.sp")
 TABLE = "fft.dat"
-RECORDS = ("ripple", "clean")
+RECORDS = ("clean", "ripple")
 
 RIPPLE_PARAMETER = re.compile(r"^(\s*\.param\b.*?\bripple\s*=\s*)([^\s{}]+)", re.IGNORECASE)
 
@@ -48,12 +50,9 @@ def set_ripple(lines, index, value):
 def write_decks(folder, header, netlist, deck=DECK):
     """One run deck a record, and the ripple amplitude of the ripple record.
 
-    Both records are the fft bench's deck, the one with ripple at the amplitude
-    of the specification (10 mVpp) or the one that signoff sets, the other as
-    written, without ripple, so that it is the fft bench's own record and runs
-    once in a signoff run. The run decks include the kit's standard cells for
-    the wake-up sequencer, which signoff does not supply to a command bench,
-    and name the sequencer's d_cosim library by its full path.
+    The clean record is the deck as written, which must set no ripple. The
+    other is the same deck with ripple on the supply at the amplitude of the
+    specification (10 mVpp) or the one that signoff sets.
     """
     amplitude = psrr_post.ripple_amplitude()
     written = {}
@@ -63,8 +62,8 @@ def write_decks(folder, header, netlist, deck=DECK):
             lines = handle.readlines()
         index, value = deck_ripple(lines)
         if value != 0:
-            raise RecordError(f"the deck {deck} sets a ripple of {value:g} V; the record "
-                              f"without ripple must be the fft bench's, with none")
+            raise RecordError(f"the deck {deck} sets a ripple of {value:g} V; its clean "
+                              f"record must have none")
         if name == "ripple":
             set_ripple(lines, index, f"{amplitude:.12g}")
             with open(run_deck, "w") as handle:
@@ -78,8 +77,12 @@ def write_decks(folder, header, netlist, deck=DECK):
 # ==============================================================================
 
 def main():
-    parser = argparse.ArgumentParser(description="psrr bench, both records at once")
+    parser = argparse.ArgumentParser(description="fft bench, records with and without ripple")
     parser.add_argument("--deck", default=DECK, help="bench deck (default benches/fft.sp)")
+    parser.add_argument("--input-amplitude", type=float, default=spectrum.INPUT_AMPLITUDE,
+                        help="differential input amplitude in V (default 0.5)")
+    parser.add_argument("--tone-bin", type=int, default=spectrum.TONE_BIN)
+    parser.add_argument("--samples", type=int, default=psrr_post.SAMPLES)
     arguments = parser.parse_args()
 
     # A time-out's SIGTERM must also end both ngspice processes.
@@ -89,13 +92,18 @@ def main():
     vdd = records.supply_voltage()
     header, netlist = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     runs, amplitude = write_decks(folder, header, netlist, arguments.deck)
-    decks.run_decks(runs, share=True)
+    if decks.run_decks(runs):
+        print("fft: a record failed under KLU and was repeated with the default solver",
+              file=sys.stderr)
 
-    built = {name: psrr_post.read_record(os.path.join(os.path.dirname(deck), TABLE), vdd)
-             for name, deck in runs.items()}
-    records.print_figures(psrr_post.supply_figures(built["ripple"], built["clean"],
-                                                   amplitude))
+    tables = {name: os.path.join(os.path.dirname(deck), TABLE) for name, deck in runs.items()}
+    clean = records.read_table(tables["clean"], records.FFT_COLUMNS + ["isupply"])
+    record, figures = fft_post.spectrum_figures(folder, clean, vdd, arguments.input_amplitude,
+                                                arguments.tone_bin, arguments.samples)
+    ripple = psrr_post.read_record(tables["ripple"], vdd, arguments.samples)
+    supply = psrr_post.supply_figures(ripple, record, amplitude)
+    records.print_figures(figures + supply)
 
 
 if __name__ == "__main__":
-    records.main_guard("psrr", main)
+    records.main_guard("fft", main)
