@@ -72,7 +72,7 @@ The tests build the same (`make build`), run the measurement scripts' unit tests
 
 Both install the Python packages that the scripts and tests import (numpy, scipy, pytest and matplotlib, by pip) before anything else. They need the project's sign-off tool, `signoff`, on the PATH, together with xschem, ngspice 45 with its vlnggen script, Verilator, Icarus Verilog (iverilog and vvp, for the model and the sequencer benches), Magic, Netgen, KLayout, OpenROAD with OpenSTA and Yosys (for the sequencer's stock flow, OpenROAD-flow-scripts under $FLOW_HOME), Python 3.11, and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-The real-number model (model/twinhold_model.sv) holds each channel's gain, offset, sampling instant and tracking lag, the held value's settling at 11 ns, a second- and third-order term and the output noise. The agree bench takes those terms from block runs of the signal path at the typical corner (a 19.375 MHz tone of 64 samples a channel, the mismatch bench's ramp, the settle bench), takes the whole circuit's 128-point record, which is the fft bench's deck and runs once in a signoff run for the fft, psrr and agree benches (scripts/decks.py), and compares the model's SNDR, noise off, with the transistors'. The records too long for CI come from the model at each corner's parameters, made by the same block runs:
+The real-number model (model/twinhold_model.sv) holds each channel's gain, offset, sampling instant and tracking lag, the held value's settling at 11 ns, a second- and third-order term and the output noise. The agree bench takes those terms from block runs of the signal path at the typical corner (a 19.375 MHz tone of 64 samples a channel, the mismatch bench's ramp, the settle bench), simulates the whole circuit's 128-point record itself (the fft bench's deck without ripple), and compares the model's SNDR, noise off, with the transistors'. The records too long for CI come from the model at each corner's parameters, made by the same block runs:
 
     make -j3 model-parameters
     make model-records MODEL_SOURCE="the run that made the parameter files"
@@ -89,11 +89,11 @@ The runs that are too long or too special for CI are make targets, and their res
 | `make layout_view` | the layout picture doc/layout_sampling_core.png |
 | `make -j4 crossings` | each block's shortest bench at the four crossings (signoff/recorded/passives.toml holds the passive corners) |
 | `make crossings-fft` | fft at ff, 1.08 V, 125 C and at ss, 1.08 V, 125 C |
-| `make -j2 psrr-scaling` | psrr at slow with 5 mV and 1.58 mV of ripple |
+| `make -j2 psrr-scaling` | the fft bench's psrr at slow with 5 mV and 1.58 mV of ripple |
 | `make -j5 psrr-trace` | psrr at slow with the ripple on one block group's supply at a time |
 | `make -j2 reltol-compare CORNER=slow` | the fft record with the fixture's tolerance against reltol 1e-4 |
 | `make mismatch` | the 20 mismatch samples and their table |
-| `make psrr-worst-seed` | psrr at typical up to the worst mismatch seed |
+| `make psrr-worst-seed` | the fft bench's psrr at typical up to the worst mismatch seed |
 | `make sequencer` | the sequencer's self-checking bench and reset test |
 | `make sequencer-flow` | the stock OpenROAD flow on the sequencer, under build/flow/sequencer |
 | `make -j3 model-parameters` | the model's parameter file at each corner, under build/model |
@@ -111,7 +111,7 @@ The files are arranged by view, as listed in the table below.
 | rtl/ | wake-up sequencer in SystemVerilog and its d_cosim build |
 | model/ | real-number SystemVerilog model of the two channels and its record bench |
 | benches/ | ngspice testbenches, the whole-circuit fixture, the block benches, and the sequencer's Icarus benches in benches/sequencer/ |
-| scripts/ | measurement scripts run after the benches, the commands of the fft, psrr, mismatch, agree and sequencer benches, and decks.py, which writes and runs their ngspice decks |
+| scripts/ | measurement scripts run after the benches, the commands of the fft, mismatch, agree and sequencer benches, and decks.py, which writes and runs their ngspice decks |
 | tests/ | unit tests of the scripts, and planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list; recorded/ holds the configurations of the recorded runs outside CI |
 | doc/ | design review, design notes and recorded runs |
