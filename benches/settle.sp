@@ -64,7 +64,7 @@ xlha holda vss cap_cmim w=7u l=7u
 xlhb holdb vss cap_cmim w=7u l=7u
 
 .control
-save outap outan outbp outbn holda holdb xdut.pha xdut.phb
+save outap outan outbp outbn holda holdb xdut.pha xdut.phb xdut.pba xdut.pbb xdut.vcmi
 set failed = 0
 
 * Edge 54 crosses 50 % at tedge + 25 ps, 690.025 ns.
@@ -119,6 +119,7 @@ let run1_final = tran1.final
 let run1_channel_b = tran1.channel_b
 let run1_stopped = tran1.stopped_error_pct
 let phase_high = 0.9*tran1.high
+let pb_half = 0.5*tran1.high
 
 * ------------------------------------------------------------------------------
 * Clock running: the held error at 11 ns and up to the end of the hold
@@ -172,11 +173,124 @@ if abs(known_max - 0.3) > 0.01
   set failed = 1
 end
 
+* ------------------------------------------------------------------------------
+* Crosstalk from the other channel's PB rise and fall
+* ------------------------------------------------------------------------------
+
+* The two runs are the same circuit with the same steps until the clock falls
+* 6.25 ns after the edge, so their difference is what the other channel's
+* activity does to the held output. The stopped run is interpolated onto this
+* run's time steps.
+let other_pb = channel_b*v(xdut.pba) + (1 - channel_b)*v(xdut.pbb)
+let stopped_wave = interpolate(tran1.wave)
+let xtalk = 100*(wave - stopped_wave)/abs(final)
+
+let pb_rise = 1e99
+let pb_fall = 1e99
+meas tran pb_rise when other_pb=$&pb_half rise=1 from=691n to=$&hold_end
+meas tran pb_fall when other_pb=$&pb_half fall=1 from=691n to=$&hold_end
+if pb_rise > 1e98 or pb_fall > 1e98
+  echo "settle: the other channel's PB edges could not be found in the hold"
+  set failed = 1
+end
+let rise_ns = (pb_rise - t_edge)*1e9
+let fall_ns = (pb_fall - t_edge)*1e9
+if rise_ns < 5.5 or rise_ns > 7 or fall_ns < 11.5 or fall_ns > 13 or pb_fall > hold_end
+  echo "settle: the other channel's PB edges are not at 6.25 ns and 12.5 ns"
+  set failed = 1
+end
+
+* Each step is read from 0.2 ns before the PB edge, ahead of the clock edge
+* that starts it. The rise step is read at 11 ns, where the converter reads the
+* output. The fall step is read 0.25 ns after the fall, when PB is down, or
+* earlier where the held channel's own hold phase first moves by 0.3 % of its
+* level (3 mV, above what the fall couples into it). From there on the
+* channel's own hold end moves its output, and the stopped run has no hold end
+* to take that away.
+let rise_before = pb_rise - 0.2e-9
+let fall_before = pb_fall - 0.2e-9
+let phase_level = 1e99
+meas tran phase_level find phase at=$&fall_before
+let phase_move = abs(phase - phase_level)
+let phase_tol = 0.003*phase_level
+let own_end = 1e99
+meas tran own_end when phase_move=$&phase_tol rise=1 from=$&pb_fall to=$&hold_end
+if phase_level > 1e98 or own_end > 1e98
+  echo "settle: the start of the held channel's own hold end could not be found"
+  set failed = 1
+end
+let fall_after = pb_fall + 0.25e-9
+if own_end < fall_after
+  let fall_after = own_end
+end
+let xtalk_rise_before = 1e99
+let xtalk_rise_after = 1e99
+let xtalk_fall_before = 1e99
+let xtalk_fall_after = 1e99
+meas tran xtalk_rise_before find xtalk at=$&rise_before
+meas tran xtalk_rise_after find xtalk at=701.025n
+meas tran xtalk_fall_before find xtalk at=$&fall_before
+meas tran xtalk_fall_after find xtalk at=$&fall_after
+if xtalk_rise_before > 1e98 or xtalk_rise_after > 1e98 or xtalk_fall_before > 1e98 or xtalk_fall_after > 1e98
+  echo "settle: the crosstalk steps could not be measured"
+  set failed = 1
+end
+let xtalk_rise_pct = abs(xtalk_rise_after - xtalk_rise_before)
+let xtalk_fall_pct = abs(xtalk_fall_after - xtalk_fall_before)
+
+* VCMI just before the measured channel's gate falls, and its dip at each of
+* the other channel's edges, the level before the edge less the lowest level
+* up to the next reading of the output
+let vcmi = v(xdut.vcmi)
+let vcmi_sample_v = 1e99
+let vcmi_rise_before = 1e99
+let vcmi_fall_before = 1e99
+let vcmi_rise_low = 1e99
+let vcmi_fall_low = 1e99
+meas tran vcmi_sample_v find vcmi at=690.025n
+meas tran vcmi_rise_before find vcmi at=$&rise_before
+meas tran vcmi_fall_before find vcmi at=$&fall_before
+meas tran vcmi_rise_low min vcmi from=$&rise_before to=701.025n
+meas tran vcmi_fall_low min vcmi from=$&fall_before to=$&fall_after
+if vcmi_sample_v > 1e98 or vcmi_rise_before > 1e98 or vcmi_fall_before > 1e98 or vcmi_rise_low > 1e98 or vcmi_fall_low > 1e98
+  echo "settle: VCMI could not be measured"
+  set failed = 1
+end
+let vcmi_rise_v = vcmi_rise_before - vcmi_rise_low
+let vcmi_fall_v = vcmi_fall_before - vcmi_fall_low
+
+* Known answer: steps of +0.02 % at the rise and -0.05 % at the fall on a
+* synthetic difference, with a 0.3 % kick 1 ns after the rise that has decayed
+* by 11 ns, a 0.9 % step 0.1 ns before the first reading that must cancel, and
+* a 0.9 % step after the fall's reading that must be left out.
+let own_late = (fall_after + hold_end)/2
+let known_xtalk = 0.9*(time gt (rise_before - 0.1e-9)) + 0.02*(time gt pb_rise) - 0.05*(time gt pb_fall)
+let known_xtalk = known_xtalk + 0.9*(time gt own_late)
+let known_xtalk = known_xtalk + 0.3*exp(-abs(time - pb_rise - 1e-9)/0.2e-9)
+let known_rise_before = 1e99
+let known_rise_after = 1e99
+let known_fall_before = 1e99
+let known_fall_after = 1e99
+meas tran known_rise_before find known_xtalk at=$&rise_before
+meas tran known_rise_after find known_xtalk at=701.025n
+meas tran known_fall_before find known_xtalk at=$&fall_before
+meas tran known_fall_after find known_xtalk at=$&fall_after
+let known_rise = abs(known_rise_after - known_rise_before)
+let known_fall = abs(known_fall_after - known_fall_before)
+if abs(known_rise - 0.02) > 0.002 or abs(known_fall - 0.05) > 0.002
+  echo "settle: known-answer crosstalk steps off: $&known_rise and $&known_fall % against 0.02 and 0.05 %"
+  set failed = 1
+end
+
 * A figure that could not be computed voids the run.
 if $failed = 1
   echo "Error: settle: a figure could not be computed, none is printed"
 else
   print channel_b held final error_pct tail_error_pct envelope_pct stopped_error_pct hold_ns
+  let own_end_ns = (own_end - t_edge)*1e9
+  let fall_after_ns = (fall_after - t_edge)*1e9
+  print xtalk_rise_pct xtalk_fall_pct rise_ns fall_ns fall_after_ns own_end_ns
+  print vcmi_sample_v vcmi_rise_v vcmi_fall_v
 end
 .endc
 
