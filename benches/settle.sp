@@ -195,20 +195,21 @@ if pb_rise > 1e98 or pb_fall > 1e98
 end
 let rise_ns = (pb_rise - t_edge)*1e9
 let fall_ns = (pb_fall - t_edge)*1e9
-if rise_ns < 5.5 or rise_ns > 7 or fall_ns < 11.5 or fall_ns > 13 or pb_fall > hold_end
+if rise_ns < 6.25 or rise_ns > 7 or fall_ns < 12.5 or fall_ns > 13 or pb_fall > hold_end
   echo "settle: the other channel's PB edges are not at 6.25 ns and 12.5 ns"
   set failed = 1
 end
 
-* Each step is read from 0.2 ns before the PB edge, ahead of the clock edge
-* that starts it. The rise step is read at 11 ns, where the converter reads the
-* output. The fall step is read 0.25 ns after the fall, when PB is down, or
+* Each step is read from 75 ps before the clock edge that starts it (the clock
+* falls at 6.225 ns and rises at 12.475 ns), so the rise step is the whole
+* difference that the running clock has made by then. The rise step is read at
+* 11 ns, where the converter reads the output. The fall step is read 0.25 ns after the fall, when PB is down, or
 * earlier where the held channel's own hold phase first moves by 0.3 % of its
 * level (3 mV, above what the fall couples into it). From there on the
 * channel's own hold end moves its output, and the stopped run has no hold end
 * to take that away.
-let rise_before = pb_rise - 0.2e-9
-let fall_before = pb_fall - 0.2e-9
+let rise_before = t_edge + 6.15e-9
+let fall_before = t_edge + 12.4e-9
 let phase_level = 1e99
 meas tran phase_level find phase at=$&fall_before
 let phase_move = abs(phase - phase_level)
