@@ -13,6 +13,11 @@ LUF-TWINHOLD channel gain, offset and sampling instant, both channels
 .options reltol=1e-3 method=trap
 .options klu
 
+* At ngspice's default trtol of 7 the nominal sample's skew read -0.09 ps
+* against -0.60 ps at trtol 1, and its image -105.0 dBc against -88.7
+* (runtime record, section 10.8).
+.options trtol=1
+
 * The operating point is not found at slow without a path to ground from the
 * nodes that have none while the CMFB is in reset. With 1e12 ohm, under KLU, the
 * mismatch bench at typical moved by 0.02 ps and 0.04 uV (mismatch record, 9).
