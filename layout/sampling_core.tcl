@@ -364,9 +364,10 @@ set bootPitch  [expr {$bootHeight + 1.7}]
 
 set unit     14.08
 set plate    15.28
-set colPitch [expr {$plate + 2.0}]
-set channel  [expr {2.6 + 12 * $pitch + 0.6}]
-set centreWidth [expr {6 * $colPitch + 1.0}]
+set colGap   4.0
+set colPitch [expr {$plate + $colGap}]
+set channel  [expr {2.6 + 16 * $pitch + 0.6}]
+set centreWidth [expr {5 * $colPitch + $plate + 3.0}]
 
 set xBusA0   [expr {$bootWidth + 2.0}]
 set xCentre  [expr {$xBusA0 + $nbus * $pitch + 1.5}]
@@ -437,7 +438,8 @@ foreach {name nets} $switches {
 
 # Each row and each column holds each of A+, A-, B+ and B- once, so every
 # centroid is the array centre. A channel below each active row carries one
-# M4 track per net, ordered like the buses, and a VSS track for the dummies.
+# M4 track per net in two groups, channel A's over channel B's, and three
+# VSS tracks: under the plates, between the groups and over the row below.
 # Channel A's nets leave on the left, B's on the right.
 set pattern {
     {AP BN BP AN}
@@ -447,9 +449,30 @@ set pattern {
 }
 set plates   {AP XAP AN XAN BP XBP BN XBN}
 set bottoms  {AP BAP AN BAN BP BBP BN BBN}
-set arrayNets {BAP XAP - XAN BAN - BBP XBP - XBN BBN - VSS}
+
+# A top-plate track meets the other channel where that channel's straps
+# cross it and its plates lie over it, and in this pattern the units that
+# X+ passes in a row are not the ones that X- passes. Each group therefore
+# has two orders, used so that over the four rows X+ and X- lie as often on
+# the inner track as on the outer one under every unit of the other channel.
+set groupOrders {
+    A {{- BAP XAP - XAN BAN -} {- BAN XAN - XAP BAP -}}
+    B {{- BBP XBP - XBN BBN -} {- BBN XBN - XBP BBP -}}
+}
+set rowOrder {0 1 1 0}
+
+proc channel_nets {r} {
+    global groupOrders rowOrder
+    set choice [lindex $rowOrder [expr {$r - 1}]]
+    set nets {VSS}
+    foreach side {A B} {
+        lappend nets {*}[lindex [dict get $groupOrders $side] $choice] VSS
+    }
+    return $nets
+}
 
 set xArray [expr {$xCentre + 0.5}]
+set xArrayEnd [expr {$xArray + 5 * $colPitch + $plate + 0.3}]
 set yArray 3.0
 set yPlate [list $yArray]
 for {set r 1} {$r <= 5} {incr r} {
@@ -457,9 +480,16 @@ for {set r 1} {$r <= 5} {incr r} {
     lappend yPlate [expr {[lindex $yPlate end] + $plate + $gap}]
 }
 
+set vssTracks [dict create]
 set unitIndex 0
 for {set r 0} {$r < 6} {incr r} {
     set yp [lindex $yPlate $r]
+    if {$r >= 1 && $r <= 4} {
+        set arrayNets [channel_nets $r]
+        foreach index [lsearch -all $arrayNets VSS] {
+            dict set vssTracks [expr {$yp - 2.6 - $index * $pitch}] 1
+        }
+    }
     for {set c 0} {$c < 6} {incr c} {
         set xp [expr {$xArray + $c * $colPitch}]
         set xc [expr {$xp + $plate / 2.0}]
@@ -467,9 +497,7 @@ for {set r 0} {$r < 6} {incr r} {
         set inst cs[incr unitIndex]
         lassign [device $inst cap_cmim $xp $yp [list w $unit l $unit]] bbox points
         if {!$active} {
-            set row [expr {$r == 0 || $r == 5 ? $r : 1}]
-            set yvss [expr {$yp - 2.6 - ($row == 1 ? [lsearch $arrayNets VSS] * $pitch : 0)}]
-            mim_taps $xc $yp $yvss 0 1
+            mim_taps $xc $yp [expr {$yp - 2.6}] 0 1
             continue
         }
         set kind [lindex $pattern [expr {$r - 1}] [expr {$c - 1}]]
@@ -483,21 +511,45 @@ for {set r 0} {$r < 6} {incr r} {
                 hwire metal4 $yt [expr {$xArray - 0.3}] [expr {$xt + 0.3}]
                 to_bus_m2 A $net [expr {$xArray - 0.3}] $yt
             } else {
-                set xr [expr {$xArray + 6 * $colPitch - 1.7}]
-                hwire metal4 $yt [expr {$xt - 0.3}] $xr
-                to_bus_m2 B $net $xr $yt
+                hwire metal4 $yt [expr {$xt - 0.3}] $xArrayEnd
+                to_bus_m2 B $net $xArrayEnd $yt
             }
         }
     }
 }
 set yArrayTop [expr {[lindex $yPlate 5] + $plate}]
 
-# VSS tracks of the dummy units, to the VSS buses on both sides
-set xr [expr {$xArray + 6 * $colPitch - 1.7}]
-foreach yt [dict keys $dummyTracks] {
-    hwire metal4 $yt [expr {$xArray - 0.3}] $xr
+# VSS tracks, to the VSS buses on both sides
+set vssTracks [dict merge $vssTracks $dummyTracks]
+foreach yt [lsort -real [dict keys $vssTracks]] {
+    hwire metal4 $yt [expr {$xArray - 0.3}] $xArrayEnd
     to_bus_m2 A VSS [expr {$xArray - 0.3}] $yt
-    to_bus_m2 B VSS $xr $yt
+    to_bus_m2 B VSS $xArrayEnd $yt
+}
+
+# VSS walls between the columns, on M5 and TopMetal1. In this pattern a
+# unit's side neighbours are units of the other channel's opposite input
+# (A+ beside B-, A- beside B+), and the walls take that plate-to-plate
+# coupling, about 0.6 fF a pair, to VSS. A bar over each of the lower rows
+# does the same for the plates' upper edge and the next channel's group B.
+set yWall0 [expr {$yArray - 2.9}]
+set xWall1 [expr {$xArray + $colPitch - $colGap / 2.0}]
+set xWall5 [expr {$xArray + 5 * $colPitch - $colGap / 2.0}]
+foreach c {1 2 3 4 5} {
+    set xw [expr {$xArray + $c * $colPitch - $colGap / 2.0}]
+    vwire metal5 $xw $yWall0 $yArrayTop 0.8
+    vwire metal6 $xw $yWall0 $yArrayTop 1.8
+    for {set y [expr {$yWall0 + 1.0}]} {$y < $yArrayTop - 1.0} {set y [expr {$y + 6.0}]} {
+        rect via5 [expr {$xw - 0.31}] $y [expr {$xw + 0.31}] [expr {$y + 0.62}]
+    }
+    foreach yt [dict keys $vssTracks] {
+        stack $xw $yt 4 5
+    }
+}
+foreach r {0 1 2 3} {
+    set yb [expr {[lindex $yPlate $r] + $plate + 0.8}]
+    rect metal5 $xWall1 $yb $xWall5 [expr {$yb + 0.6}]
+    rect metal6 [expr {$xWall1 - 0.9}] [expr {$yb + 0.3}] [expr {$xWall5 + 0.9}] [expr {$yb + 1.94}]
 }
 
 # ------------------------------------------------------------------------------
@@ -603,6 +655,13 @@ dict for {key ys} $busReach {
     set xb [bus_x $side $net]
     set ya [expr {[lindex $ys 0] - 0.25}]
     set yb [expr {[lindex $ys end] + 0.25}]
+
+    # Two pads less than a pad and a space apart leave a notch in the bus
+    # between them, so that gap is filled to the pad width.
+    foreach y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        if {$y1 - $y0 < 1.0} {vwire metal3 $xb $y0 $y1 0.29}
+    }
+
     if {[string match X* $net]} {
         pin $net metal3 $xb [expr {$yb - 0.2}]
     } elseif {[lsearch {BAP BAN BBP BBN} $net] < 0} {
