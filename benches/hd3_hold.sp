@@ -53,7 +53,8 @@ rreset_phase pr_src pr 100
 * Channel A as in the sampling core and signal path
 * ==============================================================================
 
-xbias bias_en vbp vbpc vbn vbnc vcmi vdd vss bias
+* one OTA on channel A's bias lines
+xbias bias_en vbp vbpc vbn vbnc vbpb vbpcb vbnb vbncb vcmi vdd vss bias
 
 xbottom_p xp pb vcmi vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 xbottom_n xn pb vcmi vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1

@@ -33,7 +33,8 @@ vph ph 0 {vdd}
 vpr pr 0 0
 vrst rst 0 0
 
-xbias en vbp vbpc vbn vbnc vcmi vdd 0 bias
+* one OTA on channel A's bias lines
+xbias en vbp vbpc vbn vbnc vbpb vbpcb vbnb vbncb vcmi vdd 0 bias
 
 * OTA and CMFB in hold
 xota gp gn outp outn ctrl_ota vbp vbpc vbn vbnc vdd 0 ota

@@ -31,7 +31,8 @@ vrst rst 0 0
 vpr pr 0 {(1-hold)*vdd}
 vph ph 0 {hold*vdd}
 
-xbias en vbp vbpc vbn vbnc vcmi vdd 0 bias
+* one OTA on channel A's bias lines
+xbias en vbp vbpc vbn vbnc vbpb vbpcb vbnb vbncb vcmi vdd 0 bias
 
 * ------------------------------------------------------------------------------
 * OTA and CMFB

@@ -10,7 +10,8 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 1
 ven en 0 {vdd}
 
-xbias en vbp vbpc vbn vbnc vcmi vdd 0 bias
+* one OTA on channel A's bias lines
+xbias en vbp vbpc vbn vbnc vbpb vbpcb vbnb vbncb vcmi vdd 0 bias
 xota inp inn outp outn vctrl vbp vbpc vbn vbnc vdd 0 ota
 
 xclp outp 0 cap_cmim w=28.2u l=28.2u m=1

@@ -15,13 +15,17 @@ ren ensrc en 50
 * Bias cell and its loads
 * ------------------------------------------------------------------------------
 
-xbias en vbp vbpc vbn vbnc vcmi vdd 0 bias
+xbias en vbp vbpc vbn vbnc vbpb vbpcb vbnb vbncb vcmi vdd 0 bias
 
-* gates of two OTAs and two CMFBs
-xlvbp  vdd  vbp  cap_cmim w=68u l=68u m=1
-xlvbpc vdd  vbpc cap_cmim w=13u l=13u m=1
-xlvbn  vbn  0    cap_cmim w=32u l=32u m=1
-xlvbnc vbnc 0    cap_cmim w=6u  l=6u  m=1
+* gates of one OTA and one CMFB on each channel's lines
+xlvbp   vdd   vbp   cap_cmim w=48.1u l=48.1u m=1
+xlvbpc  vdd   vbpc  cap_cmim w=9.2u  l=9.2u  m=1
+xlvbn   vbn   0     cap_cmim w=22.6u l=22.6u m=1
+xlvbnc  vbnc  0     cap_cmim w=4.2u  l=4.2u  m=1
+xlvbpb  vdd   vbpb  cap_cmim w=48.1u l=48.1u m=1
+xlvbpcb vdd   vbpcb cap_cmim w=9.2u  l=9.2u  m=1
+xlvbnb  vbnb  0     cap_cmim w=22.6u l=22.6u m=1
+xlvbncb vbncb 0     cap_cmim w=4.2u  l=4.2u  m=1
 * input nodes seen through the bottom-plate switches
 xlvcmi vcmi 0    cap_cmim w=26u l=26u m=1
 

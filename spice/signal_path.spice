@@ -11,7 +11,8 @@
 * Bias and clocks
 * ==============================================================================
 
-xbias BIAS_EN VBP VBPC VBN VBNC VCMI VDD VSS bias
+* each channel has its own four bias lines
+xbias BIAS_EN VBPA VBPCA VBNA VBNCA VBPB VBPCB VBNB VBNCB VCMI VDD VSS bias
 
 xclk CLK SAMPLE_EN PBA PBB SELA SELB PTA PHA PRA HOLDA PTB PHB PRB HOLDB VDD VSS clockgen
 
@@ -28,11 +29,11 @@ xcore INP INN VCMI CLK SELA SELB PBA PBB PTA PHA PRA PTB PHB PRB
 * ==============================================================================
 
 * the P-side top plate goes to the inverting input, for negative feedback
-xotaa XAN XAP OUTAP OUTAN VCTRLA VBP VBPC VBN VBNC VDD VSS ota
-xotab XBN XBP OUTBP OUTBN VCTRLB VBP VBPC VBN VBNC VDD VSS ota
+xotaa XAN XAP OUTAP OUTAN VCTRLA VBPA VBPCA VBNA VBNCA VDD VSS ota
+xotab XBN XBP OUTBP OUTBN VCTRLB VBPB VBPCB VBNB VBNCB VDD VSS ota
 
-xcmfba OUTAP OUTAN VCM VBN VCTRLA PRA PHA CMFB_RST VDD VSS cmfb
-xcmfbb OUTBP OUTBN VCM VBN VCTRLB PRB PHB CMFB_RST VDD VSS cmfb
+xcmfba OUTAP OUTAN VCM VBNA VCTRLA PRA PHA CMFB_RST VDD VSS cmfb
+xcmfbb OUTBP OUTBN VCM VBNB VCTRLB PRB PHB CMFB_RST VDD VSS cmfb
 
 * output caps, 0.3 pF a side, bottom plate on VSS
 xcoap OUTAP VSS cap_cmim w=14.08u l=14.08u
@@ -41,10 +42,14 @@ xcobp OUTBP VSS cap_cmim w=14.08u l=14.08u
 xcobn OUTBN VSS cap_cmim w=14.08u l=14.08u
 
 * bias lines across the macro
-xwvbp  VBP  VSS cparasitic c=30f
-xwvbpc VBPC VSS cparasitic c=30f
-xwvbn  VBN  VSS cparasitic c=30f
-xwvbnc VBNC VSS cparasitic c=30f
+xwvbpa  VBPA  VSS cparasitic c=30f
+xwvbpca VBPCA VSS cparasitic c=30f
+xwvbna  VBNA  VSS cparasitic c=30f
+xwvbnca VBNCA VSS cparasitic c=30f
+xwvbpb  VBPB  VSS cparasitic c=30f
+xwvbpcb VBPCB VSS cparasitic c=30f
+xwvbnb  VBNB  VSS cparasitic c=30f
+xwvbncb VBNCB VSS cparasitic c=30f
 xwvcmi VCMI VSS cparasitic c=40f
 
 .ends signal_path

@@ -6,10 +6,14 @@ S {}
 E {}
 T {bias.sch : constant-gm bias, start-up and power-down} 0 -200 0 0 0.5 0.5 {}
 C {ipin.sym} 0 -100 0 0 {name=port0 lab=EN}
-C {opin.sym} 120 -100 0 0 {name=port1 lab=VBP}
-C {opin.sym} 240 -100 0 0 {name=port2 lab=VBPC}
-C {opin.sym} 360 -100 0 0 {name=port3 lab=VBN}
-C {opin.sym} 480 -100 0 0 {name=port4 lab=VBNC}
+C {opin.sym} 120 -100 0 0 {name=port1 lab=VBPA}
+C {opin.sym} 240 -100 0 0 {name=port2 lab=VBPCA}
+C {opin.sym} 360 -100 0 0 {name=port3 lab=VBNA}
+C {opin.sym} 480 -100 0 0 {name=port4 lab=VBNCA}
+C {opin.sym} 120 -60 0 0 {name=port8 lab=VBPB}
+C {opin.sym} 240 -60 0 0 {name=port9 lab=VBPCB}
+C {opin.sym} 360 -60 0 0 {name=port10 lab=VBNB}
+C {opin.sym} 480 -60 0 0 {name=port11 lab=VBNCB}
 C {opin.sym} 600 -100 0 0 {name=port5 lab=VCMI}
 C {iopin.sym} 720 -100 0 0 {name=port6 lab=VDD}
 C {iopin.sym} 840 -100 0 0 {name=port7 lab=VSS}
@@ -58,46 +62,46 @@ T {about 7.4 kohm, sets 10 uA at typical} 1750 545 0 0 0.2 0.2 {}
 T {Core mirrors} 0 640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 800 0 0 {name=MP3 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 770 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 120 830 0 1 {name=l28 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 120 830 0 1 {name=l28 sig_type=std_logic lab=VBNA}
 C {lab_pin.sym} 80 800 0 0 {name=l29 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 120 800 0 1 {name=l30 sig_type=std_logic lab=VDD}
 T {feeds the VBN reference} 150 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 800 0 0 {name=MP4 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 770 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 830 0 1 {name=l32 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 520 830 0 1 {name=l32 sig_type=std_logic lab=VBNCA}
 C {lab_pin.sym} 480 800 0 0 {name=l33 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 520 800 0 1 {name=l34 sig_type=std_logic lab=VDD}
 T {feeds the VBNC generator} 550 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=MN5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 770 0 1 {name=l35 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 920 770 0 1 {name=l35 sig_type=std_logic lab=VBPCA}
 C {lab_pin.sym} 920 830 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 800 0 0 {name=l37 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 920 800 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {feeds the VBPC generator} 950 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=MN6 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 770 0 1 {name=l39 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1320 770 0 1 {name=l39 sig_type=std_logic lab=VBPA}
 C {lab_pin.sym} 1320 830 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 800 0 0 {name=l41 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1320 800 0 1 {name=l42 sig_type=std_logic lab=VSS}
 T {feeds the VBP reference} 1350 845 0 0 0.2 0.2 {}
 T {VBN reference, cascoded as in the OTA} 0 940 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1100 0 0 {name=MNC l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1070 0 1 {name=l43 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 120 1070 0 1 {name=l43 sig_type=std_logic lab=VBNA}
 C {lab_pin.sym} 120 1130 0 1 {name=l44 sig_type=std_logic lab=NB1}
-C {lab_pin.sym} 80 1100 0 0 {name=l45 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 80 1100 0 0 {name=l45 sig_type=std_logic lab=VBNCA}
 C {lab_pin.sym} 120 1100 0 1 {name=l46 sig_type=std_logic lab=VSS}
 T {same density as the OTA cascodes} 150 1145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1100 0 0 {name=MNB l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1070 0 1 {name=l47 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 520 1130 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 1100 0 0 {name=l49 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 480 1100 0 0 {name=l49 sig_type=std_logic lab=VBNA}
 C {lab_pin.sym} 520 1100 0 1 {name=l50 sig_type=std_logic lab=VSS}
 T {unit of the OTA sinks} 550 1145 0 0 0.2 0.2 {}
 T {VBNC generator, wide swing} 0 1240 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1400 0 0 {name=MND l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1370 0 1 {name=l51 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 120 1370 0 1 {name=l51 sig_type=std_logic lab=VBNCA}
 C {lab_pin.sym} 120 1430 0 1 {name=l52 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 80 1400 0 0 {name=l53 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 80 1400 0 0 {name=l53 sig_type=std_logic lab=VBNCA}
 C {lab_pin.sym} 120 1400 0 1 {name=l54 sig_type=std_logic lab=VSS}
 T {VGS of a cascode at unit density} 150 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 1400 0 0 {name=R2 w=1u l=52u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -111,21 +115,21 @@ C {lab_pin.sym} 100 1730 0 1 {name=l58 sig_type=std_logic lab=PR1}
 T {I R sets the top PMOS VSD} 150 1745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1700 0 0 {name=MPD l=0.3u w=6.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1670 0 1 {name=l59 sig_type=std_logic lab=PR1}
-C {lab_pin.sym} 520 1730 0 1 {name=l60 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 480 1700 0 0 {name=l61 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 520 1730 0 1 {name=l60 sig_type=std_logic lab=VBPCA}
+C {lab_pin.sym} 480 1700 0 0 {name=l61 sig_type=std_logic lab=VBPCA}
 C {lab_pin.sym} 520 1700 0 1 {name=l62 sig_type=std_logic lab=VDD}
 T {VSG of a PMOS cascode at unit density} 550 1745 0 0 0.2 0.2 {}
 T {VBP reference, cascoded as in the OTA} 0 1840 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2000 0 0 {name=MPC l=0.3u w=6.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1970 0 1 {name=l63 sig_type=std_logic lab=PP1}
-C {lab_pin.sym} 120 2030 0 1 {name=l64 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 80 2000 0 0 {name=l65 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 120 2030 0 1 {name=l64 sig_type=std_logic lab=VBPA}
+C {lab_pin.sym} 80 2000 0 0 {name=l65 sig_type=std_logic lab=VBPCA}
 C {lab_pin.sym} 120 2000 0 1 {name=l66 sig_type=std_logic lab=VDD}
 T {same density as the OTA PMOS cascodes} 150 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 2000 0 0 {name=MPB l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1970 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 2030 0 1 {name=l68 sig_type=std_logic lab=PP1}
-C {lab_pin.sym} 480 2000 0 0 {name=l69 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 480 2000 0 0 {name=l69 sig_type=std_logic lab=VBPA}
 C {lab_pin.sym} 520 2000 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {unit of the OTA PMOS sources} 550 2045 0 0 0.2 0.2 {}
 T {Start-up} 0 2140 0 0 0.4 0.4 {}
@@ -162,13 +166,13 @@ C {lab_pin.sym} 120 2600 0 1 {name=l90 sig_type=std_logic lab=VDD}
 T {core off} 150 2645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 2600 0 0 {name=MO2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 2570 0 1 {name=l91 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 2630 0 1 {name=l92 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 520 2630 0 1 {name=l92 sig_type=std_logic lab=VBPA}
 C {lab_pin.sym} 480 2600 0 0 {name=l93 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 520 2600 0 1 {name=l94 sig_type=std_logic lab=VDD}
 T {VBP to its off rail} 550 2645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2600 0 0 {name=MO3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2570 0 1 {name=l95 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 2630 0 1 {name=l96 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 920 2630 0 1 {name=l96 sig_type=std_logic lab=VBPCA}
 C {lab_pin.sym} 880 2600 0 0 {name=l97 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 920 2600 0 1 {name=l98 sig_type=std_logic lab=VDD}
 T {VBPC to its off rail} 950 2645 0 0 0.2 0.2 {}
@@ -179,13 +183,13 @@ C {lab_pin.sym} 1280 2600 0 0 {name=l101 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1320 2600 0 1 {name=l102 sig_type=std_logic lab=VSS}
 T {core off} 1350 2645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2600 0 0 {name=MO5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 2570 0 1 {name=l103 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1720 2570 0 1 {name=l103 sig_type=std_logic lab=VBNA}
 C {lab_pin.sym} 1720 2630 0 1 {name=l104 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 2600 0 0 {name=l105 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1720 2600 0 1 {name=l106 sig_type=std_logic lab=VSS}
 T {VBN to its off rail} 1750 2645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2600 0 0 {name=MO6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 2570 0 1 {name=l107 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 2120 2570 0 1 {name=l107 sig_type=std_logic lab=VBNCA}
 C {lab_pin.sym} 2120 2630 0 1 {name=l108 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 2600 0 0 {name=l109 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2120 2600 0 1 {name=l110 sig_type=std_logic lab=VSS}
@@ -233,3 +237,97 @@ C {lab_pin.sym} 3300 3430 0 1 {name=l313 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 3700 3400 0 0 {name=C7 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 3700 3370 0 1 {name=l314 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 3700 3430 0 1 {name=l315 sig_type=std_logic lab=VSS}
+T {Channel B bias lines, the four generators again} 4400 640 0 0 0.4 0.4 {}
+T {each channel has its own bias lines, so one channel's phase changes do not move the other's currents} 4400 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 800 0 0 {name=MP3B l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 770 0 1 {name=l27b sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4520 830 0 1 {name=l28b sig_type=std_logic lab=VBNB}
+C {lab_pin.sym} 4480 800 0 0 {name=l29b sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4520 800 0 1 {name=l30b sig_type=std_logic lab=VDD}
+T {as MP3, for channel B} 4550 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 800 0 0 {name=MP4B l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 770 0 1 {name=l31b sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4920 830 0 1 {name=l32b sig_type=std_logic lab=VBNCB}
+C {lab_pin.sym} 4880 800 0 0 {name=l33b sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4920 800 0 1 {name=l34b sig_type=std_logic lab=VDD}
+T {as MP4, for channel B} 4950 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 800 0 0 {name=MN5B l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5320 770 0 1 {name=l35b sig_type=std_logic lab=VBPCB}
+C {lab_pin.sym} 5320 830 0 1 {name=l36b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5280 800 0 0 {name=l37b sig_type=std_logic lab=NG}
+C {lab_pin.sym} 5320 800 0 1 {name=l38b sig_type=std_logic lab=VSS}
+T {as MN5, for channel B} 5350 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 800 0 0 {name=MN6B l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5720 770 0 1 {name=l39b sig_type=std_logic lab=VBPB}
+C {lab_pin.sym} 5720 830 0 1 {name=l40b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5680 800 0 0 {name=l41b sig_type=std_logic lab=NG}
+C {lab_pin.sym} 5720 800 0 1 {name=l42b sig_type=std_logic lab=VSS}
+T {as MN6, for channel B} 5750 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 1100 0 0 {name=MNCB l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 1070 0 1 {name=l43b sig_type=std_logic lab=VBNB}
+C {lab_pin.sym} 4520 1130 0 1 {name=l44b sig_type=std_logic lab=NB1B}
+C {lab_pin.sym} 4480 1100 0 0 {name=l45b sig_type=std_logic lab=VBNCB}
+C {lab_pin.sym} 4520 1100 0 1 {name=l46b sig_type=std_logic lab=VSS}
+T {as MNC, for channel B} 4550 1145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1100 0 0 {name=MNBB l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 1070 0 1 {name=l47b sig_type=std_logic lab=NB1B}
+C {lab_pin.sym} 4920 1130 0 1 {name=l48b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4880 1100 0 0 {name=l49b sig_type=std_logic lab=VBNB}
+C {lab_pin.sym} 4920 1100 0 1 {name=l50b sig_type=std_logic lab=VSS}
+T {as MNB, for channel B} 4950 1145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 1400 0 0 {name=MNDB l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 1370 0 1 {name=l51b sig_type=std_logic lab=VBNCB}
+C {lab_pin.sym} 4520 1430 0 1 {name=l52b sig_type=std_logic lab=NRB}
+C {lab_pin.sym} 4480 1400 0 0 {name=l53b sig_type=std_logic lab=VBNCB}
+C {lab_pin.sym} 4520 1400 0 1 {name=l54b sig_type=std_logic lab=VSS}
+T {as MND, for channel B} 4550 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4900 1400 0 0 {name=R2B w=1u l=52u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4900 1370 0 1 {name=l55b sig_type=std_logic lab=NRB}
+C {lab_pin.sym} 4900 1430 0 1 {name=l56b sig_type=std_logic lab=VSS}
+T {as R2, for channel B} 4950 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4500 1700 0 0 {name=R3B w=1u l=55u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4500 1670 0 1 {name=l57b sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4500 1730 0 1 {name=l58b sig_type=std_logic lab=PR1B}
+T {as R3, for channel B} 4550 1745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1700 0 0 {name=MPDB l=0.3u w=6.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 1670 0 1 {name=l59b sig_type=std_logic lab=PR1B}
+C {lab_pin.sym} 4920 1730 0 1 {name=l60b sig_type=std_logic lab=VBPCB}
+C {lab_pin.sym} 4880 1700 0 0 {name=l61b sig_type=std_logic lab=VBPCB}
+C {lab_pin.sym} 4920 1700 0 1 {name=l62b sig_type=std_logic lab=VDD}
+T {as MPD, for channel B} 4950 1745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 2000 0 0 {name=MPCB l=0.3u w=6.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 1970 0 1 {name=l63b sig_type=std_logic lab=PP1B}
+C {lab_pin.sym} 4520 2030 0 1 {name=l64b sig_type=std_logic lab=VBPB}
+C {lab_pin.sym} 4480 2000 0 0 {name=l65b sig_type=std_logic lab=VBPCB}
+C {lab_pin.sym} 4520 2000 0 1 {name=l66b sig_type=std_logic lab=VDD}
+T {as MPC, for channel B} 4550 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 2000 0 0 {name=MPBB l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 1970 0 1 {name=l67b sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4920 2030 0 1 {name=l68b sig_type=std_logic lab=PP1B}
+C {lab_pin.sym} 4880 2000 0 0 {name=l69b sig_type=std_logic lab=VBPB}
+C {lab_pin.sym} 4920 2000 0 1 {name=l70b sig_type=std_logic lab=VDD}
+T {as MPB, for channel B} 4950 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 2600 0 0 {name=MO2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 2570 0 1 {name=l91b sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4920 2630 0 1 {name=l92b sig_type=std_logic lab=VBPB}
+C {lab_pin.sym} 4880 2600 0 0 {name=l93b sig_type=std_logic lab=EN}
+C {lab_pin.sym} 4920 2600 0 1 {name=l94b sig_type=std_logic lab=VDD}
+T {as MO2, for channel B} 4950 2645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5300 2600 0 0 {name=MO3B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5320 2570 0 1 {name=l95b sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5320 2630 0 1 {name=l96b sig_type=std_logic lab=VBPCB}
+C {lab_pin.sym} 5280 2600 0 0 {name=l97b sig_type=std_logic lab=EN}
+C {lab_pin.sym} 5320 2600 0 1 {name=l98b sig_type=std_logic lab=VDD}
+T {as MO3, for channel B} 5350 2645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6100 2600 0 0 {name=MO5B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6120 2570 0 1 {name=l103b sig_type=std_logic lab=VBNB}
+C {lab_pin.sym} 6120 2630 0 1 {name=l104b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6080 2600 0 0 {name=l105b sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 6120 2600 0 1 {name=l106b sig_type=std_logic lab=VSS}
+T {as MO5, for channel B} 6150 2645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6500 2600 0 0 {name=MO6B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6520 2570 0 1 {name=l107b sig_type=std_logic lab=VBNCB}
+C {lab_pin.sym} 6520 2630 0 1 {name=l108b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6480 2600 0 0 {name=l109b sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 6520 2600 0 1 {name=l110b sig_type=std_logic lab=VSS}
+T {as MO6, for channel B} 6550 2645 0 0 0.2 0.2 {}
