@@ -218,7 +218,7 @@ T {about 6 kohm, 40 uA at typical} 950 3245 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 3200 0 0 {name=C1 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 3170 0 1 {name=l123 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1300 3230 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {24 units, 18 to VSS and 6 to VDD in the divider ratio: VCMI stays VDD / 4 at the ripple, and the edges of the boosted gates move it a few mV} 1350 3245 0 0 0.2 0.2 {}
+T {seven units, about 7 pF: each boosted bottom-plate gate draws its charge from VCMI} 1350 3245 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 3400 0 0 {name=C2 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 3370 0 1 {name=l304 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1700 3430 0 1 {name=l305 sig_type=std_logic lab=VSS}
@@ -331,55 +331,3 @@ C {lab_pin.sym} 6520 2630 0 1 {name=l108b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 6480 2600 0 0 {name=l109b sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 6520 2600 0 1 {name=l110b sig_type=std_logic lab=VSS}
 T {as MO6, for channel B} 6550 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 3700 0 0 {name=C8 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 3670 0 1 {name=lc8t sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 100 3730 0 1 {name=lc8b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 500 3700 0 0 {name=C9 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 3670 0 1 {name=lc9t sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 500 3730 0 1 {name=lc9b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 900 3700 0 0 {name=C10 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 3670 0 1 {name=lc10t sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 900 3730 0 1 {name=lc10b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1300 3700 0 0 {name=C11 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 3670 0 1 {name=lc11t sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 1300 3730 0 1 {name=lc11b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1700 3700 0 0 {name=C12 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 3670 0 1 {name=lc12t sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 1700 3730 0 1 {name=lc12b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2100 3700 0 0 {name=C13 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 3670 0 1 {name=lc13t sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 2100 3730 0 1 {name=lc13b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2500 3700 0 0 {name=C14 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2500 3670 0 1 {name=lc14t sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 2500 3730 0 1 {name=lc14b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2900 3700 0 0 {name=C15 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2900 3670 0 1 {name=lc15t sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 2900 3730 0 1 {name=lc15b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3300 3700 0 0 {name=C16 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 3300 3670 0 1 {name=lc16t sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 3300 3730 0 1 {name=lc16b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3700 3700 0 0 {name=C17 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 3700 3670 0 1 {name=lc17t sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 3700 3730 0 1 {name=lc17b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 4100 3700 0 0 {name=C18 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 4100 3670 0 1 {name=lc18t sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 4100 3730 0 1 {name=lc18b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 100 4000 0 0 {name=C19 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 3970 0 1 {name=lc19t sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 100 4030 0 1 {name=lc19b sig_type=std_logic lab=VCMI}
-C {sg13g2_pr/cap_cmim.sym} 500 4000 0 0 {name=C20 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 3970 0 1 {name=lc20t sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 500 4030 0 1 {name=lc20b sig_type=std_logic lab=VCMI}
-C {sg13g2_pr/cap_cmim.sym} 900 4000 0 0 {name=C21 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 3970 0 1 {name=lc21t sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 900 4030 0 1 {name=lc21b sig_type=std_logic lab=VCMI}
-C {sg13g2_pr/cap_cmim.sym} 1300 4000 0 0 {name=C22 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 3970 0 1 {name=lc22t sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1300 4030 0 1 {name=lc22b sig_type=std_logic lab=VCMI}
-C {sg13g2_pr/cap_cmim.sym} 1700 4000 0 0 {name=C23 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 3970 0 1 {name=lc23t sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1700 4030 0 1 {name=lc23b sig_type=std_logic lab=VCMI}
-C {sg13g2_pr/cap_cmim.sym} 2100 4000 0 0 {name=C24 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 3970 0 1 {name=lc24t sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2100 4030 0 1 {name=lc24b sig_type=std_logic lab=VCMI}
-T {quarter of the decoupling to VDD} 2500 4045 0 0 0.2 0.2 {}
