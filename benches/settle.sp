@@ -5,6 +5,10 @@ LUF-TWINHOLD settling after a full-scale step, one channel
 
 .include ../spice/signal_path.spice
 
+* At ngspice's default trtol of 7 the tail read 0.0465 % at slow against
+* 0.0538 % at trtol 1 (crosstalk records, section 8).
+.options trtol=1
+
 .param vcm=0.55 fs=0.5 tclk=12.5n
 * Sampling edge k = 54, eleven samples of each channel after the CMFB reset
 * (edge 32), when the outputs have come up from the reset state.

@@ -857,3 +857,67 @@ block runs read 1.30 dB (model 94.00 dB, transistors 92.70). The tone run
 takes 1618 CPU-seconds against 1112. Runs: the agree bench's tone deck of
 that CI run, by hand with .options trtol=1 added, and the agree bench's
 model step on its output in /tmp (not kept).
+
+1.57 One channel's track start in the other channel's held output
+-----------------------------------------------------------------
+
+Symptom: the held output of channel A stepped by 0.0355 % of 0.5 V at slow,
+0.0439 % at typical and 0.1186 % at fast when channel B's PB rose 6.25 ns
+into the hold, which set most of the settle error at 11 ns (0.0292 % at
+slow) and of the settle tail (0.0509 %). Cause: not VCMI, which dips by 12
+to 18 mV there; a VCMI on an ideal source left the step as it was. At
+channel B's track start its bottom plates take a differential step to the
+input and its top plates a common-mode step to VCMI, and the drawn core
+coupled them unequally into channel A's OTA inputs (0.374 fF more from
+bbp into XAP than into XAN, 2.2 fF from XBN into XAP against 0.22 into
+XAN), because the Cs pattern puts each channel's plus unit beside the other
+channel's minus unit and the array's M4 tracks ran unequal lengths side by
+side. With those capacitances moved to VSS in a copy the step fell to
+0.0063 %. Fix: VSS walls between the Cs columns and over the lower rows,
+each channel's tracks grouped with VSS between the groups, and the P and N
+tracks swapped in rows 2 and 3; the coupling differences are at most
+0.001 fF, and the step reads 0.0019 % at slow and 0.0053 % at typical.
+Runs: the settle bench and copies of its extracted runs, crosstalk
+records, sections 1, 2 and 4.
+
+1.58 Shared bias lines carry the other channel's edges at fast
+--------------------------------------------------------------
+
+Symptom: on the balanced core the step at channel B's track start still
+read 0.0695 % at fast. Cause: both OTAs and CMFBs hung on the same VBP,
+VBPC, VBN and VBNC lines. Channel B's tail node and output branches jump
+at its track start and kick those lines through their gate-drain
+capacitance, and each line, several pF of gate load behind a 10 uA diode,
+recovers over tens of ns; at fast the hold loop's low gain turns the small
+change of channel A's currents into a held error. The kicks on VBP and VBN
+are of opposite sign, so taking one line away alone made the step larger.
+Fix: the bias cell holds the four generators twice, one set for each
+channel, fed from the same core mirror (40 uA more at typical); the step
+reads 0.0038 % at fast, 0.0046 % at slow and 0.0006 % at typical. Runs:
+crosstalk records, sections 3, 4 and 6.
+
+1.59 VCMI decoupling raised the settle tail
+-------------------------------------------
+
+Symptom: with 24 MIM units on VCMI (18 to VSS, 6 to VDD in the divider's
+ratio) the step at channel B's sampling instant fell from 0.0191 to
+0.0133 % at typical and from 0.0318 to 0.0227 % at fast, but the settle
+tail at slow rose from 0.0465 to 0.0501 %, over its 0.05 % row. Cause:
+VCMI no longer dips at each edge, and its level at the sampling instant
+rose by 17 to 20 mV (0.2044 to 0.2239 V at slow), which moves the
+channel's own hold end, where the tail's largest value lies. Fix: none
+kept; the decoupling was taken out, and the fall step stands open in
+signoff/pending. Runs: crosstalk records, section 7.
+
+1.60 The settle tail moved with the truncation tolerance
+--------------------------------------------------------
+
+Symptom: the settle bench at trtol 1 read the tail at slow as 0.0538 %,
+against 0.0465 % at ngspice's default trtol of 7, on the same circuit,
+while every other figure of the bench moved by at most 0.0002 %. Cause:
+the tail's largest value lies at the end of its window, 1 ps before the
+channel's own hold phase reaches 90 %, where the held output already moves
+steeply with the hold end, and the coarser steps of trtol 7 did not follow
+it. Fix: the settle deck runs at trtol 1, about 40 % more CPU time. The
+tail row stays open at 0.0538 %. Runs: the settle bench and the same runs
+with trtol 1, crosstalk records, section 8.

@@ -4,7 +4,7 @@ LUF-TWINHOLD is a two-channel time-interleaved track-and-hold macro for the IHP 
 
 Both sampling instants come from CLK rising edges through two identical NOR gates, one for each channel, so channel timing skew is set by two matched gates rather than by the divider. Each NOR gate drives its channel's bottom-plate cell, whose two switches share a gate boosted above VCMI by a MIM charged to VDD, so their on-resistance no longer rests on a small overdrive that follows the supply. The fall of that boosted gate is the sampling instant. Each channel's track, hold and reset phases are derived from its own bottom-plate phase, and its hold phase ends on the other channel's sampling edge.
 
-The OTA's cascodes are gain-boosted on both sides, and each booster loop is shown stable on its own in the loop bench. The sampling core (bootstrapped switches, sample gates, bottom-plate switches and the common-centroid Cs array) is drawn by a Magic Tcl script, and every bench simulates its extracted netlist. After PD is released, the sequencer releases the bias for 32 cycles, holds the CMFB in reset for 8, lets both channels sample for 24, and then raises READY, 66 cycles after the release.
+The OTA's cascodes are gain-boosted on both sides, and each booster loop is shown stable on its own in the loop bench. The sampling core (bootstrapped switches, sample gates, bottom-plate switches and the common-centroid Cs array) is drawn by a Magic Tcl script, and every bench simulates its extracted netlist. Its Cs array couples each channel's plates equally into the other channel's two OTA inputs, and each channel's OTA and CMFB have bias lines of their own, so that one channel's track start leaves the other channel's held sample alone. After PD is released, the sequencer releases the bias for 32 cycles, holds the CMFB in reset for 8, lets both channels sample for 24, and then raises READY, 66 cycles after the release.
 
 ## 1 Block diagram
 
@@ -14,7 +14,7 @@ INP/INN --+--> [bootstrap A+/A-] --> Cs A 1.2 pF --[flip bootstrap A]--> [OTA A 
 CLK --> [sample gate A | sample gate B] --> bottom-plate switches          (sampling core)
 CLK --> [clockgen: divider, track, hold, reset per channel] --> switches, HOLDA/HOLDB
 PD  --> [clock gate + synchroniser, kit cells] --> [wake-up sequencer] --> BIAS_EN, CMFB_RST, SAMPLE_EN, READY
-[bias: constant-gm, start-up, PD] --> OTA biases, VCMI       VCM from outside --> CMFB
+[bias: constant-gm, start-up, PD] --> each channel's OTA biases, VCMI       VCM from outside --> CMFB
 ```
 
 ## 2 Results

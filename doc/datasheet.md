@@ -6,6 +6,8 @@ Two-channel time-interleaved bootstrapped track-and-hold, 80 MS/s, IHP SG13G2
 
 LUF-TWINHOLD is a hard macro on IHP SG13G2 (sg13_lv devices, one 1.08 V to 1.32 V supply) that feeds the IF converter of a digital-IF receiver. Channels A and B sample the differential input on alternate rising edges of the 80 MHz master clock CLK, so the macro delivers 80 MS/s from two 40 MS/s channels. Each channel is a bottom-plate sampled flip-around stage with constant-VGS bootstrapped switches and 1.2 pF a side, held on a fully differential gain-boosted folded-cascode OTA with switched-capacitor common-mode feedback. Both sampling instants come from the same CLK rising edge through two identical NOR gates, one for each channel, drawn as translated copies in the sampling core.
 
+The two channels share the input, the clock, VCMI and the bias cell's core, but each channel's OTA and CMFB have their own bias lines, and the drawn Cs array couples each channel's plates equally into the other channel's OTA inputs, so that one channel's track start does not move the other channel's held output.
+
 A wake-up sequencer releases the bias, then the CMFB reset, then sampling, and raises READY once the held outputs are valid. PD powers the macro down at once and restarts the whole sequence when it is released.
 
 ## 2 Ports
