@@ -893,8 +893,13 @@ change of channel A's currents into a held error. The kicks on VBP and VBN
 are of opposite sign, so taking one line away alone made the step larger.
 Fix: the bias cell holds the four generators twice, one set for each
 channel, fed from the same core mirror (40 uA more at typical); the step
-reads 0.0038 % at fast, 0.0046 % at slow and 0.0006 % at typical. Runs:
-crosstalk records, sections 3, 4 and 6.
+reads 0.0038 % at fast, 0.0046 % at slow and 0.0006 % at typical. With
+this change and the balanced core of 1.57, the fft record at fast reads
+SFDR 72.4 dBc and its third harmonic -72.4 dBc, against 63.3 dBc before,
+while the image without mismatch reads -95.3 and -91.1 dBc at typical and
+slow against -100.5 and -95.8 (CI run of commit 8c0f9f4); which of the two
+changes moved them was not run apart. Runs: crosstalk records, sections 3,
+4 and 6.
 
 1.59 VCMI decoupling raised the settle tail
 -------------------------------------------

@@ -12,7 +12,10 @@ fixed plan found one more case (R12). The first whole circuit was then
 reviewed by rerunning its benches (R13 to R19), and the revised plan by
 reading it against the sign-off tool's rules (R20 to R25). A review of the
 built specification found, among others, R26 and R29 on supply rejection
-and settling, and R33 and R34 on the run time of CI and on the main job. No limit of the specification was eased by any fix.
+and settling, and R33 and R34 on the run time of CI and on the main job. A
+review of the supply-rejection landing found R35 to R37 and R39 on shared
+results, run time and crosstalk between the channels, and its reading of the
+next work order R41 to R45. No limit of the specification was eased by any fix.
 
 2 Findings
 ==========
@@ -317,7 +320,10 @@ from reading the revised plan. Each status names the run that shows it.
        0.0497 %; with the boosted bottom-plate cells: 0.0317 % and
        0.0520 %; with the 22 um input boost MIM: 0.0292 % and 0.0509 % (CI
        run of commit 6156c4e). The settle row is met, the tail row is open
-       by 0.001 %.
+       by 0.001 %. With the other channel's track start taken out of the
+       held output (R37) and the settle deck at trtol 1, settle reads
+       0.0011 % and the tail 0.0538 % at slow, set by the channel's own
+       hold end (CI run of commit 8c0f9f4).
    * - R33
      - CI does not fit a machine of two cores: 294 CPU-minutes (GNU time) on
        a clean clone of commit 45f25b4, and the fault phase reran the
@@ -350,3 +356,108 @@ from reading the revised plan. Each status names the run that shows it.
        (design note 1.48).
      - ``make`` on a fresh clone of commit 35d3193 with an empty HOME:
        the typical figures and the spectrum plot in 9.9 minutes. Met.
+   * - R35
+     - Benches shared results: scripts/decks.py kept finished runs in a
+       store inside the signoff run's folder, so the fft bench's record was
+       also the psrr bench's clean record and the agree bench's record, and
+       a bench run alone judged other runs than the same bench inside
+       ``signoff run``.
+     - high
+     - The store, its locks and its tests are gone. The fft bench runs its
+       record with and without the ripple itself (two ngspice processes)
+       and prints the spectrum and supply figures; the psrr bench is gone
+       and the lock's psrr row reads fft.psrr_db (R41); the agree bench
+       runs its own record at typical. ngspice runs beyond the cores that
+       a bench may use wait in a queue.
+     - ``make`` on a fresh clone of commit ec65b36 with an empty HOME (the
+       fft bench at typical alone) gave the figures of the same bench in
+       the CI run of commit 6156c4e to the digits printed (runtime record,
+       section 13.2), and in the CI run of commit 8c0f9f4 the fft and settle
+       benches gave the figures of the same benches run alone (section
+       13.3). Met.
+   * - R36
+     - CI over its budget, and cheaper settings judged by a rule stricter
+       than the rows: 177.7 CPU-minutes on the review's clean clone.
+     - medium
+     - A cheaper setting is kept where each figure that a row judges moves
+       by at most a tenth of its margin and no other spur by more than
+       1 dB. The 200 ps step of the fft record moved SNDR at typical by
+       0.32 dB against a tenth of the model agreement's margin (0.02 dB)
+       and HD3 at typical by 1.9 dB, so it was not kept (runtime record,
+       section 13.1).
+     - CI run of commit 8c0f9f4: 265.4 CPU-minutes by GNU time (runtime
+       record, section 13.3). The run held to two cores was not made; it
+       would need at least 133 minutes. Open.
+   * - R37
+     - One channel's sampling moved the other channel's held output: 0.0355,
+       0.0439 and 0.1186 % at the other channel's track start at slow,
+       typical and fast, and the settle tail read 0.0509 % at slow.
+     - medium
+     - The path was found on copies of the extracted run: not VCMI, but
+       the drawn core's unequal coupling of one channel's plates into the
+       other channel's OTA inputs, and at fast the shared bias lines
+       (design notes 1.57 and 1.58). The Cs array's wiring is balanced
+       and each channel has its own bias lines. VCMI decoupling was tried
+       and taken out (design note 1.59).
+     - Settle bench at every corner, with the crosstalk rows
+       crosstalk_rise and crosstalk_fall, in the CI run of commit 8c0f9f4:
+       0.0006, 0.0046 and 0.0038 % at the track start and 0.0192, 0.0088
+       and 0.0320 % at the sampling instant at typical, slow and fast; the
+       tail 0.0538 % at slow, set by the channel's own hold end. The track
+       start is met; the sampling instant and the tail are open in
+       signoff/pending.
+   * - R39
+     - The settle and mismatch decks ran at ngspice's trtol 7, the
+       whole-circuit decks at trtol 1.
+     - medium
+     - The mismatch deck runs at trtol 1 (trtol 7 moved the nominal
+       sample's image by 16 dB, runtime record, section 10.8), and so
+       does the settle deck: at trtol 7 the tail at slow read 0.0465 %
+       against 0.0538 % (design note 1.60).
+     - Settle at every corner at both tolerances (crosstalk records,
+       section 8). Met.
+   * - R41
+     - A merged whole-circuit bench left the locked psrr row without a
+       figure, because the lock named psrr.psrr_db.
+     - high
+     - The lock reads fft.psrr_db, copied into signoff/; its limit, corners
+       and conditions are unchanged.
+     - CI run of commit 8c0f9f4: lock PASS, psrr 63.3, 49.1 and 64.9 dB
+       at typical, slow and fast. Met.
+   * - R42
+     - A crosstalk step read at the other channel's sampling edge could miss
+       its cause: the other channel disturbs the hold at its PB rise and
+       again at its PB fall, 0.1 ns before the held channel's hold ends.
+     - high
+     - The settle bench prints the step across each event, from the
+       difference of its two runs, with VCMI at the sampling instant and at
+       both events. The rise made the tail's excess at slow.
+     - Settle bench at every corner (crosstalk records, section 1). Met.
+   * - R43
+     - A VCMI held stiff at a quarter of VDD would move the switch
+       overdrive, the tracking lag, psrr and the OTA input pair's headroom,
+       which rest on VCMI's level in operation (0.205 V at slow).
+     - high
+     - VCMI's level is printed at the sampling instant at every corner:
+       0.204, 0.229 and 0.257 V at slow, typical and fast. The kept design
+       does not move it, because VCMI is not the rise's path; the
+       decoupling tried for the fall raised it by 17 to 20 mV and was taken
+       out.
+     - Settle at every corner; the mismatch bench's nominal sample at slow
+       with VCMI forced to 0.19 and 0.25 of VDD: tracking lag 263.4 and
+       275.3 ps (crosstalk records, section 9). Met for the kept design.
+   * - R44
+     - A driver that replaces VCMI's edge charge costs more power than is
+       left.
+     - medium
+     - No driver. Decoupling sized for the edge charge (24 MIM units) was
+       run and not kept (design note 1.59).
+     - Crosstalk records, section 7.
+   * - R45
+     - The CPU budget does not close with the listed savings.
+     - medium
+     - The mismatch deck moved to trtol 1; the settle bench runs at every
+       corner. The warm-up of the mismatch and settle decks and the agree
+       bench's tone run were not shortened.
+     - CI run of commit 8c0f9f4: 265.4 CPU-minutes, each bench's share in
+       the runtime record, section 13.3. Open.

@@ -69,40 +69,42 @@ READY rises 815.4 ns at typical (815.3 ns to 815.6 ns over the corners) after PD
 
 ## 5 Performance
 
-The table below gives every row of the specification and the project's own rows, from the CI run of commit 6156c4e (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on each configuration). The source column says what made each figure: E is transistors, the whole circuit or the signal path with the sampling core from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads; S is block schematics alone; M is the real-number model; L is the logic in Icarus or through the stock OpenROAD flow. The sign-off's own table labels the E figures "on the schematic", because the configuration judges the macro's schematic with the extracted core supplied as one of its cells. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The table below gives every row of the specification and the project's own rows, from the CI run of commit 8c0f9f4 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on each configuration). The source column says what made each figure: E is transistors, the whole circuit or the signal path with the sampling core from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads; S is block schematics alone; M is the real-number model; L is the logic in Icarus or through the stock OpenROAD flow. The sign-off's own table labels the E figures "on the schematic", because the configuration judges the macro's schematic with the extracted core supplied as one of its cells. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Figure | Conditions | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|
-| Tone against input (dB) | 19.375 MHz, 1.0 Vppd, 80 MS/s, 128 points | -1.0 to 0.5 | -0.017 | -0.016 | -0.035 | E |
-| SFDR (dBc) | same | at least 60 (stretch 66) | 99.2 | 92.5 | 63.3 | E |
-| SNDR (dB) | same |  | 92.7 | 87.2 | 62.9 | E |
-| Third / second harmonic (dBc) | same |  | -100.9 / -115.7 | -93.8 / -92.5 | -63.3 / -105.7 | E |
-| Image at fs/2 - fin, no mismatch (dBc) | same |  | -100.5 | -95.8 | -101.8 | E |
-| Power (mW) | 80 MS/s | at most 5.0 at typical | 4.35 | 2.38 | 7.84 | E |
-| First 8 samples after READY against the settled record (% of 0.5 V) | same | at most 0.1 (project) | 0.0010 | 0.0083 | 0.0264 | E |
-| Held error 11 ns after a -FS to +FS step (%) |  | at most 0.05 at slow |  | 0.0292 |  | E |
-| Largest held error from 11 ns to the hold's end (%) |  | at most 0.05 at slow (project) |  | 0.0509 |  | E |
-| Image at fs/2 - fin, worst of 20 mismatch seeds (dBc) | model fed by the mismatch bench | at most -50 | -71.7 (seed 18) |  |  | M from E |
-| Offset spur at fs/2, worst of 20 mismatch seeds (dBc) | same | at most -40 | -41.5 (seed 17) |  |  | M from E |
-| Image and offset spur, nominal sample without mismatch (dBc) | same | at most -70 / -60 (project) | -101.9 / -101.0 |  |  | M from E |
+| Tone against input (dB) | 19.375 MHz, 1.0 Vppd, 80 MS/s, 128 points | -1.0 to 0.5 | -0.017 | -0.016 | -0.028 | E |
+| SFDR (dBc) | same | at least 60 (stretch 66) | 95.3 | 91.1 | 72.4 | E |
+| SNDR (dB) | same |  | 91.4 | 86.4 | 71.1 | E |
+| Third / second harmonic (dBc) | same |  | -98.5 / -109.7 | -92.8 / -93.8 | -72.4 / -108.0 | E |
+| Image at fs/2 - fin, no mismatch (dBc) | same |  | -95.3 | -91.1 | -95.9 | E |
+| Power (mW) | 80 MS/s | at most 5.0 at typical | 4.40 | 2.41 | 7.94 | E |
+| First 8 samples after READY against the settled record (% of 0.5 V) | same | at most 0.1 (project) | 0.0009 | 0.0054 | 0.0223 | E |
+| Held error 11 ns after a -FS to +FS step (%) |  | at most 0.05 at slow | 0.0001 | 0.0011 | 0.0297 | E |
+| Largest held error from 11 ns to the hold's end (%) |  | at most 0.05 at slow (project) | 0.0426 | 0.0538 | 0.0429 | E |
+| Held output step at the other channel's track start / sampling instant (% of 0.5 V) | settle bench, clock running against stopped | at most 0.01 / 0.01 (project) | 0.0006 / 0.0192 | 0.0046 / 0.0088 | 0.0038 / 0.0320 | E |
+| VCMI at the sampling instant (V) | settle bench |  | 0.229 | 0.204 | 0.257 | E |
+| Image at fs/2 - fin, worst of 20 mismatch seeds (dBc) | model fed by the mismatch bench | at most -50 | -73.3 (seed 12) |  |  | M from E |
+| Offset spur at fs/2, worst of 20 mismatch seeds (dBc) | same | at most -40 | -41.3 (seed 4) |  |  | M from E |
+| Image and offset spur, nominal sample without mismatch (dBc) | same | at most -70 / -60 (project) | -103.2 / -102.0 |  |  | M from E |
 | Output noise, differential (uVrms) | 125 C, estimate from .noise | at most 250 | 284.5 | 287.6 |  | S |
-| PSRR (dB) | 10 mVpp at 1.25 MHz on VDD, tone on | at least 45 | 64.8 | 50.0 | 59.8 | E |
+| PSRR (dB) | 10 mVpp at 1.25 MHz on VDD, tone on | at least 45 | 63.3 | 49.1 | 64.9 | E |
 | PD release to READY (ns) |  | at most 1000 | 815.4 | 815.6 | 815.3 | E |
-| Held error at READY (%) |  | at most 0.1 | 0.00042 | 0.00159 | 0.00051 | E |
-| Power-down current (uA) | PD high, CLK running | at most 5 at typical (stretch 20 at fast) | 1.49 |  | 16.15 | E |
+| Held error at READY (%) |  | at most 0.1 | 0.00039 | 0.00139 | 0.00015 | E |
+| Power-down current (uA) | PD high, CLK running | at most 5 at typical (stretch 20 at fast) | 1.49 |  | 16.55 | E |
 | Differential / common-mode loop phase margin (deg) | hold phase, outputs at 0.55 V | at least 60 / 45 | 71.1 / 96.9 | 69.3 / 98.4 | 74.5 / 97.5 | S |
 | Booster loop phase margin, NMOS / PMOS side (deg) |  | plan: at least 60 | 70.0 / 61.7 | 67.7 / 66.3 | 73.5 / 63.5 | S |
 | Loop gain at 0.30 / 0.55 V per side (dB) |  | plan: at least 60 | 57.1 / 58.3 | 60.3 / 61.0 | 39.2 / 53.4 | S |
-| Bias start-up (ns) | supply ramp and PD release, worst | at most 300 | 122.5 | 176.1 | 80.1 | S |
+| Bias start-up (ns) | supply ramp and PD release, worst | at most 300 | 84.7 | 103.1 | 76.7 | S |
 | Hold length (ns) | each channel | at least 11 (project) | 12.34 | 12.26 | 12.38 | S |
 | Hold end to own bottom-plate rise (ps) |  | at least 150 (project) | 6079 | 5989 | 6115 | S |
-| Model SNDR against transistors (dB) | noise off; model 94.00, transistors 92.70 | at most 1.5 | 1.30 |  |  | M against E |
+| Model SNDR against transistors (dB) | noise off; model 92.66, transistors 91.45 | at most 1.5 | 1.22 |  |  | M against E |
 | Sequencer bench failures | Icarus, RTL and kit cell models with the model | 0 | 0 |  |  | L |
 | Unknown outputs after reset | Icarus | 0 | 0 |  |  | L |
 | Routing and DRC violations | stock OpenROAD flow | 0 | 0 |  |  | L |
 | Worst setup / hold slack (ns) | slow and fast Liberty, 5 % derate | at least 0 | 9.189 / 0.118 |  |  | L |
 
-The noise bench gives no figure at fast, because ngspice 45 refuses .noise with KLU and the default solver loses the operating point there. Over the twenty mismatch seeds the skew between the channels' effective instants is 0.23 ps on average (sigma 1.6 ps), the gain difference 0.0020 % (sigma 0.0062 %) and the offset difference 0.04 mV (sigma 4.4 mV). The drawn sampling core has its own configuration: zero DRC errors, an LVS match of 212 devices and 26 ports and 0.08 ps of extracted skew between the boosted gates GA and GB at typical, 0.09 ps at slow and 0.07 ps at fast (SIGNOFF PASS in the same run). The settle figures are read with the clock running.
+The noise bench gives no figure at fast, because ngspice 45 refuses .noise with KLU and the default solver loses the operating point there. Over the twenty mismatch seeds the skew between the channels' effective instants is -0.46 ps on average (sigma 1.5 ps), the gain difference -0.0013 % (sigma 0.0066 %) and the offset difference 0.06 mV (sigma 4.4 mV). The drawn sampling core has its own configuration: zero DRC errors, an LVS match (226 devices and 106 nets in Netgen's report) and 0.075 ps of extracted skew between the boosted gates GA and GB at typical, 0.095 ps at slow and 0.065 ps at fast (SIGNOFF PASS in the same run). The settle figures are read with the clock running. The crosstalk rows are the settle bench's difference between its runs with the clock running and stopped, across the other channel's PB rise (its track start, 6.25 ns into the hold) and its PB fall (its sampling instant, 12.5 ns in).
 
 ## 6 Curves
 
@@ -110,11 +112,11 @@ The curves below were drawn by committed scripts from the runs that their captio
 
 ![Interleaved spectrum at typical](spectrum_typical.png)
 
-Figure 1. Interleaved spectrum of the whole circuit at typical, 19.375 MHz at 1.0 Vppd, 80 MS/s, 128 samples from the first channel A edge after READY, extracted sampling core (CI run of commit 9ff734a, fft bench, drawn by scripts/plot_spectrum.py).
+Figure 1. Interleaved spectrum of the whole circuit at typical, 19.375 MHz at 1.0 Vppd, 80 MS/s, 128 samples from the first channel A edge after READY, extracted sampling core (CI run of commit 8c0f9f4, fft bench, drawn by scripts/plot_spectrum.py).
 
 ![Held-output settling at typical](settling_typical.png)
 
-Figure 2. Held output of channel A at typical for the eight largest samples of the same record, as the error against its value 12.2 ns after the sampling edge, in % of 0.5 V. The band is the settle row's 0.05 %, and the dashed line marks 11 ns. The kick between 6.5 ns and 7.5 ns coincides with the start of the other channel's track phase (CLK falls 6.25 ns after the edge). (CI run of commit 9ff734a, fft bench, drawn by scripts/plot_settling.py.)
+Figure 2. Held output of channel A at typical for the eight largest samples of the same record, as the error against its value 12.2 ns after the sampling edge, in % of 0.5 V. The band is the settle row's 0.05 %, and the dashed line marks 11 ns. The kick near 7 ns is the start of the other channel's track phase (CLK falls 6.25 ns after the edge), and it has settled by 10 ns. (CI run of commit 8c0f9f4, fft bench, drawn by scripts/plot_settling.py.)
 
 ![Model spectrum, 4096 points](model_spectrum_4096.png)
 
@@ -170,8 +172,8 @@ With its noise off the model agrees with the transistors on SNDR as shown below,
 
 | Figure, typical, 128 points | Transistors | Model |
 |---|---|---|
-| SNDR (dB) | 80.84 | 81.63 | 92.7 | 87.2 | 62.9
-| SFDR (dBc) | 83.36 | 83.12 | 99.2 | 92.5 | 63.3
+| SNDR (dB) | same |  | 91.4 | 86.4 | 71.1 | E |
+| SFDR (dBc) | same | at least 60 (stretch 66) | 95.3 | 91.1 | 72.4 | E |
 | Third harmonic (dBc) | -83.36 | -83.12 |
 | Second harmonic (dBc) | -90.00 | -90.32 |
 | Image (dBc) | -87.42 | -93.17 |
@@ -182,16 +184,16 @@ The mismatch rows use the same model with each seed's gain, offset, instant and 
 
 ## 8 Open items
 
-The items below are open and stand in signoff/pending with their reasons and records, as of the CI run of commit 6156c4e.
+The items below are open and stand in signoff/pending with their reasons and records, as of the CI run of commit 8c0f9f4.
 
 | Item | Figure | Status |
 |---|---|---|
 | Output noise at 125 C | 284.5 uVrms typical, 287.6 slow, no figure at fast, against 250 | not met after three recorded attempts |
-| Settle tail at slow | 0.0509 % against 0.05 | VCMI step at the other channel's sampling edge, path not found |
+| Settle tail at slow | 0.0538 % against 0.05 | its largest value lies at the channel's own hold end; path not found |
+| Held output step at the other channel's sampling instant | 0.0192 % typical, 0.0320 % fast, against 0.01 | about half through VCMI; one recorded attempt |
 | Tracking lag at slow | 265 ps on the drawn core, against the plan's 0.25 ns | plan budget missed |
 | fft record at slow with the boosted bottom-plate cells | 10.8 % more CPU time, against the 10 % allowed | plan budget missed |
 | Model parameters of section 7 | from the agree and model_parameters runs of commit 0c02e85, before the boosted bottom-plate switches and the larger input boost MIM | not regenerated |
 | Bootstrap on-resistance at ss MOS with bcs passives | 67.0 ohm against the plan's 60 | plan budget missed at a crossing |
-| CPU time of CI | 364.3 CPU-minutes for .ci/run, against the plan's 150 | plan budget missed |
-| Run time of the fft record and of a mismatch sample | 14.6 CPU-minutes and 74 CPU-seconds, over the plan's 12 and 1 CPU-minutes | plan budgets missed |
-| Truncation tolerance of the signal-path decks | trtol 7 there, 1 in the whole-circuit decks | comparison not run |
+| CPU time of CI | 265.4 CPU-minutes for .ci/run on 8 cores, against the plan's 150; the run held to two cores was not made | plan budget missed |
+| Run time of a mismatch sample | 164 CPU-seconds of ngspice on average at trtol 1, over the plan's one minute | plan budget missed |
