@@ -206,12 +206,12 @@ end
 
 * Each step is read from 75 ps before the clock edge that starts it (the clock
 * falls at 6.225 ns and rises at 12.475 ns), so the rise step is the whole
-* difference that the running clock has made by then. The rise step is read at
-* 11 ns, where the converter reads the output. The fall step is read 0.25 ns after the fall, when PB is down, or
-* earlier where the held channel's own hold phase first moves by 0.3 % of its
-* level (3 mV, above what the fall couples into it). From there on the
-* channel's own hold end moves its output, and the stopped run has no hold end
-* to take that away.
+* difference that the running clock has made by then. The rise step is read
+* at 11 ns, where the converter reads the output. The fall step is read
+* 0.25 ns after the fall, when PB is down, or earlier where the held
+* channel's own hold phase first moves by 0.3 % of its level (3 mV, above
+* what the fall couples into it). From there on the channel's own hold end
+* moves its output, and the stopped run has no hold end to take that away.
 let rise_before = t_edge + 6.15e-9
 let fall_before = t_edge + 12.4e-9
 let phase_level = 1e99
