@@ -221,22 +221,27 @@ clean:
 # Mismatch samples and the worst seed's PSRR
 # ==============================================================================
 
-MISMATCH_RUN := build/signoff/mm/spec/mismatch
+MISMATCH_CORNERS := typical slow fast
+MISMATCH_RUN      = build/signoff/mm_$(1)/spec/mismatch
 
 .PHONY: mismatch mismatch-table psrr-worst-seed
 
+# The 20 samples at each corner, one corner after the other
 mismatch: build
-	signoff sim $(CONFIG) mismatch --corner typical -j 2 --out build/signoff/mm \
-	    $(MISSED_ROW_GOES_ON)
-	python3 scripts/mismatch_table.py $(MISMATCH_RUN)
+	for corner in $(MISMATCH_CORNERS); do \
+	    signoff sim $(CONFIG) mismatch --corner $$corner -j 2 --out build/signoff/mm_$$corner \
+	        $(MISSED_ROW_GOES_ON) ; \
+	done
+	$(MAKE) mismatch-table
 
 mismatch-table:
-	python3 scripts/mismatch_table.py $(MISMATCH_RUN)
+	$(foreach corner,$(MISMATCH_CORNERS),echo "$(corner):" && \
+	    python3 scripts/mismatch_table.py $(call MISMATCH_RUN,$(corner)) --corner $(corner) &&) true
 
 # signoff draws seeds 1 to N for N samples, so the worst seed's PSRR is the
 # last sample of a run of that many.
 psrr-worst-seed: build
-	seed=$$(python3 scripts/mismatch_table.py $(MISMATCH_RUN) --worst image_dbc) && \
+	seed=$$(python3 scripts/mismatch_table.py $(call MISMATCH_RUN,typical) --worst image_dbc) && \
 	signoff sim $(CONFIG) fft --corner typical --samples $$seed -j 2 \
 	    --out build/signoff/psrr_seeds $(MISSED_ROW_GOES_ON)
 

@@ -81,10 +81,11 @@ def table(samples):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", help="the bench's run folder, spec/mismatch")
+    parser.add_argument("--corner", default="typical", help="the corner's samples to read")
     parser.add_argument("--worst", choices=["image_dbc", "offset_dbc"],
                         help="print only the seed of the worst sample")
     arguments = parser.parse_args()
-    samples = read_run(arguments.folder)
+    samples = read_run(arguments.folder, arguments.corner)
     if arguments.worst:
         print(worst_seed(samples, arguments.worst))
     else:

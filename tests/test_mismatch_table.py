@@ -15,8 +15,8 @@ import mismatch_table  # noqa: E402
 from records import RecordError  # noqa: E402
 
 
-def write_sample(folder, seed, image, offset=-55.0, skip=None, extra=""):
-    path = folder / f"typical_sample_{seed}"
+def write_sample(folder, seed, image, offset=-55.0, skip=None, extra="", corner="typical"):
+    path = folder / f"{corner}_sample_{seed}"
     path.mkdir(parents=True)
     figures = {"image_dbc": image, "offset_dbc": offset, "gain_diff_pct": 0.1,
                "offset_diff_mv": -1.5, "skew_ps": 2.0, "gate_skew_ps": 0.5,
@@ -42,6 +42,21 @@ def test_command_prints_the_worst_seed(tmp_path):
     result = subprocess.run([sys.executable, "scripts/mismatch_table.py", str(tmp_path),
                              "--worst", "image_dbc"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0 and result.stdout.strip() == "2"
+
+
+def test_corner_reads_its_own_samples(tmp_path):
+    for seed, offset in enumerate((-45.0, -38.5), start=1):
+        write_sample(tmp_path, seed, -60.0, offset=offset, corner="fast")
+    for seed, offset in enumerate((-41.0, -47.0), start=1):
+        write_sample(tmp_path, seed, -60.0, offset=offset)
+    assert mismatch_table.worst_seed(mismatch_table.read_run(str(tmp_path), "fast"),
+                                     "offset_dbc") == 2
+    result = subprocess.run([sys.executable, "scripts/mismatch_table.py", str(tmp_path),
+                             "--corner", "typical", "--worst", "offset_dbc"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0 and result.stdout.strip() == "1"
+    with pytest.raises(RecordError, match="no slow sample"):
+        mismatch_table.read_run(str(tmp_path), "slow")
 
 
 def test_table_lists_every_seed(tmp_path):
