@@ -54,7 +54,7 @@ rreset_phase pr_src pr 100
 * ==============================================================================
 
 * one OTA on channel A's bias lines
-xbias bias_en vbp vbpc vbn vbnc vbpb vbpcb vbnb vbncb vcmi vdd vss bias
+xbias bias_en vbp vbpc vbn vbnc vbns vbpb vbpcb vbnb vbncb vbnsb vcmi vdd vss bias
 
 xbottom_p xp pb vcmi vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 xbottom_n xn pb vcmi vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
@@ -75,7 +75,7 @@ xflip_n outn bn ph vdd vss bootstrap
 xreset outp outn pr vdd vss bootstrap
 
 * the P-side top plate goes to the inverting input
-xota xn xp outp outn vctrl vbp vbpc vbn vbnc vdd vss ota
+xota xn xp outp outn vctrl vbp vbpc vbn vbnc vbns vdd vss ota
 xcmfb outp outn vcm vbn vctrl pr ph cmfb_rst vdd vss cmfb
 
 xout_p outp vss cap_cmim w=14.08u l=14.08u m=1
@@ -93,6 +93,7 @@ xwire_vbp vbp vss cparasitic C=30f
 xwire_vbpc vbpc vss cparasitic C=30f
 xwire_vbn vbn vss cparasitic C=30f
 xwire_vbnc vbnc vss cparasitic C=30f
+xwire_vbns vbns vss cparasitic C=30f
 xwire_vcmi vcmi vss cparasitic C=40f
 
 * next stage

@@ -34,10 +34,10 @@ vpr pr 0 0
 vrst rst 0 0
 
 * one OTA on channel A's bias lines
-xbias en vbp vbpc vbn vbnc vbpb vbpcb vbnb vbncb vcmi vdd 0 bias
+xbias en vbp vbpc vbn vbnc vbns vbpb vbpcb vbnb vbncb vbnsb vcmi vdd 0 bias
 
 * OTA and CMFB in hold
-xota gp gn outp outn ctrl_ota vbp vbpc vbn vbnc vdd 0 ota
+xota gp gn outp outn ctrl_ota vbp vbpc vbn vbnc vbns vdd 0 ota
 xcmfb outp outn vcm vbn ctrl_cmfb pr ph rst vdd 0 cmfb
 
 * ------------------------------------------------------------------------------

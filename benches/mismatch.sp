@@ -18,10 +18,14 @@ LUF-TWINHOLD channel gain, offset and sampling instant, both channels
 * (runtime record, section 10.8).
 .options trtol=1
 
-* The operating point is not found at slow without a path to ground from the
-* nodes that have none while the CMFB is in reset. With 1e12 ohm, under KLU, the
-* mismatch bench at typical moved by 0.02 ps and 0.04 uV (mismatch record, 9).
-.options rshunt=1e12
+* The operating point is not found at slow (-40 C, where the devices leak
+* almost nothing) without a path to ground from the nodes that have none while
+* the CMFB is in reset. With 1e12 ohm, 8 of the 20 samples at slow still found
+* none under either solver, and the four of them tried do with 1e10 ohm, 100 pA
+* per volt. Against 1e12 ohm it moved the nominal sample's skew by at most
+* 0.06 ps and a channel's offset by at most 6 uV at the three corners
+* (mismatch record, section 12).
+.options rshunt=1e10
 
 .param vcm=0.55 tclk=12.5n ten=1n tclk0=2n
 * 0.433 V is sqrt(3)/2 of the 0.5 V tone amplitude, where a cubic channel's

@@ -12,7 +12,7 @@
 * fast, so each operating point is found by KLU first and the noise analysis
 * starts from it (the same figures as the sparse solver alone at typical).
 .param hold=0
-.param cp_ratio={0.25/1.2}
+.param cp_ratio={0.34/1.2}
 
 * The hold state leaves CMFB booster wells and gates with no DC path. rshunt
 * adds no noise source in .noise.
@@ -32,13 +32,13 @@ vpr pr 0 {(1-hold)*vdd}
 vph ph 0 {hold*vdd}
 
 * one OTA on channel A's bias lines
-xbias en vbp vbpc vbn vbnc vbpb vbpcb vbnb vbncb vcmi vdd 0 bias
+xbias en vbp vbpc vbn vbnc vbns vbpb vbpcb vbnb vbncb vbnsb vcmi vdd 0 bias
 
 * ------------------------------------------------------------------------------
 * OTA and CMFB
 * ------------------------------------------------------------------------------
 
-xota ap an outp outn ctrl vbp vbpc vbn vbnc vdd 0 ota
+xota ap an outp outn ctrl vbp vbpc vbn vbnc vbns vdd 0 ota
 xcmfb outp outn vcm vbn ctrl pr ph rst vdd 0 cmfb
 
 * ------------------------------------------------------------------------------
@@ -116,8 +116,8 @@ lcm scm ctrl 1e9
 * ------------------------------------------------------------------------------
 
 * The charge left on an OTA input node when PB opens is Cs (va - vf) + Cp va.
-* It reaches the held output divided by Cs. Cp is taken at its budget of
-* 0.25 pF.
+* It reaches the held output divided by Cs. Cp is taken at 0.34 pF, the
+* plan's 0.25 pF and the 0.09 pF that the 0.18 um input pair adds at typical.
 esamp samp 0 value={v(an)-v(fap)-v(ap)+v(fan)+cp_ratio*(v(an)-v(ap))}
 
 * ------------------------------------------------------------------------------

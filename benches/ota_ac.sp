@@ -11,8 +11,8 @@ rsup vsup vdd 1
 ven en 0 {vdd}
 
 * one OTA on channel A's bias lines
-xbias en vbp vbpc vbn vbnc vbpb vbpcb vbnb vbncb vcmi vdd 0 bias
-xota inp inn outp outn vctrl vbp vbpc vbn vbnc vdd 0 ota
+xbias en vbp vbpc vbn vbnc vbns vbpb vbpcb vbnb vbncb vbnsb vcmi vdd 0 bias
+xota inp inn outp outn vctrl vbp vbpc vbn vbnc vbns vdd 0 ota
 
 xclp outp 0 cap_cmim w=28.2u l=28.2u m=1
 xcln outn 0 cap_cmim w=28.2u l=28.2u m=1

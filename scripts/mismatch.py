@@ -101,17 +101,32 @@ def held(table, channel, edge):
                  records.value_at(time, table[f"v(out{channel}n)"], instant))
 
 
+# The ramp is a straight line, and a held value beyond its ends is placed on
+# that line extended, at most this fraction of the ramp's span away from it.
+STRAIGHTNESS = 1e-3
+
+
 def ramp_instant(time, source, edge, value):
-    """Time at which the rising source ramp around edge passes value."""
+    """Time at which the rising source ramp around edge passes value.
+
+    A channel whose held ramp lies beyond the ramp's ends (a broken channel)
+    gets the instant at which the ramp's straight line, extended, passes the
+    value, so that its skew and the image it makes are read, not lost.
+    """
     inside = (time >= edge - RAMP_BEFORE) & (time <= edge + RAMP_AFTER)
     segment_time = time[inside]
     segment = source[inside]
     if len(segment) < 3 or np.any(np.diff(segment) <= 0):
         raise RecordError(f"the input does not rise steadily around {edge:.4e} s")
-    if not segment[0] < value < segment[-1]:
-        raise RecordError(f"the held ramp value {value:.4f} V lies outside the ramp "
-                          f"around {edge:.4e} s")
-    return float(np.interp(value, segment, segment_time))
+    if segment[0] < value < segment[-1]:
+        return float(np.interp(value, segment, segment_time))
+    centre = float(np.mean(segment_time))
+    slope, intercept = np.polyfit(segment_time - centre, segment, 1)
+    bend = np.max(np.abs(segment - (intercept + slope * (segment_time - centre))))
+    if bend > STRAIGHTNESS * (segment[-1] - segment[0]):
+        raise RecordError(f"the ramp around {edge:.4e} s is not straight, so the held "
+                          f"ramp value {value:.4f} V beyond it has no instant")
+    return centre + float((value - intercept) / slope)
 
 
 def measure_channel(table, channel, edges, vdd, level):

@@ -11,8 +11,8 @@
 * Bias and clocks
 * ==============================================================================
 
-* each channel has its own four bias lines
-xbias BIAS_EN VBPA VBPCA VBNA VBNCA VBPB VBPCB VBNB VBNCB VCMI VDD VSS bias
+* each channel has its own five bias lines
+xbias BIAS_EN VBPA VBPCA VBNA VBNCA VBNSA VBPB VBPCB VBNB VBNCB VBNSB VCMI VDD VSS bias
 
 xclk CLK SAMPLE_EN PBA PBB SELA SELB PTA PHA PRA HOLDA PTB PHB PRB HOLDB VDD VSS clockgen
 
@@ -29,8 +29,8 @@ xcore INP INN VCMI CLK SELA SELB PBA PBB PTA PHA PRA PTB PHB PRB
 * ==============================================================================
 
 * the P-side top plate goes to the inverting input, for negative feedback
-xotaa XAN XAP OUTAP OUTAN VCTRLA VBPA VBPCA VBNA VBNCA VDD VSS ota
-xotab XBN XBP OUTBP OUTBN VCTRLB VBPB VBPCB VBNB VBNCB VDD VSS ota
+xotaa XAN XAP OUTAP OUTAN VCTRLA VBPA VBPCA VBNA VBNCA VBNSA VDD VSS ota
+xotab XBN XBP OUTBP OUTBN VCTRLB VBPB VBPCB VBNB VBNCB VBNSB VDD VSS ota
 
 xcmfba OUTAP OUTAN VCM VBNA VCTRLA PRA PHA CMFB_RST VDD VSS cmfb
 xcmfbb OUTBP OUTBN VCM VBNB VCTRLB PRB PHB CMFB_RST VDD VSS cmfb
@@ -46,10 +46,12 @@ xwvbpa  VBPA  VSS cparasitic c=30f
 xwvbpca VBPCA VSS cparasitic c=30f
 xwvbna  VBNA  VSS cparasitic c=30f
 xwvbnca VBNCA VSS cparasitic c=30f
+xwvbnsa VBNSA VSS cparasitic c=30f
 xwvbpb  VBPB  VSS cparasitic c=30f
 xwvbpcb VBPCB VSS cparasitic c=30f
 xwvbnb  VBNB  VSS cparasitic c=30f
 xwvbncb VBNCB VSS cparasitic c=30f
+xwvbnsb VBNSB VSS cparasitic c=30f
 xwvcmi VCMI VSS cparasitic c=40f
 
 .ends signal_path

@@ -235,6 +235,45 @@ def test_nonlinearity_and_memory_leave_the_instant(square, memory):
                                                          abs=0.05e-12)
 
 
+@pytest.mark.parametrize("early", ["a", "b"])
+def test_a_channel_sampling_before_the_ramp_window_keeps_its_instant(early):
+    # One channel's held ramp lies below the part of the ramp that the bench
+    # reads (4 ns before the edge): its instant, 5 ns before the edge, is read
+    # from the ramp's straight line extended, and the other channel's is not
+    # moved.
+    channels = dict(PAIR)
+    channels[early] = mismatch.Channel(gain=0.98, offset=-3e-3, delay=-5e-9, tau=5.3e-9)
+    result = mismatch.measure(synthetic_table(channels), VDD, LEVEL)
+    for channel in "ab":
+        assert result[channel].delay == pytest.approx(channels[channel].delay, abs=0.05e-12)
+    skew = mismatch.differences(result)[2]
+    sign = 1 if early == "a" else -1
+    assert skew == pytest.approx(sign * (5e3 + PAIR["b" if early == "a" else "a"].delay * 1e12),
+                                 abs=0.1)
+
+
+@pytest.mark.parametrize("value, expected", [(0.4, -1e-9), (0.7, 2e-9), (-0.2, -7e-9),
+                                             (0.05, -4.5e-9)])
+def test_held_value_beyond_the_ramp_lies_on_its_line(value, expected):
+    # A ramp of 0.1 V/ns through 0.5 V at the edge, read from 4 ns before it
+    # to 0.9 ns after it: inside it the crossing, beyond it the line extended,
+    # on the side of the value.
+    edge = 100e-9
+    time = np.arange(edge - 6e-9, edge + 2e-9, 10e-12)
+    source = 0.5 + 1e8 * (time - edge)
+    instant = mismatch.ramp_instant(time, source, edge, value)
+    assert instant - edge == pytest.approx(expected, abs=1e-14)
+
+
+def test_held_value_beyond_a_bent_ramp_fails():
+    edge = 100e-9
+    time = np.arange(edge - 6e-9, edge + 2e-9, 10e-12)
+    source = 0.5 + 1e8 * (time - edge) + 2e15 * (time - edge) ** 2
+    assert mismatch.ramp_instant(time, source, edge, 0.45) - edge < 0
+    with pytest.raises(RecordError, match="not straight"):
+        mismatch.ramp_instant(time, source, edge, 0.7)
+
+
 def test_exchanged_output_pins_fail():
     with pytest.raises(RecordError, match="not positive"):
         mismatch.measure(synthetic_table(PAIR, swap_outputs=True), VDD, LEVEL)

@@ -10,10 +10,12 @@ C {opin.sym} 120 -100 0 0 {name=port1 lab=VBPA}
 C {opin.sym} 240 -100 0 0 {name=port2 lab=VBPCA}
 C {opin.sym} 360 -100 0 0 {name=port3 lab=VBNA}
 C {opin.sym} 480 -100 0 0 {name=port4 lab=VBNCA}
+C {opin.sym} 960 -100 0 0 {name=port12 lab=VBNSA}
 C {opin.sym} 120 -60 0 0 {name=port8 lab=VBPB}
 C {opin.sym} 240 -60 0 0 {name=port9 lab=VBPCB}
 C {opin.sym} 360 -60 0 0 {name=port10 lab=VBNB}
 C {opin.sym} 480 -60 0 0 {name=port11 lab=VBNCB}
+C {opin.sym} 960 -60 0 0 {name=port13 lab=VBNSB}
 C {opin.sym} 600 -100 0 0 {name=port5 lab=VCMI}
 C {iopin.sym} 720 -100 0 0 {name=port6 lab=VDD}
 C {iopin.sym} 840 -100 0 0 {name=port7 lab=VSS}
@@ -96,7 +98,7 @@ C {lab_pin.sym} 520 1070 0 1 {name=l47 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 520 1130 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 1100 0 0 {name=l49 sig_type=std_logic lab=VBNA}
 C {lab_pin.sym} 520 1100 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {unit of the OTA sinks} 550 1145 0 0 0.2 0.2 {}
+T {unit of the OTA followers and booster tails} 550 1145 0 0 0.2 0.2 {}
 T {VBNC generator, wide swing} 0 1240 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1400 0 0 {name=MND l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1370 0 1 {name=l51 sig_type=std_logic lab=VBNCA}
@@ -331,3 +333,53 @@ C {lab_pin.sym} 6520 2630 0 1 {name=l108b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 6480 2600 0 0 {name=l109b sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 6520 2600 0 1 {name=l110b sig_type=std_logic lab=VSS}
 T {as MO6, for channel B} 6550 2645 0 0 0.2 0.2 {}
+T {VBNS reference for the OTA sinks, cascoded as in the OTA} 0 3640 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3800 0 0 {name=MP3S l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3770 0 1 {name=l401 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 120 3830 0 1 {name=l402 sig_type=std_logic lab=VBNSA}
+C {lab_pin.sym} 80 3800 0 0 {name=l403 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 120 3800 0 1 {name=l404 sig_type=std_logic lab=VDD}
+T {feeds the VBNS reference} 150 3845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3800 0 0 {name=MNCS l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 3770 0 1 {name=l405 sig_type=std_logic lab=VBNSA}
+C {lab_pin.sym} 520 3830 0 1 {name=l406 sig_type=std_logic lab=NS1}
+C {lab_pin.sym} 480 3800 0 0 {name=l407 sig_type=std_logic lab=VBNCA}
+C {lab_pin.sym} 520 3800 0 1 {name=l408 sig_type=std_logic lab=VSS}
+T {same density as the OTA cascodes} 550 3845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3800 0 0 {name=MNBS l=0.5u w=6.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3770 0 1 {name=l409 sig_type=std_logic lab=NS1}
+C {lab_pin.sym} 920 3830 0 1 {name=l410 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 3800 0 0 {name=l411 sig_type=std_logic lab=VBNSA}
+C {lab_pin.sym} 920 3800 0 1 {name=l412 sig_type=std_logic lab=VSS}
+T {unit of the OTA sinks, L of 0.5 um against their offset} 950 3845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3800 0 0 {name=MO8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3770 0 1 {name=l413 sig_type=std_logic lab=VBNSA}
+C {lab_pin.sym} 1320 3830 0 1 {name=l414 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 3800 0 0 {name=l415 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1320 3800 0 1 {name=l416 sig_type=std_logic lab=VSS}
+T {VBNS to its off rail} 1350 3845 0 0 0.2 0.2 {}
+T {VBNS reference, channel B} 4400 3640 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 3800 0 0 {name=MP3SB l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 3770 0 1 {name=l417 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4520 3830 0 1 {name=l418 sig_type=std_logic lab=VBNSB}
+C {lab_pin.sym} 4480 3800 0 0 {name=l419 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4520 3800 0 1 {name=l420 sig_type=std_logic lab=VDD}
+T {as MP3S, for channel B} 4550 3845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 3800 0 0 {name=MNCSB l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 3770 0 1 {name=l421 sig_type=std_logic lab=VBNSB}
+C {lab_pin.sym} 4920 3830 0 1 {name=l422 sig_type=std_logic lab=NS1B}
+C {lab_pin.sym} 4880 3800 0 0 {name=l423 sig_type=std_logic lab=VBNCB}
+C {lab_pin.sym} 4920 3800 0 1 {name=l424 sig_type=std_logic lab=VSS}
+T {as MNCS, for channel B} 4950 3845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 3800 0 0 {name=MNBSB l=0.5u w=6.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5320 3770 0 1 {name=l425 sig_type=std_logic lab=NS1B}
+C {lab_pin.sym} 5320 3830 0 1 {name=l426 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5280 3800 0 0 {name=l427 sig_type=std_logic lab=VBNSB}
+C {lab_pin.sym} 5320 3800 0 1 {name=l428 sig_type=std_logic lab=VSS}
+T {as MNBS, for channel B} 5350 3845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 3800 0 0 {name=MO8B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5720 3770 0 1 {name=l429 sig_type=std_logic lab=VBNSB}
+C {lab_pin.sym} 5720 3830 0 1 {name=l430 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5680 3800 0 0 {name=l431 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 5720 3800 0 1 {name=l432 sig_type=std_logic lab=VSS}
+T {as MO8, for channel B} 5750 3845 0 0 0.2 0.2 {}

@@ -14,6 +14,7 @@ C {ipin.sym} 600 -100 0 0 {name=port5 lab=VBP}
 C {ipin.sym} 720 -100 0 0 {name=port6 lab=VBPC}
 C {ipin.sym} 840 -100 0 0 {name=port7 lab=VBN}
 C {ipin.sym} 960 -100 0 0 {name=port8 lab=VBNC}
+C {ipin.sym} 1320 -100 0 0 {name=port11 lab=VBNS}
 C {iopin.sym} 1080 -100 0 0 {name=port9 lab=VDD}
 C {iopin.sym} 1200 -100 0 0 {name=port10 lab=VSS}
 T {Tail and input pair} 0 40 0 0 0.4 0.4 {}
@@ -23,35 +24,35 @@ C {lab_pin.sym} 120 230 0 1 {name=l2 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 80 200 0 0 {name=l3 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 120 200 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {42 units, about 0.5 mA at typical, slews 0.25 V in under 1 ns} 150 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=MI1 l=0.13u w=180u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=MI1 l=0.18u w=220u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l5 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 520 230 0 1 {name=l6 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 480 200 0 0 {name=l7 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 520 200 0 1 {name=l8 sig_type=std_logic lab=TAIL}
-T {minimum L keeps Cp near 0.25 pF, gm/ID near 19} 550 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MI2 l=0.13u w=180u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L of 0.18 um, since the 2 nm length spread at minimum L set the offset at fast} 550 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MI2 l=0.18u w=220u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 920 230 0 1 {name=l10 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 880 200 0 0 {name=l11 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 920 200 0 1 {name=l12 sig_type=std_logic lab=TAIL}
 T {matched to MI1, bulk on source for headroom at slow} 950 245 0 0 0.2 0.2 {}
 T {Sinks, two thirds on VBN and one third on VCTRL} 0 340 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=MS1 l=0.3u w=148u ng=37 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=MS1 l=0.5u w=244.2u ng=37 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 470 0 1 {name=l13 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 120 530 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 80 500 0 0 {name=l15 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 80 500 0 0 {name=l15 sig_type=std_logic lab=VBNS}
 C {lab_pin.sym} 120 500 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {37 units, 4 um fingers as in the bias unit} 150 545 0 0 0.2 0.2 {}
+T {37 units of the VBNS line, L of 0.5 um against offset} 150 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 500 0 0 {name=MS2 l=0.3u w=72u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 470 0 1 {name=l17 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 520 530 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 500 0 0 {name=l19 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 520 500 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {18 units, CMFB share} 550 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MS3 l=0.3u w=148u ng=37 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {18 units of the VBN line, CMFB share, at L of 0.3 um for a light VCTRL} 550 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MS3 l=0.5u w=244.2u ng=37 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 470 0 1 {name=l21 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 920 530 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 500 0 0 {name=l23 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 880 500 0 0 {name=l23 sig_type=std_logic lab=VBNS}
 C {lab_pin.sym} 920 500 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {matched to MS1} 950 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=MS4 l=0.3u w=72u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -111,10 +112,10 @@ C {lab_pin.sym} 520 1430 0 1 {name=l58 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 480 1400 0 0 {name=l59 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 520 1400 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {narrower than a unit, lowers the folding node for room at fast} 550 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1400 0 0 {name=MRN3 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1400 0 0 {name=MRN3 l=0.5u w=6.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 1 {name=l61 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 920 1430 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 1400 0 0 {name=l63 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 880 1400 0 0 {name=l63 sig_type=std_logic lab=VBNS}
 C {lab_pin.sym} 920 1400 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {sink unit, REFN is its VDS} 950 1445 0 0 0.2 0.2 {}
 T {Replica of the PMOS stack, sets the top-node target} 0 1540 0 0 0.4 0.4 {}
@@ -143,19 +144,19 @@ C {lab_pin.sym} 120 2030 0 1 {name=l78 sig_type=std_logic lab=XSP}
 C {lab_pin.sym} 80 2000 0 0 {name=l79 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 120 2000 0 1 {name=l80 sig_type=std_logic lab=VDD}
 T {three units, 30 uA, follower pole above 1 GHz} 150 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2000 0 0 {name=MG2 l=0.13u w=36u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2000 0 0 {name=MG2 l=0.26u w=72u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1970 0 1 {name=l81 sig_type=std_logic lab=XSP}
 C {lab_pin.sym} 520 2030 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 2000 0 0 {name=l83 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 520 2000 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {36 um, a small shift leaves the booster input room at ss and 125 C} 550 2045 0 0 0.2 0.2 {}
+T {72 um at L of 0.26 um, a small shift and a small offset} 550 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2000 0 0 {name=MG3 l=0.5u w=25.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1970 0 1 {name=l85 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 2030 0 1 {name=l86 sig_type=std_logic lab=XSN}
 C {lab_pin.sym} 880 2000 0 0 {name=l87 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 920 2000 0 1 {name=l88 sig_type=std_logic lab=VDD}
 T {matched to MG1} 950 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2000 0 0 {name=MG4 l=0.13u w=36u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2000 0 0 {name=MG4 l=0.26u w=72u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1970 0 1 {name=l89 sig_type=std_logic lab=XSN}
 C {lab_pin.sym} 1320 2030 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 2000 0 0 {name=l91 sig_type=std_logic lab=XN}
@@ -167,7 +168,7 @@ C {lab_pin.sym} 1720 2030 0 1 {name=l94 sig_type=std_logic lab=REFNS}
 C {lab_pin.sym} 1680 2000 0 0 {name=l95 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1720 2000 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {matched to MG1, same density as the signal followers} 1750 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2000 0 0 {name=MG6 l=0.13u w=36u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2000 0 0 {name=MG6 l=0.26u w=72u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1970 0 1 {name=l97 sig_type=std_logic lab=REFNS}
 C {lab_pin.sym} 2120 2030 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 2000 0 0 {name=l99 sig_type=std_logic lab=REFN}
@@ -208,6 +209,10 @@ C {ammeter.sym} 2100 2300 0 0 {name=VGP savecurrent=false}
 C {lab_pin.sym} 2100 2270 0 1 {name=l121 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 2100 2330 0 1 {name=l122 sig_type=std_logic lab=GPB}
 T {0 V, where the loop bench breaks this booster loop} 2150 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 2300 0 0 {name=CGP model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 2270 0 1 {name=l221 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 2500 2330 0 1 {name=l222 sig_type=std_logic lab=VSS}
+T {75 fF, the least MIM: narrows the booster and its noise, 78 deg} 2550 2345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2600 0 0 {name=MBN1 l=0.3u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2570 0 1 {name=l123 sig_type=std_logic lab=ANTN}
 C {lab_pin.sym} 120 2630 0 1 {name=l124 sig_type=std_logic lab=VSS}
@@ -242,6 +247,10 @@ C {ammeter.sym} 2100 2600 0 0 {name=VGN savecurrent=false}
 C {lab_pin.sym} 2100 2570 0 1 {name=l143 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 2100 2630 0 1 {name=l144 sig_type=std_logic lab=GNB}
 T {0 V, where the loop bench breaks this booster loop} 2150 2645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 2600 0 0 {name=CGN model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 2570 0 1 {name=l223 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 2500 2630 0 1 {name=l224 sig_type=std_logic lab=VSS}
+T {matched to CGP} 2550 2645 0 0 0.2 0.2 {}
 T {NMOS followers, lower the top nodes for the PMOS-side boosters} 0 2740 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2900 0 0 {name=MF1 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2870 0 1 {name=l145 sig_type=std_logic lab=VDD}
