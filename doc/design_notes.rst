@@ -926,3 +926,129 @@ steeply with the hold end, and the coarser steps of trtol 7 did not follow
 it. Fix: the settle deck runs at trtol 1, about 40 % more CPU time. The
 tail row stays open at 0.0538 %. Runs: the settle bench and the same runs
 with trtol 1, crosstalk records, section 8.
+
+1.61 Offset spur over its limit at the fast corner
+--------------------------------------------------
+
+Symptom: with the mismatch bench at fast the worst of the 20 seeds read
+-34.6 dBc of offset spur (seed 4, 18.6 mV), five seeds over -40 dBc, and
+the channel offset difference had a sigma of 8.46 mV against 4.4 mV at
+typical. Cause: the hold amplifier's input-referred offset, which the
+flip-around hold passes to the output. With mismatch off in both OTAs the
+sigma fell to 0.084 mV, so neither the core's switches nor the bias nor the
+CMFB take part. The input pair was drawn at 0.13 um, where the kit's 2 nm
+spread of length moves the drain current most, and more so when fast and
+hot; the same held for the 0.13 um level-shift followers ahead of the
+NMOS-side boosters, and for the sinks at 0.3 um. Fix: input pair at 0.18 um
+(220 um), followers at 0.26 um (72 um), and the OTA sinks with their
+replica at 0.5 um on a bias line of their own (VBNS, note 1.63). The worst
+seed reads -44.0 dBc at typical and -42.8 dBc at fast, but -39.0 dBc at
+slow (seed 10, 11.2 mV, 5.7 mV at typical), so the row stays open at slow;
+in the circuit the offset difference is 1.7 to 1.9 times what two OTAs at
+DC give, a part not traced. Runs: the mismatch bench at each corner and the
+ota_offset bench by device group, mismatch records, sections 12.1 to 12.7.
+
+1.62 A longer input pair cost supply rejection at slow
+------------------------------------------------------
+
+Symptom: with the input pair at 0.2 um and 280 um, psrr at slow read
+46.4 dB against 49.1 dB, and the tracking lag at fast grew from 161 to
+170 ps. Cause: the pair's gate capacitance rose from 49 fF to 217 fF, which
+the top-plate node carries while the channel tracks, so the supply-dependent
+switch resistance moves the sampling instant more. Fix: 0.18 um and 220 um
+(139 fF), which read 48.2 dB in the same run with the old pair at 48.8 dB,
+at the cost of about 15 % of the offset gain. The circuit as built reads
+47.4 dB at slow. The larger input capacitance also lowers the hold loop's
+feedback factor: at slow the held error at 11 ns reads 0.0216 % (0.0011 %
+before) and SFDR 84.9 dBc (91.1 before), within their rows. Runs: the fft
+bench at slow on three netlist copies, mismatch records, sections 12.3 and
+12.7.
+
+1.63 Power-down current of the longer NMOS unit
+-----------------------------------------------
+
+Symptom: with every NMOS unit on VBN at 0.5 um (bias diode, sinks,
+followers' sinks and booster tails), the power-down current at fast read
+27.9 uA against 16.55 uA, over the stretch row's 20 uA. Cause: in this kit
+the 0.5 um NMOS has a lower threshold than the 0.3 um one, so at the same
+W/L its leakage at VGS = 0 is 2.5 times larger at 125 C. The booster tails
+and follower sinks, whose drains sit high in power-down, carried it: 10.5 uA
+an OTA against 5.0 uA. Fix: only the OTA sinks and their replica move to
+0.5 um, on a VBNS line from a unit of their own in the bias cell (one more
+10 uA unit a channel); the other NMOS devices stay on VBN at 0.3 um. An
+operating point of one OTA and the bias cell in power-down reads 5.0 uA for
+the OTA again. Runs: the powerdown bench at fast, and that operating point,
+mismatch records, section 12.4.
+
+1.64 CMFB share of the sinks at 0.5 um slowed the common-mode loop
+------------------------------------------------------------------
+
+Symptom: the settle bench at fast read 0.098 % at 11 ns against 0.030 %,
+with the clock stopped as well, so the channel's own hold settled slower.
+Cause: the CMFB drives the VCTRL sinks through its capacitors, and at
+0.5 um their gate load tripled, which halved the common-mode loop's
+unity-gain frequency (71 to 34 MHz at typical). Fix: the VCTRL sinks stay at
+0.3 um on the CMFB's VBN reference; their share of the offset is small
+(sigma 1.14 mV against 1.01 mV in the ota_offset bench at typical). The
+settle bench at fast reads 0.0065 % at 11 ns and 0.0265 % to the hold's end.
+Runs: the settle bench at fast on netlist copies, mismatch records,
+section 12.5.
+
+1.65 Wider booster inputs left the booster in triode when slow and hot
+----------------------------------------------------------------------
+
+Symptom: NMOS-side booster inputs of 32 um read 265 uVrms of noise at
+typical but 334 uVrms at slow, 125 C. Cause: at 1.08 V and 125 C the lower
+VGS raised the booster tail node until the reference-side input device sat
+at 34 mV of VDS. Fix: the booster inputs stay at 8 um, and a 75 fF MIM (the
+least the kit draws) on each cascode gate narrows the booster loop and its
+noise band, from 70 to 74 degrees of margin at typical. Noise reads 270.8
+and 269.4 uVrms at typical and slow, against 284.5 and 287.6, and the bench
+now finds its operating point at fast, 280.7 uVrms. Runs: the noise and loop
+benches on netlist copies, mismatch records, sections 12.6 and 12.7.
+
+1.66 No operating point for eight mismatch samples at slow
+----------------------------------------------------------
+
+Symptom: with the mismatch bench at slow, 8 of the 20 samples (seeds 1, 2,
+4, 7, 10, 11, 18 and 19) stopped at the transient's operating point under
+KLU and again under the default solver, every node at NaN; the nominal
+sample ran. Cause: at -40 C the devices leak almost nothing, and the nodes
+that have no DC path while the CMFB is in reset hang on the 1e12 ohm shunt
+alone. Gmin stepping stalled at 3.9e-12 S for seed 1, and neither a nodeset
+of every node from the nominal operating point nor more stepping helped.
+Fix: the bench's shunt is 1e10 ohm, with which seeds 1, 2, 4 and 7 found
+their operating point under both solvers; it moved the nominal sample's skew
+by at most 0.06 ps and a channel's offset by at most 6 uV. Runs: the
+mismatch bench at slow, and its sample decks with `op`, mismatch records,
+section 12.8.
+
+1.67 A broken channel stopped the mismatch bench instead of failing it
+----------------------------------------------------------------------
+
+Symptom: with channel B's OTA bias pins exchanged (a planted fault), the
+mismatch bench at slow stopped with "the held ramp value 0.7214 V lies
+outside the ramp", so the image row had no figure there and the fault was
+not counted as caught. Cause: the bench reads a channel's instant where the
+input ramp passes the channel's held ramp value, and a broken channel's value
+lay beyond the ramp's ends. Fix: such a value is placed on the ramp's
+straight line extended, so the broken channel reads an instant some
+nanoseconds off and an image far over the limit (-11.3 dBc at slow for that
+fault); a ramp that is not straight still stops the bench. Runs: the
+mismatch bench's nominal sample on copies with each planted fault applied,
+mismatch records, section 12.9.
+
+1.68 The model agreement missed by the record's integration error
+-----------------------------------------------------------------
+
+Symptom: after the offset work of note 1.61 the agree bench read a model
+SNDR of 93.01 dB against 91.45 dB for the transistors at typical, a
+difference of 1.57 dB against 1.5 dB; the transistor SNDR had not moved.
+Cause: the transistor record, at the whole-circuit decks' reltol of 1e-3,
+carries a residual of 5.6 uVrms (-96 dBc) spread over the bins, twice that of
+the tone run; the model has no such term. The same deck at reltol 1e-4 read
+92.54 dB and a third harmonic of -100.5 dBc against -104.8 dBc, and with gear
+at 1e-3 88.74 dB. The OTA change lowered the model's own spurs, so that
+residual set the difference. Fix: the agree bench runs its record at the
+configuration's reltol of 1e-4, and reads 0.47 dB. Runs: the agree bench
+and its record's deck at three settings, mismatch records, section 12.7.

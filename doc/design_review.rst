@@ -461,3 +461,10 @@ from reading the revised plan. Each status names the run that shows it.
        bench's tone run were not shortened.
      - CI run of commit 8c0f9f4: 265.4 CPU-minutes, each bench's share in
        the runtime record, section 13.3. Open.
+   * - R46
+     - Offset spur -34.6 dBc at fast.
+     - high
+     - Input pair, followers and sinks above minimum length (design notes
+       1.61 to 1.64).
+     - Mismatch bench at every corner. Met at typical and fast; -39.0 dBc
+       at slow (seed 10), open.

@@ -254,6 +254,30 @@ def run_parameters():
                           [("noise_measured", 0.0 if notes else 1.0)])
 
 
+# The agreement is judged to 1.5 dB on an SNDR near 92 dB, so the transistor
+# record runs at the configuration's reltol of 1e-4 in place of the
+# whole-circuit decks' 1e-3. At 1e-3 the record carries a residual near
+# -96 dBc from the integration, which moved SNDR by 1.1 dB and the third
+# harmonic by 4.3 dB at typical (mismatch records, section 12.7).
+WHOLE_CIRCUIT_TOLERANCE = ".options reltol=1e-3 klu method=trap"
+RECORD_TOLERANCE = ".options reltol=1e-4 klu method=trap"
+
+
+def tighten_tolerance(deck):
+    """Puts the record's tolerance in place of the whole-circuit one, which the
+    deck must hold exactly once."""
+    with open(deck) as handle:
+        lines = handle.read().split("\n")
+    found = [index for index, line in enumerate(lines)
+             if line.strip() == WHOLE_CIRCUIT_TOLERANCE]
+    if len(found) != 1:
+        raise RecordError(f"{deck} holds the line '{WHOLE_CIRCUIT_TOLERANCE}' "
+                          f"{len(found)} times, not once")
+    lines[found[0]] = RECORD_TOLERANCE
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines))
+
+
 def run_agreement():
     folder = records.run_folder()
     vdd = records.supply_voltage()
@@ -264,6 +288,7 @@ def run_agreement():
     # is the fft bench's deck without ripple, simulated here.
     whole_folder, whole_deck = decks.whole_circuit_deck(folder, "fft", header, netlist,
                                                         os.path.join(BENCHES, "fft.sp"))
+    tighten_tolerance(whole_deck)
     signal.signal(signal.SIGTERM, decks.stop)
     decks.run_decks({"fft": whole_deck, **block_decks(folder, header, netlist)})
     channels, shared, _ = block_parameters(folder, vdd, header, netlist, noise=False)

@@ -174,3 +174,21 @@ def test_negative_noise_is_refused(tmp_path):
     with pytest.raises(RecordError, match="negative"):
         channel_model.write_parameters(str(tmp_path / channel_model.PARAMETERS), channels,
                                        channel_model.Shared(noise=-1e-6))
+
+
+def test_record_tolerance_replaces_the_whole_circuit_line(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n* reltol=1e-3 in a comment\n"
+                    f"{agree.WHOLE_CIRCUIT_TOLERANCE}\n.options trtol=1\n.end\n")
+    agree.tighten_tolerance(str(deck))
+    lines = deck.read_text().split("\n")
+    assert lines[2] == agree.RECORD_TOLERANCE == ".options reltol=1e-4 klu method=trap"
+    assert lines[1] == "* reltol=1e-3 in a comment" and lines[3] == ".options trtol=1"
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_record_tolerance_needs_the_line_once(tmp_path, count):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n" + f"{agree.WHOLE_CIRCUIT_TOLERANCE}\n" * count + ".end\n")
+    with pytest.raises(RecordError, match=f"{count} times"):
+        agree.tighten_tolerance(str(deck))

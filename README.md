@@ -19,46 +19,46 @@ PD  --> [clock gate + synchroniser, kit cells] --> [wake-up sequencer] --> BIAS_
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows, from the CI run of commit 8c0f9f4 (`signoff run` on each configuration inside `.ci/run`, on a clean clone with an empty HOME; 48.1 minutes of wall time and 265.4 CPU-minutes on 8 cores). Source E is transistors with the sampling core from its extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, S block schematics, M the real-number model and L the logic. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures with the ports, timing, model parameters and curves.
+The table below gives every row of the specification and the project's own rows. The rows of the analog circuit come from `signoff sim` runs on the sources of commit b427ca8, one bench and corner at a time as the sign-off runs them, the agree bench with its record at reltol 1e-4 as it now runs; the hold length, the hold end, the logic rows and the drawn core's figures, whose circuits that commit did not change, come from the CI run of commit 8c0f9f4 (`signoff run` on each configuration inside `.ci/run`, on a clean clone with an empty HOME; 48.1 minutes of wall time and 265.4 CPU-minutes on 8 cores). Source E is transistors with the sampling core from its extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, S block schematics, M the real-number model and L the logic. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures with the ports, timing, model parameters and curves.
 
 | Figure | Conditions | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|
-| Tone against input (dB) | 19.375 MHz, 1.0 Vppd, 80 MS/s, 128 points | -1.0 to 0.5 | -0.017 | -0.016 | -0.028 | E |
-| SFDR (dBc) | same | at least 60 (stretch 66) | 95.3 | 91.1 | 72.4 | E |
-| SNDR (dB) | same |  | 91.4 | 86.4 | 71.1 | E |
-| Third / second harmonic (dBc) | same |  | -98.5 / -109.7 | -92.8 / -93.8 | -72.4 / -108.0 | E |
-| Image at fs/2 - fin, no mismatch (dBc) | same |  | -95.3 | -91.1 | -95.9 | E |
-| Power (mW) | 80 MS/s | at most 5.0 at typical | 4.40 | 2.41 | 7.94 | E |
-| First 8 samples after READY against the settled record (% of 0.5 V) | same | at most 0.1 (project) | 0.0009 | 0.0054 | 0.0223 | E |
-| Held error 11 ns after a -FS to +FS step (%) |  | at most 0.05 at slow | 0.0001 | 0.0011 | 0.0297 | E |
-| Largest held error from 11 ns to the hold's end (%) |  | at most 0.05 at slow (project) | 0.0426 | 0.0538 | 0.0429 | E |
-| Held output step at the other channel's track start / sampling instant (% of 0.5 V) | settle bench, clock running against stopped | at most 0.01 / 0.01 (project) | 0.0006 / 0.0192 | 0.0046 / 0.0088 | 0.0038 / 0.0320 | E |
-| VCMI at the sampling instant (V) | settle bench |  | 0.229 | 0.204 | 0.257 | E |
-| Image at fs/2 - fin, worst of 20 mismatch seeds (dBc) | model fed by the mismatch bench | at most -50 | -73.3 (seed 12) |  |  | M from E |
-| Offset spur at fs/2, worst of 20 mismatch seeds (dBc) | same | at most -40 | -41.3 (seed 4) |  |  | M from E |
-| Image and offset spur, nominal sample without mismatch (dBc) | same | at most -70 / -60 (project) | -103.2 / -102.0 |  |  | M from E |
-| Output noise, differential (uVrms) | 125 C, estimate from .noise | at most 250 | 284.5 | 287.6 |  | S |
-| PSRR (dB) | 10 mVpp at 1.25 MHz on VDD, tone on | at least 45 | 63.3 | 49.1 | 64.9 | E |
+| Tone against input (dB) | 19.375 MHz, 1.0 Vppd, 80 MS/s, 128 points | -1.0 to 0.5 | -0.017 | -0.014 | -0.031 | E |
+| SFDR (dBc) | same | at least 60 (stretch 66) | 96.4 | 84.9 | 70.1 | E |
+| SNDR (dB) | same |  | 91.4 | 82.6 | 68.4 | E |
+| Third / second harmonic (dBc) | same |  | -104.8 / -115.1 | -84.9 / -92.7 | -70.1 / -105.0 | E |
+| Image at fs/2 - fin, no mismatch (dBc) | same |  | -96.4 | -92.5 | -95.8 | E |
+| Power (mW) | 80 MS/s | at most 5.0 at typical | 4.43 | 2.42 | 7.98 | E |
+| First 8 samples after READY against the settled record (% of 0.5 V) | same | at most 0.1 (project) | 0.0038 | 0.0091 | 0.0316 | E |
+| Held error 11 ns after a -FS to +FS step (%) |  | at most 0.05 at slow | 0.0002 | 0.0216 | 0.0065 | E |
+| Largest held error from 11 ns to the hold's end (%) |  | at most 0.05 at slow (project) | 0.0412 | 0.0465 | 0.0265 | E |
+| Held output step at the other channel's track start / sampling instant (% of 0.5 V) | settle bench, clock running against stopped | at most 0.01 / 0.01 (project) | 0.0016 / 0.0190 | 0.0025 / 0.0087 | 0.0013 / 0.0336 | E |
+| VCMI at the sampling instant (V) | settle bench |  | 0.229 | 0.205 | 0.257 | E |
+| Image at fs/2 - fin, worst of 20 mismatch seeds (dBc) | model fed by the mismatch bench | at most -50 | -76.3 (seed 1) | -65.9 (seed 12) | -74.3 (seed 12) | M from E |
+| Offset spur at fs/2, worst of 20 mismatch seeds (dBc) | same | at most -40 | -44.0 (seed 14) | -39.0 (seed 10) | -42.8 (seed 13) | M from E |
+| Image and offset spur, nominal sample without mismatch (dBc) | same | at most -70 / -60 (project) | -93.9 / -101.1 | -92.8 / -103.5 | -99.2 / -98.6 | M from E |
+| Output noise, differential (uVrms) | 125 C, estimate from .noise | at most 250 | 270.8 | 269.4 | 280.7 | S |
+| PSRR (dB) | 10 mVpp at 1.25 MHz on VDD, tone on | at least 45 | 63.3 | 47.4 | 61.1 | E |
 | PD release to READY (ns) |  | at most 1000 | 815.4 | 815.6 | 815.3 | E |
-| Held error at READY (%) |  | at most 0.1 | 0.00039 | 0.00139 | 0.00015 | E |
-| Power-down current (uA) | PD high, CLK running | at most 5 at typical (stretch 20 at fast) | 1.49 |  | 16.55 | E |
-| Differential / common-mode loop phase margin (deg) | hold phase, outputs at 0.55 V | at least 60 / 45 | 71.1 / 96.9 | 69.3 / 98.4 | 74.5 / 97.5 | S |
-| Booster loop phase margin, NMOS / PMOS side (deg) |  | plan: at least 60 | 70.0 / 61.7 | 67.7 / 66.3 | 73.5 / 63.5 | S |
-| Loop gain at 0.30 / 0.55 V per side (dB) |  | plan: at least 60 | 57.1 / 58.3 | 60.3 / 61.0 | 39.2 / 53.4 | S |
-| Bias start-up (ns) | supply ramp and PD release, worst | at most 300 | 84.7 | 103.1 | 76.7 | S |
+| Held error at READY (%) |  | at most 0.1 | 0.00056 | 0.00154 | 0.00010 | E |
+| Power-down current (uA) | PD high, CLK running | at most 5 at typical (stretch 20 at fast) | 1.52 | | 16.65 | E |
+| Differential / common-mode loop phase margin (deg) | hold phase, outputs at 0.55 V | at least 60 / 45 | 74.3 / 96.9 | 73.8 / 97.3 | 75.8 / 98.0 | S |
+| Booster loop phase margin, NMOS / PMOS side (deg) |  | plan: at least 60 | 74.5 / 62.2 | 73.2 / 66.7 | 78.9 / 63.9 | S |
+| Loop gain at 0.30 / 0.55 V per side (dB) |  | plan: at least 60 | 57.6 / 58.9 | 60.9 / 61.6 | 39.6 / 52.6 | S |
+| Bias start-up (ns) | supply ramp and PD release, worst | at most 300 | 118.5 | 164.7 | 102.9 | S |
 | Hold length (ns) | each channel | at least 11 (project) | 12.34 | 12.26 | 12.38 | S |
 | Hold end to own bottom-plate rise (ps) |  | at least 150 (project) | 6079 | 5989 | 6115 | S |
-| Model SNDR against transistors (dB) | noise off; model 92.66, transistors 91.45 | at most 1.5 | 1.22 |  |  | M against E |
+| Model SNDR against transistors (dB) | noise off, record at reltol 1e-4; model 93.01, transistors 92.54 | at most 1.5 | 0.47 |  |  | M against E |
 | Sequencer bench failures | Icarus, RTL and kit cell models with the model | 0 | 0 |  |  | L |
 | Unknown outputs after reset | Icarus | 0 | 0 |  |  | L |
 | Routing and DRC violations | stock OpenROAD flow | 0 | 0 |  |  | L |
 | Worst setup / hold slack (ns) | slow and fast Liberty, 5 % derate | at least 0 | 9.189 / 0.118 |  |  | L |
 
-The whole-circuit decks (the fft deck with and without ripple, wake, powerdown) use trapezoidal integration at reltol 1e-3 and a 100 ps largest step, chosen by the recorded comparisons in doc/records/runtime.txt. The fft bench runs its deck as written and with the ripple, two ngspice processes at once, and prints the spectrum figures of the first and the psrr of the two; the agree bench simulates its own record. The settle, mismatch and tone decks run at ngspice's trtol 1, as the whole-circuit decks do. The settle bench runs at every corner for the two crosstalk rows, the held output's step at the other channel's track start and at its sampling instant, read as the difference between its runs with the clock running and stopped. The two nominal-sample rows are the project's, for the deterministic image and offset of the plan, and they catch the planted faults on channel B's OTA. The loop gain at 0.55 V and the booster margins come from the same run's loop bench. The noise bench gives no figure at fast, because ngspice 45 refuses .noise with the KLU solver and the default solver loses the operating point there. The rows that are not met (noise, and the project's settle tail and crosstalk at the sampling instant) stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match (226 devices and 106 nets in Netgen's report), and an extracted skew between the boosted gates GA and GB of 0.075 ps at typical, 0.095 ps at slow and 0.065 ps at fast against the project's 2 ps (SIGNOFF PASS in the same CI run). Its layout is shown below, drawn by `make layout_view`.
+The whole-circuit decks (the fft deck with and without ripple, wake, powerdown) use trapezoidal integration at reltol 1e-3 and a 100 ps largest step, chosen by the recorded comparisons in doc/records/runtime.txt. The fft bench runs its deck as written and with the ripple, two ngspice processes at once, and prints the spectrum figures of the first and the psrr of the two; the agree bench simulates its own record. The settle, mismatch and tone decks run at ngspice's trtol 1; the whole-circuit decks keep its default, under their 100 ps largest step. The settle bench runs at every corner for the two crosstalk rows, the held output's step at the other channel's track start and at its sampling instant, read as the difference between its runs with the clock running and stopped. The two nominal-sample rows are the project's, for the deterministic image and offset of the plan, and they catch the planted faults on channel B's OTA. The loop gain at 0.55 V and the booster margins come from the same run's loop bench. The rows that are not met (noise, the offset spur at slow, and the project's crosstalk at the sampling instant) stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match (226 devices and 106 nets in Netgen's report), and an extracted skew between the boosted gates GA and GB of 0.075 ps at typical, 0.095 ps at slow and 0.065 ps at fast against the project's 2 ps (SIGNOFF PASS in the CI run of commit 8c0f9f4). Its layout is shown below, drawn by `make layout_view`.
 
 ![Sampling core layout](doc/layout_sampling_core.png)
 
-The spectrum at typical below was drawn by `python3 scripts/plot_spectrum.py` from the record of the same CI run's fft bench at typical.
+The spectrum at typical below was drawn by `python3 scripts/plot_spectrum.py` from the record of the fft bench at typical, `signoff sim` on the sources of commit b427ca8.
 
 ![Interleaved spectrum at typical](doc/spectrum_typical.png)
 
@@ -74,12 +74,12 @@ The tests build the same (`make build`), run the measurement scripts' unit tests
 
 Both install the Python packages that the scripts and tests import (numpy, scipy, pytest and matplotlib, by pip) before anything else. They need the project's sign-off tool, `signoff`, on the PATH, together with xschem, ngspice 45 with its vlnggen script, Verilator, Icarus Verilog (iverilog and vvp, for the model and the sequencer benches), Magic, Netgen, KLayout, OpenROAD with OpenSTA and Yosys (for the sequencer's stock flow, OpenROAD-flow-scripts under $FLOW_HOME), Python 3.11, and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-The real-number model (model/twinhold_model.sv) holds each channel's gain, offset, sampling instant and tracking lag, the held value's settling at 11 ns, a second- and third-order term and the output noise. The agree bench takes those terms from block runs of the signal path at the typical corner (a 19.375 MHz tone of 64 samples a channel, the mismatch bench's ramp, the settle bench), simulates the whole circuit's 128-point record itself (the fft bench's deck without ripple), and compares the model's SNDR, noise off, with the transistors'. The records too long for CI come from the model at each corner's parameters, made by the same block runs:
+The real-number model (model/twinhold_model.sv) holds each channel's gain, offset, sampling instant and tracking lag, the held value's settling at 11 ns, a second- and third-order term and the output noise. The agree bench takes those terms from block runs of the signal path at the typical corner (a 19.375 MHz tone of 64 samples a channel, the mismatch bench's ramp, the settle bench), simulates the whole circuit's 128-point record itself (the fft bench's deck without ripple, at the configuration's reltol of 1e-4, since at the deck's 1e-3 its integration error reaches the SNDR compared), and compares the model's SNDR, noise off, with the transistors'. The records too long for CI come from the model at each corner's parameters, made by the same block runs:
 
     make -j3 model-parameters
     make model-records MODEL_SOURCE="the run that made the parameter files"
 
-The sequencer's two logic benches run in Icarus on its RTL and the kit's cell models, in a few seconds. The self-checking bench drives PD and CLK around the sequencer and the channel model, and prints its failures. The reset test starts the sequencer from an unknown state and counts unknown outputs:
+The sequencer's two logic benches run in Icarus on its RTL and the kit's cell models, in a few seconds. The self-checking bench drives PD and CLK around the sequencer and the channel model, and prints its failures. The reset test starts the sequencer from an unknown state and counts unknown outputs. How PD must be driven in such a simulation is given in the datasheet, section 4.2:
 
     make sequencer
 
@@ -94,7 +94,7 @@ The runs that are too long or too special for CI are make targets, and their res
 | `make -j2 psrr-scaling` | the fft bench's psrr at slow with 5 mV and 1.58 mV of ripple |
 | `make -j5 psrr-trace` | psrr at slow with the ripple on one block group's supply at a time |
 | `make -j2 reltol-compare CORNER=slow` | the fft record with the fixture's tolerance against reltol 1e-4 |
-| `make mismatch` | the 20 mismatch samples and their table |
+| `make mismatch` | the 20 mismatch samples at each corner and their tables |
 | `make psrr-worst-seed` | the fft bench's psrr at typical up to the worst mismatch seed |
 | `make sequencer` | the sequencer's self-checking bench and reset test |
 | `make sequencer-flow` | the stock OpenROAD flow on the sequencer, under build/flow/sequencer |
