@@ -1052,3 +1052,17 @@ at 1e-3 88.74 dB. The OTA change lowered the model's own spurs, so that
 residual set the difference. Fix: the agree bench runs its record at the
 configuration's reltol of 1e-4, and reads 0.47 dB. Runs: the agree bench
 and its record's deck at three settings, mismatch records, section 12.7.
+
+1.69 The mismatch rows judged at typical alone
+----------------------------------------------
+
+Symptom: in the CI run of commit 65cbbe9 the sign-off judged the image and
+offset_spur rows on the 20 samples at typical only, ran no sample at slow,
+and reported the pending offset row, which holds the miss at slow, as
+failing nothing. Cause: the sign-off runs a row with samples at the typical
+corner unless the row lists its corners, and the locked rows list none.
+Fix: project rows offset_spur_slow and image_slow_fast hold the same figures
+over the same 20 samples at slow, and at slow and fast, beside
+offset_spur_fast; the miss at slow stands under offset_spur_slow. Runs: that
+CI run, mismatch records, section 12.
+

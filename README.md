@@ -54,7 +54,7 @@ The table below gives every row of the specification and the project's own rows.
 | Routing and DRC violations | stock OpenROAD flow | 0 | 0 |  |  | L |
 | Worst setup / hold slack (ns) | slow and fast Liberty, 5 % derate | at least 0 | 9.189 / 0.118 |  |  | L |
 
-The whole-circuit decks (the fft deck with and without ripple, wake, powerdown) use trapezoidal integration at reltol 1e-3 and a 100 ps largest step, chosen by the recorded comparisons in doc/records/runtime.txt. The fft bench runs its deck as written and with the ripple, two ngspice processes at once, and prints the spectrum figures of the first and the psrr of the two; the agree bench simulates its own record. The settle, mismatch and tone decks run at ngspice's trtol 1; the whole-circuit decks keep its default, under their 100 ps largest step. The settle bench runs at every corner for the two crosstalk rows, the held output's step at the other channel's track start and at its sampling instant, read as the difference between its runs with the clock running and stopped. The two nominal-sample rows are the project's, for the deterministic image and offset of the plan, and they catch the planted faults on channel B's OTA. The loop gain at 0.55 V and the booster margins come from the same run's loop bench. The rows that are not met (noise, the offset spur at slow, and the project's crosstalk at the sampling instant) stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match (226 devices and 106 nets in Netgen's report), and an extracted skew between the boosted gates GA and GB of 0.075 ps at typical, 0.095 ps at slow and 0.065 ps at fast against the project's 2 ps (SIGNOFF PASS in the CI run of commit 8c0f9f4). Its layout is shown below, drawn by `make layout_view`.
+The whole-circuit decks (the fft deck with and without ripple, wake, powerdown) use trapezoidal integration at reltol 1e-3 and a 100 ps largest step, chosen by the recorded comparisons in doc/records/runtime.txt. The fft bench runs its deck as written and with the ripple, two ngspice processes at once, and prints the spectrum figures of the first and the psrr of the two; the agree bench simulates its own record. The settle, mismatch and tone decks run at ngspice's trtol 1; the whole-circuit decks keep its default, under their 100 ps largest step. The settle bench runs at every corner for the two crosstalk rows, the held output's step at the other channel's track start and at its sampling instant, read as the difference between its runs with the clock running and stopped. The two nominal-sample rows are the project's, for the deterministic image and offset of the plan, and they catch the planted faults on channel B's OTA. The sign-off judges a row with mismatch samples at typical unless the row lists its corners, so the project's rows offset_spur_fast, offset_spur_slow and image_slow_fast hold the specification's image and offset rows at slow and fast. The loop gain at 0.55 V and the booster margins come from the same run's loop bench. The rows that are not met (noise, the offset spur at slow, and the project's crosstalk at the sampling instant) stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match (226 devices and 106 nets in Netgen's report), and an extracted skew between the boosted gates GA and GB of 0.075 ps at typical, 0.095 ps at slow and 0.065 ps at fast against the project's 2 ps (SIGNOFF PASS in the CI run of commit 8c0f9f4). Its layout is shown below, drawn by `make layout_view`.
 
 ![Sampling core layout](doc/layout_sampling_core.png)
 

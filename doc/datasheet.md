@@ -104,7 +104,7 @@ The table below gives every row of the specification and the project's own rows.
 | Routing and DRC violations | stock OpenROAD flow | 0 | 0 |  |  | L |
 | Worst setup / hold slack (ns) | slow and fast Liberty, 5 % derate | at least 0 | 9.189 / 0.118 |  |  | L |
 
-Over the twenty mismatch seeds at typical, slow and fast, the skew between the channels' effective instants is -0.36, -0.48 and -0.30 ps on average (sigma 1.47, 2.41 and 1.27 ps), the gain difference has a sigma of 0.0053, 0.0333 and 0.0139 %, and the offset difference 0.97, 1.79 and 0.05 mV on average (sigma 3.04, 3.62 and 3.80 mV). At slow, seed 10 holds 11.18 mV of offset difference, which misses the offset spur row; it is open in section 8. The drawn sampling core has its own configuration: zero DRC errors, an LVS match (226 devices and 106 nets in Netgen's report) and 0.075 ps of extracted skew between the boosted gates GA and GB at typical, 0.095 ps at slow and 0.065 ps at fast (SIGNOFF PASS in the CI run of commit 8c0f9f4). The settle figures are read with the clock running. The crosstalk rows are the settle bench's difference between its runs with the clock running and stopped, across the other channel's PB rise (its track start, 6.25 ns into the hold) and its PB fall (its sampling instant, 12.5 ns in).
+Over the twenty mismatch seeds at typical, slow and fast, the skew between the channels' effective instants is -0.36, -0.48 and -0.30 ps on average (sigma 1.47, 2.41 and 1.27 ps), the gain difference has a sigma of 0.0053, 0.0333 and 0.0139 %, and the offset difference 0.97, 1.79 and 0.05 mV on average (sigma 3.04, 3.62 and 3.80 mV). At slow, seed 10 holds 11.18 mV of offset difference, which misses the offset spur row; it is open in section 8. The sign-off judges the specification's image and offset rows at typical, and the project's rows offset_spur_slow, offset_spur_fast and image_slow_fast judge them at slow and fast. The drawn sampling core has its own configuration: zero DRC errors, an LVS match (226 devices and 106 nets in Netgen's report) and 0.075 ps of extracted skew between the boosted gates GA and GB at typical, 0.095 ps at slow and 0.065 ps at fast (SIGNOFF PASS in the CI run of commit 8c0f9f4). The settle figures are read with the clock running. The crosstalk rows are the settle bench's difference between its runs with the clock running and stopped, across the other channel's PB rise (its track start, 6.25 ns into the hold) and its PB fall (its sampling instant, 12.5 ns in).
 
 ## 6 Curves
 
