@@ -181,13 +181,13 @@ C {lab_pin.sym} 120 2330 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 2300 0 0 {name=l103 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 120 2300 0 1 {name=l104 sig_type=std_logic lab=VSS}
 T {three units, 33 uA; five units left no operating point at fast} 150 2345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2300 0 0 {name=MAN2 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2300 0 0 {name=MAN2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 2270 0 1 {name=l105 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 520 2330 0 1 {name=l106 sig_type=std_logic lab=ANTP}
 C {lab_pin.sym} 480 2300 0 0 {name=l107 sig_type=std_logic lab=XSP}
 C {lab_pin.sym} 520 2300 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {L of 1 um for booster gain, small gate load on the follower} 550 2345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2300 0 0 {name=MAN3 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L of 1 um for booster gain; 16 um halves its offset, which the sinks pass on at slow} 550 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2300 0 0 {name=MAN3 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2270 0 1 {name=l109 sig_type=std_logic lab=ANMP}
 C {lab_pin.sym} 920 2330 0 1 {name=l110 sig_type=std_logic lab=ANTP}
 C {lab_pin.sym} 880 2300 0 0 {name=l111 sig_type=std_logic lab=REFNS}
@@ -219,13 +219,13 @@ C {lab_pin.sym} 120 2630 0 1 {name=l124 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 2600 0 0 {name=l125 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 120 2600 0 1 {name=l126 sig_type=std_logic lab=VSS}
 T {matched to MAN1} 150 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2600 0 0 {name=MBN2 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2600 0 0 {name=MBN2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 2570 0 1 {name=l127 sig_type=std_logic lab=GNB}
 C {lab_pin.sym} 520 2630 0 1 {name=l128 sig_type=std_logic lab=ANTN}
 C {lab_pin.sym} 480 2600 0 0 {name=l129 sig_type=std_logic lab=XSN}
 C {lab_pin.sym} 520 2600 0 1 {name=l130 sig_type=std_logic lab=VSS}
 T {matched to MAN2} 550 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2600 0 0 {name=MBN3 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2600 0 0 {name=MBN3 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2570 0 1 {name=l131 sig_type=std_logic lab=ANMN}
 C {lab_pin.sym} 920 2630 0 1 {name=l132 sig_type=std_logic lab=ANTN}
 C {lab_pin.sym} 880 2600 0 0 {name=l133 sig_type=std_logic lab=REFNS}
@@ -252,19 +252,19 @@ C {lab_pin.sym} 2500 2570 0 1 {name=l223 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 2500 2630 0 1 {name=l224 sig_type=std_logic lab=VSS}
 T {matched to CGP} 2550 2645 0 0 0.2 0.2 {}
 T {NMOS followers, lower the top nodes for the PMOS-side boosters} 0 2740 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2900 0 0 {name=MF1 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2900 0 0 {name=MF1 l=0.26u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2870 0 1 {name=l145 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 2930 0 1 {name=l146 sig_type=std_logic lab=YSP}
 C {lab_pin.sym} 80 2900 0 0 {name=l147 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 120 2900 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {follower, wide so the booster tail stays saturated at slow} 150 2945 0 0 0.2 0.2 {}
+T {follower, wide so the booster tail stays saturated at slow; 0.26 um for a small offset} 150 2945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2900 0 0 {name=MF2 l=0.3u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 2870 0 1 {name=l149 sig_type=std_logic lab=YSP}
 C {lab_pin.sym} 520 2930 0 1 {name=l150 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 2900 0 0 {name=l151 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 520 2900 0 1 {name=l152 sig_type=std_logic lab=VSS}
 T {three units, 30 uA, follower pole above 1 GHz} 550 2945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2900 0 0 {name=MF3 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2900 0 0 {name=MF3 l=0.26u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2870 0 1 {name=l153 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 2930 0 1 {name=l154 sig_type=std_logic lab=YSN}
 C {lab_pin.sym} 880 2900 0 0 {name=l155 sig_type=std_logic lab=YN}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 1320 2930 0 1 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 2900 0 0 {name=l159 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1320 2900 0 1 {name=l160 sig_type=std_logic lab=VSS}
 T {matched to MF2} 1350 2945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2900 0 0 {name=MF5 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2900 0 0 {name=MF5 l=0.26u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 2870 0 1 {name=l161 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1720 2930 0 1 {name=l162 sig_type=std_logic lab=REFPS}
 C {lab_pin.sym} 1680 2900 0 0 {name=l163 sig_type=std_logic lab=REFP}
