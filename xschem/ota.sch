@@ -252,19 +252,19 @@ C {lab_pin.sym} 2500 2570 0 1 {name=l223 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 2500 2630 0 1 {name=l224 sig_type=std_logic lab=VSS}
 T {matched to CGP} 2550 2645 0 0 0.2 0.2 {}
 T {NMOS followers, lower the top nodes for the PMOS-side boosters} 0 2740 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2900 0 0 {name=MF1 l=0.26u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2900 0 0 {name=MF1 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2870 0 1 {name=l145 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 2930 0 1 {name=l146 sig_type=std_logic lab=YSP}
 C {lab_pin.sym} 80 2900 0 0 {name=l147 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 120 2900 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {follower, wide so the booster tail stays saturated at slow; 0.26 um for a small offset} 150 2945 0 0 0.2 0.2 {}
+T {follower, wide so the booster tail stays saturated at slow} 150 2945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2900 0 0 {name=MF2 l=0.3u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 2870 0 1 {name=l149 sig_type=std_logic lab=YSP}
 C {lab_pin.sym} 520 2930 0 1 {name=l150 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 2900 0 0 {name=l151 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 520 2900 0 1 {name=l152 sig_type=std_logic lab=VSS}
 T {three units, 30 uA, follower pole above 1 GHz} 550 2945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2900 0 0 {name=MF3 l=0.26u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2900 0 0 {name=MF3 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2870 0 1 {name=l153 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 2930 0 1 {name=l154 sig_type=std_logic lab=YSN}
 C {lab_pin.sym} 880 2900 0 0 {name=l155 sig_type=std_logic lab=YN}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 1320 2930 0 1 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 2900 0 0 {name=l159 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1320 2900 0 1 {name=l160 sig_type=std_logic lab=VSS}
 T {matched to MF2} 1350 2945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2900 0 0 {name=MF5 l=0.26u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2900 0 0 {name=MF5 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 2870 0 1 {name=l161 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1720 2930 0 1 {name=l162 sig_type=std_logic lab=REFPS}
 C {lab_pin.sym} 1680 2900 0 0 {name=l163 sig_type=std_logic lab=REFP}
