@@ -122,7 +122,7 @@ sim: build
 
 test: build
 	@echo "test: the scripts' unit tests, then signoff run on each configuration in signoff/;"
-	@echo "      48 minutes on 8 cores and 265 CPU-minutes by GNU time in the CI run of commit 8c0f9f4"
+	@echo "      59 minutes on 8 cores and 414 CPU-minutes by GNU time in the CI run of commit d73b800"
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac ; \

@@ -943,9 +943,8 @@ NMOS-side boosters, and for the sinks at 0.3 um. Fix: input pair at 0.18 um
 (220 um), followers at 0.26 um (72 um), and the OTA sinks with their
 replica at 0.5 um on a bias line of their own (VBNS, note 1.63). The worst
 seed reads -44.0 dBc at typical and -42.8 dBc at fast, but -39.0 dBc at
-slow (seed 10, 11.2 mV, 5.7 mV at typical), so the row stays open at slow;
-in the circuit the offset difference is 1.7 to 1.9 times what two OTAs at
-DC give, a part not traced. Runs: the mismatch bench at each corner and the
+slow (seed 10, 11.2 mV, 5.7 mV at typical), so the row stayed open at
+slow until note 1.70. Runs: the mismatch bench at each corner and the
 ota_offset bench by device group, mismatch records, sections 12.1 to 12.7.
 
 1.62 A longer input pair cost supply rejection at slow
@@ -1066,3 +1065,48 @@ over the same 20 samples at slow, and at slow and fast, beside
 offset_spur_fast; the miss at slow stands under offset_spur_slow. Runs: that
 CI run, mismatch records, section 12.
 
+1.70 Offset spur over its limit at slow, seed 10
+------------------------------------------------
+
+Symptom: after note 1.61 the mismatch bench at slow read -39.02 dBc of
+offset spur at seed 10 (11.18 mV of channel offset difference), and the
+in-circuit offset difference was 1.7 to 1.9 times what the ota_offset bench
+gave for two OTAs. Cause: seed 10's OTA input offset in the hold is static
+(4.74 mV for channel A, unchanged over 760 ns of hold with the clock
+stopped, and the same with a small signal), and the flip-around stage passes
+it on with a gain of 1.27. The ota_offset bench's 20 samples had put the
+OTA's sigma low: 1.31 mV at slow, against 1.61 mV over 200 samples. At slow
+the sinks sit at the edge of triode (91 mV across them against 102 mV of
+saturation voltage), so an offset of the NMOS-side booster, which sets their
+drain voltage, moves their current; that group alone gave 0.68 mV, beside
+0.75 and 0.78 mV for the two kinds of sink and 0.64 mV for the input pair.
+Fix: NMOS-side booster inputs at 16 um (8 um before). The ota_offset sigma
+over 200 samples reads 1.44 mV at slow, and the offset spur's worst seed
+reads -45.00, -40.07 and -44.61 dBc at typical, slow and fast (seed 10 at
+slow: 9.90 mV). The sinks' share is now the largest; more drain voltage
+for them would take the cascodes' headroom at fast. The wider inputs moved
+the NMOS booster's phase margin from 74.5 to 65.9 degrees at typical and
+its unity-gain frequency at fast from 35 to 45 MHz, and the held error
+11 ns into the hold at fast from 0.0065 to 0.0385 %, the same with the
+clock stopped, and the model agreement from 0.47 to 1.02 dB (transistor
+SNDR at typical 91.77 against 92.54 dB); those were not traced. Runs: seed
+10's deck at slow with the OTA inputs saved, with the clock stopped and with
+a small signal; the ota_offset bench over 200 samples by device group and
+with each variant; the mismatch bench at each corner; the CI run of commit
+d73b800; mismatch records, section 13.
+
+1.71 Longer PMOS-side followers slowed the PMOS-side booster
+------------------------------------------------------------
+
+Symptom: with the PMOS-side followers at 0.26 um and 24 um beside the
+booster inputs of note 1.70 (commit 1743056), the settle bench's tail at
+slow read 0.0531 %, over settle_tail's 0.05 %, and the fft bench at ff,
+1.08 V, 125 C an SFDR of 61.01 dBc and a psrr of 38.55 dB, against 64.79
+and 41.90 before. Cause: the followers' larger gate load on the PMOS
+cascode's source node slowed the PMOS-side booster, from 228 to 175 MHz at
+fast in the loop bench; with the followers alone the tail at slow read
+0.0546 % and that crossing 61.45 dBc, with the booster inputs alone 0.0461 %
+and 64.00 dBc. Fix: the followers stay at 0.13 um and 12 um; they had
+brought seed 10 at slow from 9.90 to 8.96 mV, though not the OTA's sigma
+over 200 samples. Runs: the settle, fft and loop benches on netlist copies
+with one change each, mismatch records, section 13.4.

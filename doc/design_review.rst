@@ -464,7 +464,6 @@ from reading the revised plan. Each status names the run that shows it.
    * - R46
      - Offset spur -34.6 dBc at fast.
      - high
-     - Input pair, followers and sinks above minimum length (design notes
-       1.61 to 1.64).
-     - Mismatch bench at every corner. Met at typical and fast; -39.0 dBc
-       at slow (seed 10), open.
+     - Input pair, followers and sinks above minimum length; NMOS-side
+       booster inputs at 16 um (design notes 1.61 to 1.64, 1.70).
+     - Mismatch bench at every corner in CI: met.

@@ -19,46 +19,46 @@ PD  --> [clock gate + synchroniser, kit cells] --> [wake-up sequencer] --> BIAS_
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows. The rows of the analog circuit come from `signoff sim` runs on the sources of commit b427ca8, one bench and corner at a time as the sign-off runs them, the agree bench with its record at reltol 1e-4 as it now runs; the hold length, the hold end, the logic rows and the drawn core's figures, whose circuits that commit did not change, come from the CI run of commit 8c0f9f4 (`signoff run` on each configuration inside `.ci/run`, on a clean clone with an empty HOME; 48.1 minutes of wall time and 265.4 CPU-minutes on 8 cores). Source E is transistors with the sampling core from its extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, S block schematics, M the real-number model and L the logic. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures with the ports, timing, model parameters and curves.
+The table below gives every row of the specification and the project's own rows. Every row comes from the CI run of commit d73b800 (`signoff run` on each configuration inside `.ci/run`, on a clean clone with an empty HOME; 59.1 minutes of wall time and 413.8 CPU-minutes on 8 cores). Source E is transistors with the sampling core from its extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, S block schematics, M the real-number model and L the logic. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Noise is at 125 C at every corner, and it is an estimate from .noise because ngspice has no periodic noise analysis. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures with the ports, timing, model parameters and curves.
 
 | Figure | Conditions | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|
-| Tone against input (dB) | 19.375 MHz, 1.0 Vppd, 80 MS/s, 128 points | -1.0 to 0.5 | -0.017 | -0.014 | -0.031 | E |
-| SFDR (dBc) | same | at least 60 (stretch 66) | 96.4 | 84.9 | 70.1 | E |
-| SNDR (dB) | same |  | 91.4 | 82.6 | 68.4 | E |
-| Third / second harmonic (dBc) | same |  | -104.8 / -115.1 | -84.9 / -92.7 | -70.1 / -105.0 | E |
-| Image at fs/2 - fin, no mismatch (dBc) | same |  | -96.4 | -92.5 | -95.8 | E |
-| Power (mW) | 80 MS/s | at most 5.0 at typical | 4.43 | 2.42 | 7.98 | E |
-| First 8 samples after READY against the settled record (% of 0.5 V) | same | at most 0.1 (project) | 0.0038 | 0.0091 | 0.0316 | E |
-| Held error 11 ns after a -FS to +FS step (%) |  | at most 0.05 at slow | 0.0002 | 0.0216 | 0.0065 | E |
-| Largest held error from 11 ns to the hold's end (%) |  | at most 0.05 at slow (project) | 0.0412 | 0.0465 | 0.0265 | E |
-| Held output step at the other channel's track start / sampling instant (% of 0.5 V) | settle bench, clock running against stopped | at most 0.01 / 0.01 (project) | 0.0016 / 0.0190 | 0.0025 / 0.0087 | 0.0013 / 0.0336 | E |
+| Tone against input (dB) | 19.375 MHz, 1.0 Vppd, 80 MS/s, 128 points | -1.0 to 0.5 | -0.017 | -0.015 | -0.035 | E |
+| SFDR (dBc) | same | at least 60 (stretch 66) | 95.8 | 93.5 | 72.8 | E |
+| SNDR (dB) | same |  | 90.4 | 87.0 | 72.1 | E |
+| Third / second harmonic (dBc) | same |  | -103.4 / -110.9 | -94.1 / -98.0 | -72.8 / -111.9 | E |
+| Image at fs/2 - fin, no mismatch (dBc) | same |  | -95.8 | -93.5 | -96.1 | E |
+| Power (mW) | 80 MS/s | at most 5.0 at typical | 4.43 | 2.43 | 8.00 | E |
+| First 8 samples after READY against the settled record (% of 0.5 V) | same | at most 0.1 (project) | 0.0041 | 0.0083 | 0.0161 | E |
+| Held error 11 ns after a -FS to +FS step (%) |  | at most 0.05 at slow | 0.0014 | 0.0179 | 0.0385 | E |
+| Largest held error from 11 ns to the hold's end (%) |  | at most 0.05 at slow (project) | 0.0419 | 0.0461 | 0.0407 | E |
+| Held output step at the other channel's track start / sampling instant (% of 0.5 V) | settle bench, clock running against stopped | at most 0.01 / 0.01 (project) | 0.0012 / 0.0191 | 0.0040 / 0.0086 | 0.0018 / 0.0328 | E |
 | VCMI at the sampling instant (V) | settle bench |  | 0.229 | 0.205 | 0.257 | E |
-| Image at fs/2 - fin, worst of 20 mismatch seeds (dBc) | model fed by the mismatch bench | at most -50 | -76.3 (seed 1) | -65.9 (seed 12) | -74.3 (seed 12) | M from E |
-| Offset spur at fs/2, worst of 20 mismatch seeds (dBc) | same | at most -40 | -44.0 (seed 14) | -39.0 (seed 10) | -42.8 (seed 13) | M from E |
-| Image and offset spur, nominal sample without mismatch (dBc) | same | at most -70 / -60 (project) | -93.9 / -101.1 | -92.8 / -103.5 | -99.2 / -98.6 | M from E |
-| Output noise, differential (uVrms) | 125 C, estimate from .noise | at most 250 | 270.8 | 269.4 | 280.7 | S |
-| PSRR (dB) | 10 mVpp at 1.25 MHz on VDD, tone on | at least 45 | 63.3 | 47.4 | 61.1 | E |
+| Image at fs/2 - fin, worst of 20 mismatch seeds (dBc) | model fed by the mismatch bench | at most -50 | -76.2 (seed 7) | -65.8 (seed 8) | -67.4 (seed 12) | M from E |
+| Offset spur at fs/2, worst of 20 mismatch seeds (dBc) | same | at most -40 | -45.0 (seed 14) | -40.1 (seed 10) | -44.6 (seed 15) | M from E |
+| Image and offset spur, nominal sample without mismatch (dBc) | same | at most -70 / -60 (project) | -95.8 / -100.9 | -93.1 / -103.5 | -95.0 / -98.1 | M from E |
+| Output noise, differential (uVrms) | 125 C, estimate from .noise | at most 250 | 268.1 | 269.5 | 278.6 | S |
+| PSRR (dB) | 10 mVpp at 1.25 MHz on VDD, tone on | at least 45 | 62.9 | 47.4 | 66.2 | E |
 | PD release to READY (ns) |  | at most 1000 | 815.4 | 815.6 | 815.3 | E |
-| Held error at READY (%) |  | at most 0.1 | 0.00056 | 0.00154 | 0.00010 | E |
-| Power-down current (uA) | PD high, CLK running | at most 5 at typical (stretch 20 at fast) | 1.52 | | 16.65 | E |
-| Differential / common-mode loop phase margin (deg) | hold phase, outputs at 0.55 V | at least 60 / 45 | 74.3 / 96.9 | 73.8 / 97.3 | 75.8 / 98.0 | S |
-| Booster loop phase margin, NMOS / PMOS side (deg) |  | plan: at least 60 | 74.5 / 62.2 | 73.2 / 66.7 | 78.9 / 63.9 | S |
-| Loop gain at 0.30 / 0.55 V per side (dB) |  | plan: at least 60 | 57.6 / 58.9 | 60.9 / 61.6 | 39.6 / 52.6 | S |
+| Held error at READY (%) |  | at most 0.1 | 0.00052 | 0.00178 | 0.00006 | E |
+| Power-down current (uA) | PD high, CLK running | at most 5 at typical (stretch 20 at fast) | 1.54 | | 16.74 | E |
+| Differential / common-mode loop phase margin (deg) | hold phase, outputs at 0.55 V | at least 60 / 45 | 71.4 / 95.4 | 71.0 / 96.4 | 72.9 / 96.9 | S |
+| Booster loop phase margin, NMOS / PMOS side (deg) |  | plan: at least 60 | 65.9 / 62.1 | 65.3 / 66.7 | 73.1 / 63.9 | S |
+| Loop gain at 0.30 / 0.55 V per side (dB) |  | plan: at least 60 | 57.5 / 58.8 | 61.0 / 61.8 | 39.1 / 51.1 | S |
 | Bias start-up (ns) | supply ramp and PD release, worst | at most 300 | 118.5 | 164.7 | 102.9 | S |
 | Hold length (ns) | each channel | at least 11 (project) | 12.34 | 12.26 | 12.38 | S |
 | Hold end to own bottom-plate rise (ps) |  | at least 150 (project) | 6079 | 5989 | 6115 | S |
-| Model SNDR against transistors (dB) | noise off, record at reltol 1e-4; model 93.01, transistors 92.54 | at most 1.5 | 0.47 |  |  | M against E |
+| Model SNDR against transistors (dB) | noise off, record at reltol 1e-4; model 92.78, transistors 91.77 | at most 1.5 | 1.02 |  |  | M against E |
 | Sequencer bench failures | Icarus, RTL and kit cell models with the model | 0 | 0 |  |  | L |
 | Unknown outputs after reset | Icarus | 0 | 0 |  |  | L |
 | Routing and DRC violations | stock OpenROAD flow | 0 | 0 |  |  | L |
 | Worst setup / hold slack (ns) | slow and fast Liberty, 5 % derate | at least 0 | 9.189 / 0.118 |  |  | L |
 
-The whole-circuit decks (the fft deck with and without ripple, wake, powerdown) use trapezoidal integration at reltol 1e-3 and a 100 ps largest step, chosen by the recorded comparisons in doc/records/runtime.txt. The fft bench runs its deck as written and with the ripple, two ngspice processes at once, and prints the spectrum figures of the first and the psrr of the two; the agree bench simulates its own record. The settle, mismatch and tone decks run at ngspice's trtol 1; the whole-circuit decks keep its default, under their 100 ps largest step. The settle bench runs at every corner for the two crosstalk rows, the held output's step at the other channel's track start and at its sampling instant, read as the difference between its runs with the clock running and stopped. The two nominal-sample rows are the project's, for the deterministic image and offset of the plan, and they catch the planted faults on channel B's OTA. The sign-off judges a row with mismatch samples at typical unless the row lists its corners, so the project's rows offset_spur_fast, offset_spur_slow and image_slow_fast hold the specification's image and offset rows at slow and fast. The loop gain at 0.55 V and the booster margins come from the same run's loop bench. The rows that are not met (noise, the offset spur at slow, and the project's crosstalk at the sampling instant) stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match (226 devices and 106 nets in Netgen's report), and an extracted skew between the boosted gates GA and GB of 0.075 ps at typical, 0.095 ps at slow and 0.065 ps at fast against the project's 2 ps (SIGNOFF PASS in the CI run of commit 8c0f9f4). Its layout is shown below, drawn by `make layout_view`.
+The whole-circuit decks (the fft deck with and without ripple, wake, powerdown) use trapezoidal integration at reltol 1e-3 and a 100 ps largest step, chosen by the recorded comparisons in doc/records/runtime.txt. The fft bench runs its deck as written and with the ripple, two ngspice processes at once, and prints the spectrum figures of the first and the psrr of the two; the agree bench simulates its own record. The settle, mismatch and tone decks run at ngspice's trtol 1; the whole-circuit decks keep its default, under their 100 ps largest step. The settle bench runs at every corner for the two crosstalk rows, the held output's step at the other channel's track start and at its sampling instant, read as the difference between its runs with the clock running and stopped. The two nominal-sample rows are the project's, for the deterministic image and offset of the plan, and they catch the planted faults on channel B's OTA. The sign-off judges a row with mismatch samples at typical unless the row lists its corners, so the project's rows offset_spur_fast, offset_spur_slow and image_slow_fast hold the specification's image and offset rows at slow and fast. The loop gain at 0.55 V and the booster margins come from the same run's loop bench. The rows that are not met (noise, and the project's crosstalk at the sampling instant) stand in signoff/pending with their reasons. The drawn sampling core has its own configuration, signoff/sampling_core.toml: zero DRC errors in the kit's KLayout deck, an LVS match (226 devices and 106 nets in Netgen's report), and an extracted skew between the boosted gates GA and GB of 0.075 ps at typical, 0.095 ps at slow and 0.065 ps at fast against the project's 2 ps (SIGNOFF PASS in the CI run of commit d73b800). Its layout is shown below, drawn by `make layout_view`.
 
 ![Sampling core layout](doc/layout_sampling_core.png)
 
-The spectrum at typical below was drawn by `python3 scripts/plot_spectrum.py` from the record of the fft bench at typical, `signoff sim` on the sources of commit b427ca8.
+The spectrum at typical below was drawn by `python3 scripts/plot_spectrum.py` from the record of the fft bench at typical in the CI run of commit d73b800.
 
 ![Interleaved spectrum at typical](doc/spectrum_typical.png)
 
