@@ -186,7 +186,7 @@ C {lab_pin.sym} 520 2270 0 1 {name=l105 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 520 2330 0 1 {name=l106 sig_type=std_logic lab=ANTP}
 C {lab_pin.sym} 480 2300 0 0 {name=l107 sig_type=std_logic lab=XSP}
 C {lab_pin.sym} 520 2300 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {L of 1 um for booster gain; 16 um halves its offset, which the sinks pass on at slow} 550 2345 0 0 0.2 0.2 {}
+T {L of 1 um for booster gain; 16 um lowers its offset, which the sinks pass on at slow} 550 2345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2300 0 0 {name=MAN3 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2270 0 1 {name=l109 sig_type=std_logic lab=ANMP}
 C {lab_pin.sym} 920 2330 0 1 {name=l110 sig_type=std_logic lab=ANTP}
